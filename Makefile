@@ -1,0 +1,57 @@
+# Erita: the commands its users run (specification, "The IP"). Each target checks what it
+# needs and fails with a clear message when a tool or file is missing.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/erita.toml
+TEMP ?= 25
+CORNER ?= typical
+OSR ?= 128
+I ?= 1.5u
+
+.PHONY: help check-tools check-python tables sizes sim curvature model testmode core test pytest signoff swings
+
+help:
+	@echo "make sim [TEMP=25] [CORNER=typical]   whole modulator on transistors, 256 clocks at 2 MHz: sinc2 density"
+	@echo "make test                              unit tests, then signoff run on every configuration in signoff/"
+	@echo "make tables                            gm/ID and delay tables of sg13_hv (ngspice sweeps)"
+	@echo "make sizes                             OTA and bias sizes from the tables (spice/sizes/)"
+	@echo "make curvature                         the fixed curvature term of the trim, fitted at typical"
+	@echo "make swings                            V1 and V2 ranges of the loop model, mu = 0.25..0.85"
+
+check-tools:
+	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "error: $$t not found on PATH (see README, Tools)"; exit 1; }; done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+
+check-python:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || { echo "error: python3 needs numpy and pytest (pip install -r requirements.txt)"; exit 1; }
+
+tables: check-tools check-python
+	$(PYTHON) tools/make_tables.py
+
+sizes: check-python
+	$(PYTHON) sizing/erita_bias.py
+	$(PYTHON) sizing/erita_ota.py
+
+# One bench at one corner and temperature: signoff sim prints the density from the post script.
+sim: check-tools check-python
+	signoff sim $(CONFIG) modulator --corner $(CORNER) --at temp=$(TEMP)
+
+# The curvature term q and the nominal conversion, fitted once at typical without mismatch.
+curvature: check-tools check-python
+	signoff sim $(CONFIG) temp_error --corner typical --samples 0 || true
+	$(PYTHON) tools/write_curvature.py build/signoff/erita.sim.temp_error
+
+swings: check-python
+	$(PYTHON) -m model.loop
+
+model testmode core:
+	@echo "error: 'make $@' is not built yet (signoff/pending lists it)"; exit 1
+
+pytest: check-python
+	$(PYTHON) -m pytest -q tests
+
+signoff: check-tools
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+test: pytest signoff

@@ -1,0 +1,50 @@
+* Erita modulator: whole circuit on transistors at one temperature (density, idd_ma, x1_min_v)
+* Starts from the DC operating point under RST (2 us, DR-11), 16 settling clocks, then
+* 256 counted clocks (2N, N = 128) at 2 MHz. The sinc2 weighting of BS is done by the
+* post script (model/bitstream.py) on bs.txt; this deck prints the supply current over the
+* counted clocks, X1's lowest voltage (DR-3) and the ranges of V1 and V2 (DR-1).
+.include $ROOT/spice/erita_top.spice
+
+* supplies: the 3.3 V rail through 1 ohm of package and wiring; the 1.2 V rail likewise
+VDD  vdds 0 {vdd}
+RVDD vdds vdd 1
+VDDD vddds 0 {vddd}
+RVDDD vddds vddd 1
+* VREF 1.2 V behind 1 kohm
+VREF vrefs 0 1.2
+RREF vrefs vref 1k
+* 1.2 V CMOS inputs through 50 ohm with 5 ns edges: CLK 2 MHz rising at 0, RST high for
+* the first 2 us (released at 2.005 us), TM = 0
+VCLK clks 0 PULSE(0 {vddd} 0 5n 5n 245n 500n)
+RCLK clks clk 50
+VRST rsts 0 PWL(0 {vddd} 2u {vddd} 2.005u 0)
+RRST rsts rst 50
+VTM tms 0 0
+RTM tms tm 50
+* the test pad, unused at TM = 0: a 10 kohm path to 0.45 V stands for the tester
+VPAD tpads 0 0.45
+RPAD tpads tpad 10k
+
+XDUT vdd 0 vddd vref clk tm rst tpad bs erita_top
+
+* BS into a standard-cell input (sg13g2_inv_1 sizes) on VDDD
+XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
+
+.save v(bs) i(VDD) v(xdut.x1) v(xdut.v1) v(xdut.v2)
+.tran 5n 138.755u
+
+.control
+run
+meas tran idd_a avg i(VDD) from=10.5u to=138.5u
+meas tran x1_min_v min v(xdut.x1) from=10.5u to=138.5u
+meas tran x1_max_v max v(xdut.x1) from=10.5u to=138.5u
+meas tran v1_min_v min v(xdut.v1) from=10.5u to=138.5u
+meas tran v1_max_v max v(xdut.v1) from=10.5u to=138.5u
+meas tran v2_min_v min v(xdut.v2) from=10.5u to=138.5u
+meas tran v2_max_v max v(xdut.v2) from=10.5u to=138.5u
+let idd_ma = -1000*idd_a
+echo "idd_ma = $&idd_ma"
+wrdata bs.txt v(bs)
+.endc
+.end

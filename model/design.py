@@ -1,0 +1,21 @@
+"""Nominal design values of the modulator (architecture, "Principle and nominal numbers").
+
+These are the values the netlists use; the model reads the simulated ones where it can.
+"""
+T_CLK = 500e-9          # s, 2 MHz modulator clock
+VREF = 1.2              # V, reference from the bench (behind 1 kohm)
+VCM = VREF / 3.0        # V, ratiometric divider in erita_bias (DR-2)
+C_REF = 0.96e-12        # F, DAC1: Q_ref = C_ref*(VREF+VCM) = 1.536 pC
+C_INT1 = 3.2e-12        # F, >= 3*C_ref so one '1' moves V1 by < 0.5 V (DR-1)
+C_S2 = 0.5e-12          # F, V1 into the second integrator (V1 against VCM, phase 2)
+C_DAC2 = 0.47e-12       # F, DAC2, fires on D-bar and takes charge (DR-1)
+C_H = 0.12e-12          # F, fixed branch that centres V1 over mu = 0.25..0.85
+C_INT2 = 2.0e-12        # F
+OSR = 128               # sinc2 decimation N: a code every 64 us, 2N = 256 bits
+SETTLE_CLOCKS = 16      # clocks after RST before counting (DR-11)
+COUNTED_CLOCKS = 2 * OSR
+T_RST = 2e-6            # s, RST from the DC operating point (DR-11)
+NF = 1.018              # npn13G2 ideality at 25 C (architecture)
+LN8 = 2.0794415416798357
+K_B = 1.380649e-23
+Q_E = 1.602176634e-19
