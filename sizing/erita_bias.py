@@ -23,7 +23,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import erita_ota as ota  # noqa: E402  (table reader and the OTA's unit sizes)
 
-I_CORE = 4e-6         # each core branch and each output branch
+I_CORE = ota.I_REF    # each core branch and each output branch: one OTA finger's current
 K = 4                 # core width ratio
 L_CORE = 2.0          # long core devices: gm/gds > 200, mirror errors < 5 %
 GMID_P = 6.0          # core PMOS: strong enough inversion for the square law
@@ -61,21 +61,20 @@ def size(tables):
     d["core"] = dict(wp=wp, vsg1=vsg1, vsg2=vsg2, r=r, beta=beta, i_sq=i_sq,
                      wn=nm.width_um(L_CORE, GMID_N, I_CORE),
                      vgsn=nm.at_gmid(L_CORE, GMID_N, "vgs_v"))
-    # VBN: diode at the sinks' current density and L
-    n = odev["n"]
-    d["wvbn"] = n["w"] * I_CORE / n["i"]
-    # VBP: diode at the tail's current density and L
-    t = odev["t"]
-    d["wvbp"] = t["w"] * I_CORE / t["i"]
+    # Each reference is one finger of the OTA device it biases (sizing/erita_ota.py):
+    # VBN the sinks', VBP the tail's, and below the two cascodes'.
+    n, t = odev["n"], odev["t"]
+    d["wvbn"] = n["wf"]
+    d["wvbp"] = t["wf"]
     # VBNC = I R_nc + Vgs of a replica NMOS cascode (its density, L and body effect):
     # with a constant-gm core, I R tracks the sinks' saturation voltage over
     # temperature and corner (Vov = 2 I / gm, gm ~ 1/R), which a narrow diode does not.
     nc, pc = odev["nc"], odev["pc"]
-    d["wrnc"] = nc["w"] * I_CORE / nc["i"]
+    d["wrnc"] = nc["wf"]
     d["rnc"] = oest["vds_sink"] / I_CORE
     d["vbnc"] = nc["vgs"] + oest["vds_sink"]
     # VBPC = VDD - (I R_pc + Vsg of a replica PMOS cascode, bulk at its source)
-    d["wrpc"] = pc["w"] * I_CORE / pc["i"]
+    d["wrpc"] = pc["wf"]
     d["rpc"] = oest["vsd_top"] / I_CORE
     d["vbpc"] = pc["vgs"] + oest["vsd_top"]
     d["lrnc"] = res_length(d["rnc"], RSH_RPPD, RZ_RPPD, W_RB, DW_RPPD)
@@ -99,7 +98,7 @@ def write(d, odev, out, tables_dir):
         f".param bias_wp={f2(c['wp'])}u bias_lp={L_CORE:g}u",
         f".param bias_wn={f2(c['wn'])}u bias_ln={L_CORE:g}u",
         f".param bias_wr={W_R:g}u bias_lr={f2(d['lr'])}u",
-        f"* VBN diode at the OTA sinks' density; VBP diode at the OTA tail's density",
+        f"* VBN reference, VBP diode and the cascode replicas: one finger of the OTA device each, {I_CORE * 1e6:g} uA",
         f".param bias_wvbn={f2(d['wvbn'])}u bias_lvbn={odev['n']['l']:g}u",
         f".param bias_wvbp={f2(d['wvbp'])}u bias_lvbp={odev['t']['l']:g}u",
         f"* cascode gates: VBNC = I R_nc + Vgs(cascode replica) = {d['vbnc']:.2f} V, "

@@ -53,11 +53,15 @@ class Table:
             raise TableError(f"{path}: non-numeric entry")
         self.data = {c: data[:, i] for i, c in enumerate(COLUMNS)}
         self.lengths = sorted(set(self.data["l_um"]))
+        self.widths = sorted(set(self.data["w_um"]))
 
-    def _rows(self, l_um):
-        sel = np.isclose(self.data["l_um"], l_um)
+    def _rows(self, l_um, w_um=None):
+        """Rows at L = l_um and W = w_um (default: the widest tabulated)."""
+        w_um = self.widths[-1] if w_um is None else w_um
+        sel = np.isclose(self.data["l_um"], l_um) & np.isclose(self.data["w_um"], w_um)
         if not sel.any():
-            raise TableError(f"{self.path}: L = {l_um} um not tabulated ({self.lengths})")
+            raise TableError(f"{self.path}: L = {l_um} um, W = {w_um} um not tabulated "
+                             f"(L {self.lengths}, W {self.widths})")
         rows = {c: v[sel] for c, v in self.data.items()}
         order = np.argsort(rows["vgs_v"])
         return {c: v[order] for c, v in rows.items()}
@@ -85,13 +89,26 @@ class Table:
             raise TableError(f"{self.path}: {xcol} = {x} outside {xs[0]:.3g}..{xs[-1]:.3g}")
         return float(np.interp(x, xs, r[col]))
 
-    def at_vgs(self, l_um, vgs, col):
-        """Column `col` at |Vgs| = vgs."""
-        r = self._rows(l_um)
+    def at_vgs(self, l_um, vgs, col, w_um=None):
+        """Column `col` at |Vgs| = vgs (at W = w_um, default the widest)."""
+        r = self._rows(l_um, w_um)
         v = r["vgs_v"]
         if not (v[0] <= vgs <= v[-1]):
             raise TableError(f"{self.path}: |Vgs| = {vgs} outside {v[0]:.3g}..{v[-1]:.3g}")
         return float(np.interp(vgs, v, r[col]))
+
+    def width_at_vgs(self, l_um, vgs, i_a):
+        """Width that carries i_a at |Vgs| = vgs, with the current density
+        interpolated in 1/W between the tabulated widths (narrow-width effect);
+        outside them the nearest width's density is used."""
+        ws = self.widths
+        js = [self.at_vgs(l_um, vgs, "id_w_ua_um", w) for w in ws]
+        w = i_a * 1e6 / js[-1]
+        for _ in range(20):
+            x = min(max(1 / w, 1 / ws[-1]), 1 / ws[0])
+            j = float(np.interp(x, [1 / v for v in ws[::-1]], js[::-1]))
+            w = i_a * 1e6 / j
+        return w
 
     def width_um(self, l_um, gmid, i_a):
         """Width carrying i_a at gm/ID = gmid."""
@@ -116,16 +133,22 @@ LOADS = {
                  c_next=20e-15 + 50e-15),
 }
 C_DRAIN_UNIT = 60e-15    # OUT's own junction and overlap caps per unit (estimate)
+# Devices biased from erita_bias are built of unit fingers, each a copy of the bias
+# reference finger that carries I_REF: the HV NMOS carries ~40 % more per um at 1 um
+# than at 10 um, with a temperature dependence, so only equal fingers mirror truly.
+I_REF = 5e-6
 
 # device choices: (L um, gm/ID 1/V); the input's gm/ID is solved below
 CHOICE = {
     "t":  ("pmos", 1.0, 8.0),    # tail: plain current source, Vsd > 1.8 V
-    "n":  ("nmos", 1.0, 8.0),    # folding sinks: Vds ~0.3 V, long for output resistance
-    "nc": ("nmos", 0.6, 10.0),   # NMOS cascodes: fast folding-node pole
+    "n":  ("nmos", 2.0, 10.0),   # folding sinks: Vds ~0.3 V; long and moderate inversion
+                                 # for output resistance close to saturation
+    "nc": ("nmos", 1.0, 10.0),   # NMOS cascodes: gm/gds ~130, folding-node pole still far
     "p":  ("pmos", 1.0, 6.0),    # top mirror: low noise, Vsd ~0.38 V
     "pc": ("pmos", 0.5, 10.0),   # PMOS cascodes
 }
 L_IN = 0.5
+UNIT_FINGERS = ("t", "n", "nc", "pc")   # mirrored from a bias reference finger
 
 
 def loop_ugf(gm, c_in, load, mult):
@@ -159,11 +182,19 @@ def size(tables):
     for key, (kind, l, gmid) in CHOICE.items():
         i = {"t": I_TAIL, "n": I_TAIL / 2 + I_BRANCH, "nc": I_BRANCH,
              "p": I_BRANCH, "pc": I_BRANCH}[key]
-        dev[key] = dict(kind=kind, l=l, gmid=gmid, i=i, w=tables[kind].width_um(l, gmid, i))
+        t = tables[kind]
+        if key in UNIT_FINGERS:
+            # n fingers, each the bias reference's finger at the same |Vgs|
+            nf = round(i / I_REF)
+            wf = t.width_at_vgs(l, t.at_gmid(l, gmid, "vgs_v"), I_REF)
+            dev[key] = dict(kind=kind, l=l, gmid=gmid, i=i, w=round(wf, 2) * nf, ng=nf,
+                            wf=round(wf, 2))
+        else:
+            dev[key] = dict(kind=kind, l=l, gmid=gmid, i=i, w=t.width_um(l, gmid, i))
     for d in dev.values():
         t = tables[d["kind"]]
         d["w"] = round(d["w"], 2)
-        d["ng"] = fingers(d["w"])
+        d.setdefault("ng", fingers(d["w"]))
         d["vgs"] = t.at_gmid(d["l"], d["gmid"], "vgs_v")
         d["gm_gds"] = t.at_gmid(d["l"], d["gmid"], "gm_gds")
         d["ft_ghz"] = t.at_gmid(d["l"], d["gmid"], "ft_ghz")
@@ -196,7 +227,8 @@ def write(dev, est, out, tables_dir):
              f"{tables_dir}/sg13_hv_pmos.csv (make sizes); do not edit.",
              "* erita_ota unit (mult = 1): 100 uA, tail 50 uA, cascode branches 25 uA each.",
              "* Estimates from the tables (tt 27 C): "
-             f"DC gain {est['gain_db']:.0f} dB; loop unity gain "
+             f"DC gain {est['gain_db']:.0f} dB (device gm/gds at |Vds| 1.65 V; the sinks "
+             "at ~0.3 V give less, see the ota_ac benches); loop unity gain "
              f"OTA1 {est['ota1']['fu'] / 1e6:.0f} MHz (beta {est['ota1']['beta']:.2f}, "
              f"C_out {est['ota1']['c_out'] * 1e12:.2f} pF), "
              f"OTA2 {est['ota2']['fu'] / 1e6:.0f} MHz (beta {est['ota2']['beta']:.2f}, "

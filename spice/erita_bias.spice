@@ -3,7 +3,8 @@
 * rppd R in its source, NMOS mirror MN1/MN2): Vsg1 - Vsg2 = I R, so the PMOS
 * gm is 2 (1 - 1/sqrt(K)) / R at every temperature and corner; the OTAs' PMOS
 * input pairs keep their gm, hence the loop's unity gain. Four output branches
-* of bias_icore each give VBN, VBNC, VBP, VBPC. About 6 x 4 uA + start-up bleed.
+* of bias_icore (5 uA) each give VBN, VBNC, VBP, VBPC: 6 x bias_icore + start-up
+* bleed, 34 uA at tt 25 C; the current rises with temperature (constant gm).
 * VCM = VREF/3 from three matched rhigh units (>= 1.2 Mohm at every corner,
 * <= 1 uA from VREF), decoupled by a cmim: it feeds gates only (DR-2).
 * Sizes: spice/sizes/erita_bias.spice, written by sizing/erita_bias.py.

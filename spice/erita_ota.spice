@@ -7,17 +7,20 @@
 * VBP tail gate, VBN sink gate, VBNC / VBPC cascode gates. The load is the
 * integrator itself: no compensation capacitor (dominant pole at OUT).
 .subckt erita_ota VDD VSS INP INN OUT VBP VBPC VBNC VBN mult=1
-* tail: 50 uA per unit, gm/ID 8, L = 1 um (Vsd > 1.8 V at 3.0 V supply)
+* tail: 50 uA per unit, gm/ID 8, L = 1 um (Vsd > 1.8 V at 3.0 V supply), 10 fingers
 XM0 ntail VBP VDD VDD sg13_hv_pmos w={ota_wt*mult} l={ota_lt} ng={ota_ngt*mult}
 * input pair: gm/ID from the loop unity-gain target (DR-10), L = 0.5 um for
 * the smallest gate capacitance on X1; bulk to the common source (no body effect)
 XM1 nf1 INP ntail ntail sg13_hv_pmos w={ota_win*mult} l={ota_lin} ng={ota_ngin*mult}
 XM2 nf2 INN ntail ntail sg13_hv_pmos w={ota_win*mult} l={ota_lin} ng={ota_ngin*mult}
 * folding sinks: 50 uA (input 25 + branch 25, so slewing is tail-limited both
-* ways), gm/ID 8, L = 1 um; Vds ~0.3 V set by VBNC
+* ways), gm/ID 10, L = 2 um; Vds ~0.3 V set by VBNC. Tail, sinks and cascodes are
+* made of fingers equal to erita_bias's reference fingers (one per 5 uA): the HV
+* NMOS carries ~40 % more per um at 1 um than at 10 um, so only equal fingers mirror.
 XM3 nf1 VBN VSS VSS sg13_hv_nmos w={ota_wn*mult} l={ota_ln} ng={ota_ngn*mult}
 XM4 nf2 VBN VSS VSS sg13_hv_nmos w={ota_wn*mult} l={ota_ln} ng={ota_ngn*mult}
-* NMOS cascodes: gm/ID 10, L = 0.6 um, the folding-node pole far above the loop's unity gain
+* NMOS cascodes: gm/ID 10, L = 1 um (gm/gds ~130: the sinks' low ro near saturation
+* left 62 dB with L = 0.6 um); the folding-node pole stays far above the loop's unity gain
 XM5 nd VBNC nf1 VSS sg13_hv_nmos w={ota_wnc*mult} l={ota_lnc} ng={ota_ngnc*mult}
 XM6 OUT VBNC nf2 VSS sg13_hv_nmos w={ota_wnc*mult} l={ota_lnc} ng={ota_ngnc*mult}
 * top mirror, wide-swing: gates on the diode side's cascode drain (nd); gm/ID 6, L = 1 um
