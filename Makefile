@@ -29,8 +29,8 @@ tables: check-tools check-python
 	$(PYTHON) tools/make_tables.py
 
 sizes: check-python
-	$(PYTHON) sizing/erita_bias.py
 	$(PYTHON) sizing/erita_ota.py
+	$(PYTHON) sizing/erita_bias.py
 
 # One bench at one corner and temperature: signoff sim prints the density from the post script.
 sim: check-tools check-python

@@ -36,7 +36,7 @@ XST3 MT   TMXB VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
 * C_int1 = 3.2 pF >= 3*C_ref: one '1' moves V1 by 0.48 V at most (DR-1). Top plate on X1
 * (the sensitive node), bottom plate on the OTA output.
 XCI1  X1 V1 cap_cmim w=40u l=53.3u
-XOTA1 VDD VSS VCM X1 V1 VBP VBPC VBNC VBN erita_ota mult=1.5
+XOTA1 VDD VSS VCM X1 V1 VBP VBPC VBNC VBN erita_ota mult={ota_mult1}
 * DAC1: C_ref = 0.96 pF (Q_ref = C_ref*(VREF+VCM) = 1.54 pC), VREF on phase 1 when D,
 * rate-limited plate edges so X1 stays within 0.15 V of VCM (DR-3)
 XDAC1 VDDL VSS VREF X1 P1 P1B P2 P2B P1E P2E D cw=20u cl=32u ph=1 slow=1 erita_dac
@@ -45,7 +45,7 @@ XRS1  X1 RSTX V1 VSS sg13_hv_nmos w=1u l=0.6u
 
 * ---- second integrator ----------------------------------------------------------
 XCI2  X2 V2 cap_cmim w=40u l=33.3u
-XOTA2 VDD VSS VCM X2 V2 VBP VBPC VBNC VBN erita_ota mult=1
+XOTA2 VDD VSS VCM X2 V2 VBP VBPC VBNC VBN erita_ota mult={ota_mult2}
 * C_s2 = 0.5 pF: V1 on phase 2 gives C_s2*(V1-VCM) to X2
 XCS2  VDDL VSS V1 X2 P1 P1B P2 P2B P1E P2E VDDL cw=16u cl=20.83u ph=2 slow=0 erita_dac
 * DAC2 = 0.47 pF on D-bar, VREF on phase 1: takes C_dac2*(VREF+VCM) (DR-1)
