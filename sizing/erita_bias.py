@@ -37,7 +37,11 @@ W_RB = 0.5            # cascode-gate rppd width (um)
 # (TC1 -2300 ppm/K): 2.1 Mohm at typical.
 R_DIV_UNIT = 700e3
 W_DIV = 0.5
-C_VCM_PF = 3.0        # VCM decoupling cmim (1.5 fF/um2)
+C_VCM_PF = 6.0        # VCM decoupling cmim (1.5 fF/um2). OTA1's input pair kicks VCM through
+                      # its gate capacitance on every DAC1 step; the divider (~0.5 Mohm) leaks
+                      # part of that charge, so VCM is left offset by ~ Q T_edge / (R C^2) and
+                      # recovers with R C ~ 1-3 us. At 3 pF the offset held V1 outside 1e-4 of
+                      # its step until 84 ns (ff 125 C, ota1_settle); 6 pF cuts it four times.
 
 
 def res_length(r, rsh, rz, w, dw):

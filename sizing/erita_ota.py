@@ -143,7 +143,10 @@ CHOICE = {
     "t":  ("pmos", 1.0, 8.0),    # tail: plain current source, Vsd > 1.8 V
     "n":  ("nmos", 2.0, 10.0),   # folding sinks: Vds ~0.3 V; long and moderate inversion
                                  # for output resistance close to saturation
-    "nc": ("nmos", 1.0, 10.0),   # NMOS cascodes: gm/gds ~130, folding-node pole still far
+    "nc": ("nmos", 1.0, 16.0),   # NMOS cascodes: moderate inversion for a low saturation
+                                 # voltage (output swing); at gm/ID 10 the gain fell 6 dB at
+                                 # V1 = 0.59 V (ss -40 C) and 0.90 V (ff 125 C), at 16 at 0.47
+                                 # and 0.74 V; gm/gds ~140, folding-node pole still far
     "p":  ("pmos", 1.0, 6.0),    # top mirror: low noise, Vsd ~0.38 V
     "pc": ("pmos", 0.5, 10.0),   # PMOS cascodes
 }

@@ -59,6 +59,8 @@ XC4 VDD VBPC cap_cmim w=18.26u l=18.26u
 XRD1 VREF nd1 VSS rhigh w={bias_wdiv} l={bias_ldiv} b=0
 XRD2 nd1 VCM VSS rhigh w={bias_wdiv} l={bias_ldiv} b=0
 XRD3 VCM VSS VSS rhigh w={bias_wdiv} l={bias_ldiv} b=0
+* 6 pF: OTA1's input pair kicks VCM on each DAC1 step and the divider leaks part of that
+* charge; the offset left (~ 1/C^2) held V1 outside 1e-4 until 84 ns with 3 pF (ff 125 C)
 XCD VCM VSS cap_cmim w={bias_wc} l={bias_wc}
 * estimated wire loads
 XCw1 nbp VSS cparasitic c=5f

@@ -1,6 +1,11 @@
 * erita_ota: single-ended PMOS-input folded-cascode integrator OTA, HV devices.
-* Inputs at VCM = 0.4 V (INP = VCM, INN = the integrator's virtual ground); output
-* 0.5 V to VDD-0.6 V. One unit (mult = 1) draws 100 uA: tail 50 uA, two cascode
+* Inputs at VCM = 0.4 V (INP = VCM, INN = the integrator's virtual ground). Output range
+* (DC gain within 6 dB of its value at 1.45 V; OTA1 DC sweeps): 0.47 to 2.48 V at ss 3.0 V
+* -40 C, 0.68 to 2.20 V at ss 3.0 V 125 C, 0.56 V to VDD-0.73 V at tt 25 C, 0.74 V to
+* VDD-0.97 V at ff 125 C. It shrinks with temperature: VBNC and VBPC track the constant-gm
+* bias current, which rises with it, and so do the cascodes' saturation voltages. In the
+* loop V1 stays within 0.73..2.10 V (model, mu 0.25..0.85), and mu is highest hot, where
+* V1 sits lowest. One unit (mult = 1) draws 100 uA: tail 50 uA, two cascode
 * branches of 25 uA; every width and finger count scales by mult (OTA1 mult =
 * ota_mult1, OTA2 mult = ota_mult2). Sizes: spice/sizes/erita_ota.spice, written
 * by sizing/erita_ota.py from the gm/ID tables. Bias voltages from erita_bias:
@@ -19,8 +24,11 @@ XM2 nf2 INN ntail ntail sg13_hv_pmos w={ota_win*mult} l={ota_lin} ng={ota_ngin*m
 * NMOS carries ~40 % more per um at 1 um than at 10 um, so only equal fingers mirror.
 XM3 nf1 VBN VSS VSS sg13_hv_nmos w={ota_wn*mult} l={ota_ln} ng={ota_ngn*mult}
 XM4 nf2 VBN VSS VSS sg13_hv_nmos w={ota_wn*mult} l={ota_ln} ng={ota_ngn*mult}
-* NMOS cascodes: gm/ID 10, L = 1 um (gm/gds ~130: the sinks' low ro near saturation
-* left 62 dB with L = 0.6 um); the folding-node pole stays far above the loop's unity gain
+* NMOS cascodes: gm/ID 16, L = 1 um. Moderate inversion keeps their saturation voltage low
+* (output swing): at gm/ID 10 the gain fell 6 dB at OUT = 0.59 V (ss -40 C) and 0.90 V
+* (ff 125 C), at 16 at 0.47 and 0.74 V. L = 1 um for gm/gds ~140 (the sinks' low ro near
+* saturation left 62 dB with L = 0.6 um); the folding-node pole stays far above the loop's
+* unity gain (phase margin 72 deg in the circuit at tt)
 XM5 nd VBNC nf1 VSS sg13_hv_nmos w={ota_wnc*mult} l={ota_lnc} ng={ota_ngnc*mult}
 XM6 OUT VBNC nf2 VSS sg13_hv_nmos w={ota_wnc*mult} l={ota_lnc} ng={ota_ngnc*mult}
 * top mirror, wide-swing: gates on the diode side's cascode drain (nd); gm/ID 6, L = 1 um

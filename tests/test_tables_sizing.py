@@ -106,3 +106,15 @@ def test_make_tables_fails_without_ngspice(monkeypatch, tmp_path):
     with pytest.raises(make_tables.TableError, match="ngspice"):
         make_tables.kit_paths()
     assert make_tables.main(["--out", str(tmp_path / "t"), "--work", str(tmp_path / "w")]) == 1
+
+
+def test_bias_replicas_are_one_finger_of_the_ota_devices():
+    # VBNC, VBPC, VBN and VBP hold their OTA devices at the design point only while each
+    # reference is one finger of the device it biases (the NMOS cascodes' finger grew with
+    # their gm/ID 16 for output swing; the replica must follow)
+    tables = erita_ota.load_tables(os.path.join(ROOT, "tables"))
+    dev, _ = erita_ota.size(tables)
+    b, _ = erita_bias.size(tables)
+    for key, ref in (("nc", "wrnc"), ("pc", "wrpc"), ("n", "wvbn"), ("t", "wvbp")):
+        assert b[ref] == pytest.approx(dev[key]["w"] / dev[key]["ng"], rel=0.01)
+    assert dev["nc"]["gmid"] >= 14.0
