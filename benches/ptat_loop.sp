@@ -1,0 +1,86 @@
+ptat_loop: erita_ptat feedback loop, broken for AC at MF's gate (Middlebrook), DC loop closed
+* The loop is cut at the cell's series gate resistor RG (OUTB -> GF). Both of Middlebrook's
+* injections are made with current sources on the cell's own nets, so no element of the cell
+* changes and the DC loop stays closed:
+*  - voltage injection: a series source vz in RG is, by Norton, a current vz/RG taken from OUTB
+*    and given to GF (IVZ); Tv = -v(return side)/v(GF) = vz/v(GF) - 1;
+*  - current injection: iz into GF (IIZ); Ti = i(into RG)/i(into MF's gate).
+* T = (Tv*Ti - 1)/(Tv + Ti + 2). RG is measured in place first: at DC a test current into GF can
+* only return through RG (a MOS gate takes none), so RG = dV/dI exactly, at this corner and temp.
+* Prints loop_gain_db (at 0.01 Hz), ugf_khz and pm_deg. It prints pm_deg = 0 when the loop gain
+* never crosses unity, when the loop is not negative feedback at low frequency, or when the DC
+* point is not within 20 % of I_T = 3*nf*(kT/q)*ln(8)/R(T) (R from a replica rppd, as ptat_line).
+
+VP  vp 0 dc {vdd}
+VN  vn 0 dc 0.45
+XDUT vp vn 0 erita_ptat
+IVZ xdut.outb xdut.gf dc 0 ac 0
+IIZ 0 xdut.gf dc 0 ac 0
+
+* replica of the cell's R (same w, l), 0.5 uA test current (the cell's own ~54 mV drop)
+IRR 0 rr dc 0.5u
+XRR rr 0 0 rppd w=2u l=836u b=0
+* absolute temperature of the run, for the design value
+BTK tk 0 v=temper+273.15
+
+* Initial guess for the DC solver only (the wanted state, a few 0.1 V out at the corners); the
+* solution itself is checked against the design value.
+.nodeset v(xdut.vb)=1.1 v(xdut.vc)=2.0 v(xdut.c1)=1.1 v(xdut.c8)=1.1 v(xdut.e8)=0.5
++ v(xdut.ga)={vdd-0.77} v(xdut.outb)={vdd-0.75} v(xdut.gf)={vdd-0.75} v(xdut.sa)={vdd-0.16}
++ v(xdut.sb)={vdd-0.16}
+
+.control
+* RG in place, from two DC points
+op
+set p_op0 = $curplot
+let va0 = v(xdut.gf) - v(xdut.outb)
+let i_design = 3*1.018*8.617333e-5*v(tk)*ln(8)/(v(rr)/0.5e-6)
+let state_err = abs(i(vn)/i_design - 1)
+alter @iiz[dc] = 100e-9
+op
+set p_op1 = $curplot
+let rg = (v(xdut.gf) - v(xdut.outb) - {$p_op0}.va0)/100e-9
+alter @iiz[dc] = 0
+print rg
+* voltage injection, vz = rg * 1 A
+alter @ivz[acmag] = 1
+ac dec 40 0.01 1e9
+set p_acv = $curplot
+let vgf_v = v(xdut.gf)
+alter @ivz[acmag] = 0
+* current injection, iz = 1 A
+alter @iiz[acmag] = 1
+ac dec 40 0.01 1e9
+let irg = (v(xdut.gf) - v(xdut.outb))/{$p_op1}.rg
+let igate = 1 - irg
+let ti = irg/igate
+let tv = {$p_op1}.rg/{$p_acv}.vgf_v - 1
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+let loop_gain_db = tdb[0]
+let ph_low = tph[0]
+print loop_gain_db
+let serr = {$p_op0}.state_err
+let ugf = -1
+meas ac ugf when tdb=0 fall=1
+if ugf > 0
+  meas ac phu find tph at=ugf
+  let ugf_khz = ugf/1e3
+  let pm_deg = 180 + phu
+  print ugf_khz
+else
+  echo "ptat_loop: the loop gain never crosses unity"
+  let pm_deg = 0
+end
+if abs(ph_low) > 90
+  echo "ptat_loop: the loop is not negative feedback at low frequency"
+  let pm_deg = 0
+end
+if serr > 0.2
+  echo "ptat_loop: the operating point is more than 20 % from the design value"
+  let pm_deg = 0
+end
+print pm_deg
+.endc
+.end

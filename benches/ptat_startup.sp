@@ -1,0 +1,54 @@
+ptat_startup: erita_ptat current 20 us after a 1 us supply ramp, against its intended value
+* VP ramps 0 -> vdd in 1 us through ~10 ohm (kit rppd); VN is held at 0.45 V; the cell's current
+* is taken at VN. final is not the end of this transient: it is the DC operating point at vdd
+* (a separate DC run), itself checked against the design value
+*   I_T = 3*nf*(kT/q)*ln(8)/R(T), nf = 1.018,
+* with R(T) measured on a replica rppd of the cell's R (same w, l) at this corner and temperature.
+* A DC point more than 10 % from it (the cell or the op in the wrong state) prints err_pct = 100.
+* err_pct = 100*|I(21 us) - final|/final.
+
+VSUP vs 0 dc {vdd} pwl(0 0 1u {vdd})
+XRS  vs vp 0 rppd w=20u l=0.7u b=0
+VN   vn 0 dc 0.45
+XDUT vp vn 0 erita_ptat
+
+* replica of the cell's R (same w, l), 0.5 uA test current (the cell's own ~54 mV drop)
+IRR 0 rr dc 0.5u
+XRR rr 0 0 rppd w=2u l=836u b=0
+* absolute temperature of the run, for the design value
+BTK tk 0 v=temper+273.15
+
+.csparam vddv={vdd}
+
+.control
+* intended operating point at vdd: a DC sweep of the supply from 0 V, each point starting from
+* the last (the start-up path followed in DC), read at vdd
+dc vsup 0 $&vddv 0.02
+let nl = length(v(vs)) - 1
+let v_end = v(vs)[nl]
+let rrep = v(rr)[nl]/0.5e-6
+let i_design = 3*1.018*8.617333e-5*v(tk)[nl]*ln(8)/rrep
+let i_final = i(vn)[nl]
+let dc_err = abs(i_final/i_design - 1)
+if abs(v_end - vddv) > 1e-6
+  let dc_err = 1
+end
+let i_final_ua = i_final*1e6
+let i_design_ua = i_design*1e6
+set p_op = $curplot
+print i_final_ua i_design_ua
+* start-up from zero supply
+save i(vn) v(vp)
+tran 20n 21u 0 50n
+meas tran i21 find i(vn) at=21u
+let ifin = {$p_op}.i_final
+let dcerr = {$p_op}.dc_err
+let err = 100*abs(i21 - ifin)/ifin
+if dcerr > 0.1
+  echo "ptat_startup: the DC point is more than 10 % from the design value"
+  let err = 100
+end
+let err_pct = err
+print err_pct
+.endc
+.end

@@ -1,0 +1,97 @@
+* erita_ptat: two-terminal PTAT current cell (the AD590 principle), IHP SG13G2.
+*
+* I_T = 3*I_b, I_b = nf*(kT/q)*ln(8)/R: Q1 (1 unit) and Q8 (8 units) run at equal collector
+* currents, set by the PMOS quad; their Vbe difference (54.4 mV at 25 C, nf = 1.018) lies across R.
+* QS, a unit diode at Q1's Vbe, carries a third I_b and takes every current that is not in the
+* core (MF, base currents, start-up), so the terminal current stays 3*I_b (Timko, "A Two-Terminal
+* IC Temperature Transducer", section III, the role of diode Q10).
+*
+* Loop: VB up -> Q1's current rises more than degenerated Q8's -> OUTB rises -> MF (gate OUTB)
+* cuts its current into VC/ND/VB -> VB down: negative feedback, one high-impedance node (OUTB),
+* compensated there by CC to VP (OUTB sits a Vsg below VP, so CC holds MF's gate drive when VP or
+* VN move). Every internal node but OUTB, GF, the quad's and the start-up leg's rides on VB, a Vbe
+* above VN. VSS is substrate only (npn substrate, NMOS bulk): only junction leakage reaches it.
+* Start-up: a long PMOS leg (gate VB) always feeds 63-200 nA into VC, through ND into VB and QS.
+*
+* Nodes: GA quad gate = branch A drain; SA, SB self-cascode mid nodes; OUTB branch B drain (gain
+* node); GF MF gate; C1, C8 npn collectors; E8 Q8's joined emitters; VB npn bases; VC cascode gate;
+* S1 inside the start-up leg.
+
+.subckt erita_ptat VP VN VSS
+
+* ---- PTAT core: nine unit npn13G2 (1 in the centre of a 3x3 array), separate instances so that
+* ---- mismatch is drawn per device. selft=0: 0.4 uW per device heats it by ~5 mK, and the model's
+* ---- self-heating node stalls at zero current (start-up) and cold.
+XQ1  C1 VB VN VSS npn13G2 Nx=1 selft=0
+XQ8A C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8B C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8C C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8D C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8E C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8F C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8G C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8H C8 VB E8 VSS npn13G2 Nx=1 selft=0
+* R: 54.4 mV / 0.5 uA = 109 kohm of rppd (TC1 170 ppm/K, partly cancelling nf's +150 ppm/K).
+* w = 2 um keeps its mismatch and edge error small; 418 squares.
+XR   E8 VN VSS rppd w=2u l=836u b=0
+
+* ---- Summing diode: a unit npn at Q1's Vbe carries I_b and every non-core current.
+XQS  VB VB VN VSS npn13G2 Nx=1 selft=0
+
+* ---- HV NMOS cascodes: gate VC = VB + Vgs(ND); ND has NA's size and carries MF's and the start-up
+* ---- leg's current (~I_b), so C1 and C8 sit 0-5 mV above VB: Vcb ~ 0 and equal for Q1 and Q8
+* ---- (Early effect matched), Vce = Vbe <= 0.75 V at any supply and temperature.
+* ---- W/L = 4/2: near weak inversion at 0.5 uA (Vgs ~ 0.9-1.0 V with the body at VSS), L = 2 um
+* ---- for output resistance; their drains keep > 0.8 V of Vds at 3.0 V, -40 C.
+XNA  GA   VC C1 VSS sg13_hv_nmos w=4u l=2u ng=1
+XNB  OUTB VC C8 VSS sg13_hv_nmos w=4u l=2u ng=1
+
+* ---- PMOS quad, self-cascoded, all four gates on GA (branch A is the diode side).
+* ---- Upper 12/6: 72 um2 for matching and flicker noise, moderate inversion (gm/Id ~ 12);
+* ---- W/L = 2 keeps Vsg at 0.86 V at ss, -40 C, 0.36 uA (budget 0.9 V) and 0.64 V at ff, 125 C.
+* ---- Lower 24/0.5 (W/L 48, 24 times the upper's): holds the upper device at Vsd 0.13-0.21 V
+* ---- (ss -40 C to ff 125 C) and cascodes it. Drawn ABBA, n-well at VP.
+* ---- The quad's gate capacitance (0.45 pF) against its gm (6 uS) is the loop's second pole, ~2 MHz.
+XMA1 SA   GA VP VP sg13_hv_pmos w=12u l=6u ng=1
+XMA2 GA   GA SA VP sg13_hv_pmos w=24u l=0.5u ng=2
+XMB1 SB   GA VP VP sg13_hv_pmos w=12u l=6u ng=1
+XMB2 OUTB GA SB VP sg13_hv_pmos w=24u l=0.5u ng=2
+
+* ---- Gain stage: MF (gate OUTB) feeds the diode ND, whose source is VB: VC = VB + Vgs(ND).
+* MF 4/2: moderate inversion at 0.24-0.6 uA; its Vsg (0.61-0.83 V) sits 20-50 mV below the quad's,
+* so branch B's drain sits near branch A's (the self-cascode makes the rest negligible).
+* RG: series gate resistor, the loop's probe point: ptat_loop injects across it (its current is
+* known from RG, so no ideal element is drawn); RG*Cgs(MF) puts its pole near 1 GHz.
+XRG  OUTB GF VSS rppd w=1u l=20u b=0
+XMF  VC   GF VP VP sg13_hv_pmos w=4u l=2u ng=1
+XND  VC   VC VB VSS sg13_hv_nmos w=4u l=2u ng=1
+
+* ---- Compensation: dominant pole at OUTB, 1.44 pF to VP: unity gain at 0.32-0.44 MHz, well below
+* ---- the quad's pole (and the right-half-plane zero that Q8's direct path puts near it): 68.8-73.6
+* ---- deg of phase margin over corners and -40..125 C. A smaller CC slews faster at start-up but
+* ---- loses phase quickly (1 pF: 60 deg at ff, 125 C). Referred to VP, so a kick on VN does not
+* ---- reach MF's gate drive.
+XCC  VP OUTB cap_cmim w=31u l=31u
+
+* ---- Start-up leg: always on, from VP into VC, through ND into VB and QS. The loop takes its
+* ---- current out of MF's, so it adds no error while it stays below I_b.
+* Two 0.3/50 HV PMOS in series (0.3/100), gate at VB: 63-200 nA over corners, 3.0-3.6 V and
+* -40..125 C (Vsg = VP - VB, 1.8-2.7 V), at most 45 % of I_b (fast, -40 C, 3.6 V), so MF keeps
+* >= 0.24 uA. |Vgs| stays below 3.3 V even when VN is kicked low. Into VC rather than VB: the leg
+* biases the cascodes before the loop runs, so the npn collectors do not hang in saturation.
+* Start-up time is set by CC slewing at the core's start-up currents (I(Q8) - I(Q1)), which scale
+* with this leg: 1 % in 12.8 us after a 1 us ramp at ss, 3.0 V, -40 C; shorter legs (less than
+* 0.3/100) would push the leg towards I_b at ff, -40 C, 3.6 V. Its own RC delay is ~1 us.
+XMS1 S1 VB VP VP sg13_hv_pmos w=0.3u l=50u ng=1
+XMS2 VC VB S1 VP sg13_hv_pmos w=0.3u l=50u ng=1
+
+* ---- Estimated wire loads (dropped once drawn).
+XCP1 VB   VSS cparasitic c=5f
+XCP2 VC   VSS cparasitic c=3f
+XCP3 GA   VSS cparasitic c=5f
+XCP4 OUTB VSS cparasitic c=3f
+XCP5 C1   VSS cparasitic c=2f
+XCP6 C8   VSS cparasitic c=3f
+XCP7 E8   VSS cparasitic c=5f
+
+.ends erita_ptat
