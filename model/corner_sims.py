@@ -9,9 +9,29 @@ import re
 
 import numpy as np
 
-from . import design, spice
+from . import charge_balance, design, spice
 
 TOP = spice.ROOT / "spice" / "erita_top.spice"
+PTAT = spice.ROOT / "spice" / "erita_ptat.spice"
+STATE_TOL = 0.35    # wider than the cell's mismatch spread (sigma ~6 %, untrimmed gain); off is -90 %
+
+# Initial guess for the DC solver only (the cell's wanted state, from its own benches); every
+# solution is then checked against the design value with R measured on a replica.
+NODESET = (".nodeset v(xcell.vb)=1.1 v(xcell.vc)=2.0 v(xcell.c1)=1.1 v(xcell.c8)=1.1 "
+           "v(xcell.e8)=0.5 v(xcell.ga)={vdd-0.77} v(xcell.outb)={vdd-0.75} "
+           "v(xcell.gf)={vdd-0.75} v(xcell.sa)={vdd-0.16} v(xcell.sb)={vdd-0.16}")
+
+
+def cell_r_size(path=PTAT):
+    """(w, l) in um of the cell's PTAT resistor XR (rppd), read from erita_ptat."""
+    m = re.search(r"^XR\s+\S+\s+\S+\s+\S+\s+rppd\b.*$", path.read_text(), re.M | re.I)
+    if not m:
+        raise spice.SimError(f"no rppd XR in {path}")
+    w = re.search(r"\bw=([\d.]+)u\b", m.group(0))
+    l = re.search(r"\bl=([\d.]+)u\b", m.group(0))
+    if not (w and l):
+        raise spice.SimError(f"XR has no w=..u l=..u: {m.group(0)}")
+    return float(w.group(1)), float(l.group(1))
 
 
 def dac1_size(top_path=TOP):
@@ -31,8 +51,13 @@ def dac1_size(top_path=TOP):
 def body(temps, vdd_expr="{vdd}", vn=design.VCM):
     """Deck body: I_T and C_ref at each temperature, printed as it_<k> and cref_<k>."""
     w, l = dac1_size()
+    rw, rl = cell_r_size()
     lines = [
         f"XCELL vp vn 0 erita_ptat",
+        # replica of the cell's R with its own ~0.5 uA, for the design value I_T(T)
+        "IRR 0 rr dc 0.5u",
+        f"XRR rr 0 0 rppd w={rw:g}u l={rl:g}u b=0",
+        NODESET,
         f"VP vp 0 {vdd_expr}",
         f"VN vn 0 {vn:g}",
         f"XCREF ct 0 cap_cmim w={w:g}u l={l:g}u",
@@ -43,6 +68,7 @@ def body(temps, vdd_expr="{vdd}", vn=design.VCM):
         lines += [f"option temp={t:g}", "op",
                   # current into VN flows out of the cell: I_T = i(VN) (into the source's + node)
                   f"let it_{k} = i(VN)", f'echo "it_{k} = $&it_{k}"',
+                  f"let rr_{k} = v(rr)/0.5e-6", f'echo "rr_{k} = $&rr_{k}"',
                   "ac lin 1 1e6 1e6",
                   f"let cref_{k} = mag(i(VCT))/(2*pi*1e6)", f'echo "cref_{k} = $&cref_{k}"']
     lines.append(".endc")
@@ -58,6 +84,17 @@ def run(env, folder, temps, name="corner_sims"):
     figs = spice.figures(spice.run(deck, folder, name, timeout_s=600))
     it = np.array(spice.need(figs, *[f"it_{k}" for k in range(len(temps))]))
     cref = np.array(spice.need(figs, *[f"cref_{k}" for k in range(len(temps))]))
-    if np.any(it <= 0):
-        raise spice.SimError(f"cell current not positive: {it}")
+    rr = np.array(spice.need(figs, *[f"rr_{k}" for k in range(len(temps))]))
+    check_state(temps, it, rr)
     return it, cref
+
+
+def check_state(temps, it, r_ohm, tol=STATE_TOL):
+    """Every I_T within tol of 3*nf*(kT/q)*ln8/R(T): a cell stuck off or latched fails."""
+    design_i = np.array([charge_balance.ptat_design_current(t, r) for t, r in zip(temps, r_ohm)])
+    rel = np.asarray(it) / design_i - 1.0
+    bad = np.where(~(np.abs(rel) <= tol))[0]
+    if bad.size:
+        k = bad[0]
+        raise spice.SimError(f"cell current {it[k]:.4g} A at {temps[k]:g} C is {100 * rel[k]:+.1f} % "
+                             f"from its design value {design_i[k]:.4g} A: not the wanted state")

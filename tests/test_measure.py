@@ -158,3 +158,31 @@ def test_loop_swings_inside_the_otas_window():
 def test_loop_bad_mu_fails():
     with pytest.raises(ValueError):
         loop.run(1.2)
+
+
+# ---- the cell's state check of the corner simulations ----------------------------
+from model import corner_sims
+
+
+def test_state_check_passes_the_design_value_and_fails_off_or_high():
+    temps = [-40.0, 25.0, 125.0]
+    r = [108e3, 110e3, 112e3]
+    good = [charge_balance.ptat_design_current(t, x) for t, x in zip(temps, r)]
+    corner_sims.check_state(temps, good, r)
+    off = list(good); off[1] = 0.1e-6                    # start-up leg only
+    with pytest.raises(spice.SimError):
+        corner_sims.check_state(temps, off, r)
+    high = list(good); high[2] = 2.0 * good[2]           # a factor of 2
+    with pytest.raises(spice.SimError):
+        corner_sims.check_state(temps, high, r)
+    with pytest.raises(spice.SimError):
+        corner_sims.check_state(temps, [float("nan")] * 3, r)
+
+
+def test_sizes_read_from_the_netlists():
+    w, l = corner_sims.dac1_size()
+    assert 1.5e-15 * w * l == pytest.approx(0.96e-12, rel=0.01)     # C_ref of the architecture
+    rw, rl = corner_sims.cell_r_size()
+    assert 260.0 * rl / rw == pytest.approx(108e3, rel=0.05)        # ~109 kohm of rppd
+    with pytest.raises(spice.SimError):
+        corner_sims.dac1_size(CASES / "bs_garbled.txt")
