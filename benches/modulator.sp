@@ -31,6 +31,14 @@ XDUT vdd 0 vddd vref clk tm rst tpad bs erita_top
 XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 
+* Initial guess for the DC point only (the cell's wanted state and the virtual grounds). The
+* whole circuit's DC point often ends in ngspice's transient operating point; RST holds the
+* register cleared and the integrators shorted, so the start is defined either way.
+.nodeset v(xdut.xptat.vb)=1.05 v(xdut.xptat.vc)=1.95 v(xdut.xptat.c1)=1.05 v(xdut.xptat.c8)=1.05
++ v(xdut.xptat.e8)=0.45 v(xdut.xptat.ga)={vdd-0.77} v(xdut.xptat.outb)={vdd-0.75}
++ v(xdut.xptat.sa)={vdd-0.16} v(xdut.xptat.sb)={vdd-0.16} v(xdut.x1)=0.4 v(xdut.v1)=0.4
++ v(xdut.x2)=0.4 v(xdut.v2)=0.4 v(xdut.vcm)=0.4 v(xdut.vnc)=0.4
+
 .save v(bs) i(VDD) v(xdut.x1) v(xdut.v1) v(xdut.v2)
 .tran 5n 138.755u
 

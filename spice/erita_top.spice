@@ -39,19 +39,20 @@ XCI1  X1 V1 cap_cmim w=40u l=53.3u
 XOTA1 VDD VSS VCM X1 V1 VBP VBPC VBNC VBN erita_ota mult={ota_mult1}
 * DAC1: C_ref = 0.96 pF (Q_ref = C_ref*(VREF+VCM) = 1.54 pC), VREF on phase 1 when D,
 * rate-limited plate edges so X1 stays within 0.15 V of VCM (DR-3)
-XDAC1 VDDL VSS VREF X1 P1 P1B P2 P2B P1E P2E D cw=20u cl=32u ph=1 slow=1 erita_dac
+XDAC1 VDDL VSS VREF X1 P1 P1B P2 P2B P1E P2E D erita_dac cw=20u cl=32u ph=1 slow=1
 * reset: shorts C_int1 under RST (DR-5); 1 um/0.6 um: X1 at 0.4 V, VDDL gate drive
 XRS1  X1 RSTX V1 VSS sg13_hv_nmos w=1u l=0.6u
 
 * ---- second integrator ----------------------------------------------------------
 XCI2  X2 V2 cap_cmim w=40u l=33.3u
 XOTA2 VDD VSS VCM X2 V2 VBP VBPC VBNC VBN erita_ota mult={ota_mult2}
-* C_s2 = 0.5 pF: V1 on phase 2 gives C_s2*(V1-VCM) to X2
-XCS2  VDDL VSS V1 X2 P1 P1B P2 P2B P1E P2E VDDL cw=16u cl=20.83u ph=2 slow=0 erita_dac
+* C_s2 = 0.5 pF: V1 on phase 2 gives C_s2*(V1-VCM) to X2. The branch's sign is set by its
+* phase wiring: P1 and P2 (with their complements) swap places; P1E and P2E never do.
+XCS2  VDDL VSS V1 X2 P2 P2B P1 P1B P1E P2E VDDL erita_dac cw=16u cl=20.83u ph=2 slow=0
 * DAC2 = 0.47 pF on D-bar, VREF on phase 1: takes C_dac2*(VREF+VCM) (DR-1)
-XDAC2 VDDL VSS VREF X2 P1 P1B P2 P2B P1E P2E DB cw=16u cl=19.58u ph=1 slow=0 erita_dac
+XDAC2 VDDL VSS VREF X2 P1 P1B P2 P2B P1E P2E DB erita_dac cw=16u cl=19.58u ph=1 slow=0
 * DACB = 0.12 pF every clock: centres V1 in 0.7..2.1 V over mu = 0.25..0.85 (model/loop.py)
-XDACB VDDL VSS VREF X2 P1 P1B P2 P2B P1E P2E VDDL cw=8u cl=10u ph=1 slow=0 erita_dac
+XDACB VDDL VSS VREF X2 P1 P1B P2 P2B P1E P2E VDDL erita_dac cw=8u cl=10u ph=1 slow=0
 XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
 
 * ---- comparator -------------------------------------------------------------------
