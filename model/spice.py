@@ -62,32 +62,40 @@ def bench_body(deck_path):
     return "\n".join(l for l in lines if l.strip().lower() != ".end")
 
 
-def start(deck_text, folder, name):
-    """Write the deck and start ngspice in batch mode; returns the process and log path."""
+def start(deck_text, folder, name, cmd=("ngspice", "-b")):
+    """Write the deck and start ngspice in batch mode; returns the process.
+
+    Its standard output goes to NAME.log and its standard error to NAME.err: ngspice writes
+    notes such as "Starting dynamic gmin stepping" to standard error, and one file for both
+    would let such a note split a figure's line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    err = folder / f"{name}.err"
     deck.write_text(deck_text)
-    fh = open(log, "w")
-    proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
-                            stderr=subprocess.STDOUT)
-    proc._erita_log = (fh, log)
+    fh, fe = open(log, "w"), open(err, "w")
+    proc = subprocess.Popen([*cmd, deck.name], cwd=folder, stdout=fh, stderr=fe)
+    proc._erita_log = (fh, fe, log, err)
     return proc
 
 
 def finish(proc, timeout_s):
-    """Wait for ngspice; a time-out, a non-zero exit or an error line raises."""
-    fh, log = proc._erita_log
+    """Wait for ngspice; a time-out, a non-zero exit or an error line in either stream raises.
+    Returns the standard output, where the figures are."""
+    fh, fe, log, err = proc._erita_log
     try:
         rc = proc.wait(timeout=timeout_s)
     except subprocess.TimeoutExpired:
         proc.kill()
         proc.wait()
         fh.close()
+        fe.close()
         raise SimError(f"ngspice timed out after {timeout_s} s: {log}")
     fh.close()
+    fe.close()
     text = log.read_text(errors="replace")
+    check_log(err.read_text(errors="replace"), str(err), rc)
     check_log(text, str(log), rc)
     return text
 
@@ -100,8 +108,8 @@ def check_log(text, where="ngspice", rc=0):
         raise SimError(f"{where}: " + bad[0].strip())
 
 
-def run(deck_text, folder, name, timeout_s=600):
-    return finish(start(deck_text, folder, name), timeout_s)
+def run(deck_text, folder, name, timeout_s=600, cmd=("ngspice", "-b")):
+    return finish(start(deck_text, folder, name, cmd), timeout_s)
 
 
 def figures(text):

@@ -108,6 +108,22 @@ def test_error_lines_fail():
     spice.check_log("Note: no compatibility mode selected!\n")
 
 
+# a stand-in for ngspice that writes its note to standard error in the middle of a figure's line
+_SPLIT_LINE = ("import sys; o, e = sys.stdout, sys.stderr; o.write('rr_13 = '); o.flush(); "
+               "e.write('Note: Starting dynamic gmin stepping\\n'); e.flush(); o.write('118845\\n')")
+_ERR_ONLY = "import sys; print('it_0 = 1e-6'); print('Error: no such vector v(x)', file=sys.stderr)"
+
+
+def test_a_note_on_stderr_does_not_split_a_figure(tmp_path):
+    text = spice.run("* deck", tmp_path, "split", timeout_s=30, cmd=("python3", "-c", _SPLIT_LINE))
+    assert spice.figures(text)["rr_13"] == pytest.approx(118845)
+
+
+def test_an_error_on_stderr_fails(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.run("* deck", tmp_path, "err", timeout_s=30, cmd=("python3", "-c", _ERR_ONLY))
+
+
 def test_header_temperature_replaced_once():
     h = "* x\n.temp 25\n.param vdd=3.3\n"
     assert ".temp -40" in spice.header_at(h, -40)
