@@ -5,11 +5,10 @@
 * counted clocks, X1's lowest voltage (DR-3) and the ranges of V1 and V2 (DR-1).
 .include $ROOT/spice/erita_top.spice
 
-* supplies: the 3.3 V rail through 1 ohm of package and wiring; the 1.2 V rail likewise
-VDD  vdds 0 {vdd}
-RVDD vdds vdd 1
-VDDD vddds 0 {vddd}
-RVDDD vddds vddd 1
+* supplies: the 3.3 V and 1.2 V rails straight from their sources (a 1 ohm series resistor in
+* each made ngspice stop at the first clock edges: design notes, whole modulator)
+VDD  vdd 0 {vdd}
+VDDD vddd 0 {vddd}
 * VREF 1.2 V behind 1 kohm
 VREF vrefs 0 1.2
 RREF vrefs vref 1k
@@ -39,8 +38,12 @@ XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 + v(xdut.xptat.sa)={vdd-0.16} v(xdut.xptat.sb)={vdd-0.16} v(xdut.x1)=0.4 v(xdut.v1)=0.4
 + v(xdut.x2)=0.4 v(xdut.v2)=0.4 v(xdut.vcm)=0.4 v(xdut.vnc)=0.4
 
+* KLU, and a 0.5 ns ceiling on the time step: with larger steps the PSP MOS model returns NaN
+* on a Newton iterate at some clock edge and ngspice stops with "timestep too small" (design
+* notes, whole modulator). 0.5 ns carried the whole run at typical, 25 C; 1 ns did not.
+.option klu
 .save v(bs) i(VDD) v(xdut.x1) v(xdut.v1) v(xdut.v2)
-.tran 5n 138.755u
+.tran 0.5n 138.755u
 
 .control
 run

@@ -39,3 +39,40 @@ Each entry: what failed, in which run, its cause and the fix. Schematic runs unl
 1. **The model's corner run stopped on ngspice's "singular matrix" warning**, which ngspice
    recovers from by gmin stepping. Fix: the warning no longer voids the run; instead every cell
    current is checked against its design value (a stuck or latched cell fails).
+
+## Whole modulator (erita_top) in ngspice
+1. **"Timestep too small" within the first microseconds**, naming an npn13G2 of the cell (the
+   first VBIC instance in the list) or a node of the clock inputs, at clock edges; the DC
+   operating point fails gmin and source stepping and ends in ngspice's transient operating point.
+   Runs by hand in a scratch folder, typical 25 C unless said, 6 us of the modulator deck:
+   - with `set ngdebug` the io and ctrl blocks alone show a node going to NaN just before the
+     failure, first in the DC Newton iterations and again at a clock edge; with only HV devices
+     left (LV inverters and the bench's stdcell load swapped for HV ones, rppd for ideal
+     resistors) the NaN stays, so it comes from the PSP103 MOS model on some Newton iterate. Once
+     a NaN is in the solution every smaller step fails the same way (`itl4=100` changes nothing).
+   - the io and ctrl blocks run clean with VDDL an ideal source and fail with VDDL from the
+     PMOS diode, or from a 3 kohm resistor: the rail as a solved node is enough.
+   - options that moved the failure but did not remove it: reltol 1e-3 (fails at the first
+     step), 3e-4, 1e-5 (DC point fails); gmin 1e-10, rshunt 1e9, abstol 1e-9 and 1e-10, vntol,
+     trtol 20-40, chgtol, pivtol and pivrel, trap, KLU or Sparse, cshunt 1e-15; an npn copy
+     without its internal resistances; 1 pF on the cell's VN node (worse).
+   - what carried 6 us at typical: a maximum step of 1 ns or 0.5 ns, or cshunt 10 fF (the
+     ngspice option that puts a capacitor on every node, PSP's internal nodes too), or
+     backward Euler (maxord = 1, 140 s per simulated us).
+   Cause as far as found: the PSP103 model has no limiting of its terminal voltages, and the
+   switching logic on a solved rail gives Newton iterates where it returns NaN. The kit's
+   repository has the same symptom open ("Convergence issues in transient simulation with
+   switched HBT devices"). Fix so far: see the modulator deck's options and the README.
+2. **Run time.** About 2300 accepted time points per simulated microsecond (about 30 s per us on
+   one thread), 90 % of them within 20 ns of the clock and phase edges; the same with reltol
+   4e-3. 440 PSP devices, each with seven internal nodes, and about 2 ms a Newton iteration: a
+   whole-modulator run of 138.8 us takes over an hour, against the 8 minutes the plan assumed.
+3. **Density 10 % below the model** (0.4420 against 0.494, typical 25 C, the whole run by hand).
+   A 22 us run with zero-volt probes in series with the cell and with DAC1: DAC1 gives 1.540 pC
+   per '1' (C_ref·(VREF + VCM) = 1.54 pC, right), but the cell delivers 1.366 uA into X1 against
+   1.518 uA at a still VN. X1 dips to -0.16..-0.19 V on every clock whose bit is 0, and to
+   +0.06..0.09 V when DAC1 fires: the dip comes with phase 2, when C_s2, its plate precharged to
+   VSS, shares charge with V1, which C_int1 carries straight onto X1 before OTA1 recovers. The
+   cell does not hold its current through those kicks. Fix to make (not done yet): take C_s2's
+   sample without a step on V1 (precharge to VCM or a held V1 copy, or split C_s2's sampling
+   from OTA1's output), and re-run; DR-3's 0.2 V floor for X1 is missed as well.

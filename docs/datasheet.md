@@ -1,0 +1,82 @@
+# Erita datasheet (first cut, schematic)
+
+Temperature-to-digital IP for accelerator hotspots, IHP SG13G2. A two-terminal PTAT current
+cell (AD590 principle) feeds a second-order charge-balance ΔΣ modulator; a sinc2 decimator
+(N = 128) gives a code every 64 µs.
+
+State of this sheet: every figure below names the run that made it and whether it comes from
+the schematic (ngspice on the kit's devices with estimated wire loads) or the model. Nothing
+here is from a drawn or extracted layout yet, and the decimator is not built: its lines are
+marked "not built".
+
+## Pins
+
+| pin | dir | level | function |
+|---|---|---|---|
+| VDD | supply | 3.0–3.6 V | analog rail: PTAT cell, bias, OTAs, VDDL rail |
+| VSS | supply | 0 V | ground and substrate |
+| VDDD | supply | 1.08–1.32 V | digital rail: the BS output stage and the decimator |
+| VREF | in | 1.2 V | reference of the charge-balance DAC (external, up to 1 kΩ source) |
+| CLK | in | 1.2 V CMOS | modulator clock, 2 MHz; P1 while high, P2 while low |
+| RST | in | 1.2 V CMOS | reset, active high: shorts both integrators, clears the bit register (and the decimator) |
+| TM | in | 1.2 V CMOS | test mode, static: 0 = cell to the modulator; 1 = cell to a dump, TPAD current to the modulator |
+| TPAD | analog | 0.3–0.6 V | test pad: forced current into the modulator at TM = 1 |
+| BS | out | VDDD CMOS | bitstream, one bit a clock, changing mid-P1; 1 = the clock's reference charge was subtracted |
+| code[14:0], valid | out | VDDD CMOS | sinc2 output (not built) |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| VREF | | 1.2 | | V |
+| CLK frequency | | 2 | | MHz |
+| junction temperature | −40 | | 125 | C |
+
+## Conversion
+
+Density µ = I_T·T_clk / Q_ref, with I_T the cell's current (≈ 1.5 µA at 25 C), T_clk = 500 ns and
+Q_ref = C_ref·(VREF + VREF/3), C_ref = 0.96 pF. Code = 16384·µ over a 256-bit span (sinc2,
+N = 128), a code every 64 µs. At typical, µ ≈ 0.39 at −40 C, 0.50 at 25 C, 0.65 at 125 C (model,
+architecture numbers; 1 C ≈ 1.57e-3 in density).
+
+Trim: read the code at 0 C and 100 C, set T_lin = a + b·code through both points, then
+T = T_lin + q·T_lin·(T_lin − 100) with the fixed q of the typical corner
+(model/curvature.py, written by `make curvature`; q = 1.214e-4 /C in the committed run).
+
+## Reset
+
+RST must stay high for at least 25 µs after VDD, VDDD, VREF and CLK are all valid, and again
+for at least 25 µs after any gap in CLK and after any change of TM. The PTAT cell may need up to
+20 µs to start after a supply ramp; bits taken while it carries little current would enter the
+first code after reset, which would then read cold while flagged valid (at µ = 0.5, 36 such bits
+make the first code about 13 C cold). Likewise a stopped clock lets the cell current rail the
+first integrator. The first valid code comes 2N = 256 clocks (128 µs) after RST falls.
+
+Not built: the check of the first valid code after a supply ramp and after a clock gap
+(signoff/pending: reset_first_code).
+
+## Characteristics
+
+Schematic figures, from `signoff sim signoff/erita.toml BENCH --corner C` runs at the corner's
+own supply and temperature (typical: tt, 3.3 V, 25 C; slow: ss, 3.0 V, −40 C; fast: ff, 3.6 V,
+125 C) unless said; "all corners" means the three, with the bench's own temperature sweep.
+
+| parameter | value | source |
+|---|---|---|
+| temperature error after trim, 20 mismatch samples | 0.14–0.21 C typical, 0.17–0.26 C slow, 0.10–0.17 C fast (limit 2.0 C) | schematic cell current and C_ref, ideal sinc2 (`temp_error`) |
+| untrimmed spread (typical conversion, no trim), 20 samples | up to 64 C typical, 107 C slow, 177 C fast | as above |
+| PTAT current change, VDD 3.0 → 3.6 V | ≤ 0.0033 % all corners (limit 0.5 %) | `ptat_line` |
+| cell start-up, 20 µs after a 1 µs ramp | ≤ 0.018 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup` |
+| cell loop phase margin | 68.8–73.6°, all corners | `ptat_loop` |
+| cell current at 25 C, typical | 1.518 µA | `temp_error` (it_25_ua) |
+| OTA1 DC gain / unity gain / phase margin into its load | ≥ 68 dB / 44–68 MHz / ≥ 69.7°, all corners | `ota1_ac` |
+| OTA1 settling of a DAC1 step to 1e-4 | 51–55 ns, all corners | `ota1_settle` |
+| supply current, typical 25 C | see README results | `modulator` |
+
+## Not characterised yet
+
+Noise (model bench not built), test-mode gain (make testmode not built), the decimator and its
+timing, the drawn and extracted PTAT core, the whole modulator at the slow and fast corners
+(see the README's results and signoff/pending for what has been run).
