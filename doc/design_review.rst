@@ -32,9 +32,9 @@ while it carries almost no current are weighted into the first sinc2 code after 
 would still be high. A long clock gap does the same: the cell current rails V1, lifts X1
 until the cell collapses, and the restart happens under the counted span.
 
-*Not built yet: the rule is in the description, the check is pending.* The datasheet and the
-architecture's reset paragraph now require RST asserted for at least 25 us after VDD, VREF
-and CLK are valid, and again for 25 us after any clock gap or TM change. The check (the
+*Not built yet: the rule is in the description, the check is pending.* The datasheet's Reset
+section now requires RST asserted for at least 25 us after VDD, VDDD, VREF and CLK are valid,
+and again for 25 us after any clock gap or TM change. The check (the
 first valid code after a 1 us supply ramp, and after a long clock gap, against the settled
 code) needs the decimator, which is not built: it stands in ``signoff/pending`` as
 ``reset_first_code``.
