@@ -63,7 +63,7 @@ non-overlap gap ≥ 19.4 ns (`ctrl_tran`); VDDL 2.09–2.95 V over the corners (
 
 Wall time (DR-11): one whole-modulator run of 138.8 µs takes 86 minutes on one thread at
 typical (by hand, with other runs on the machine), against 8 minutes in the plan. CI wall time:
-not yet measured in this text (the first CI run prints it: "wall time of make test").
+not measured yet: the first CI run on a clean clone had not finished after 35 minutes, with the two whole-modulator benches still running; with their 60-minute limit and one corner after another it needs about three hours, far past the 30-minute aim.
 
 ## Sign-off
 
