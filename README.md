@@ -49,7 +49,7 @@ means one run of the same deck outside CI, named in `docs/design-notes.md`.
 | ptat_loop_pm (≥ 55°) | 68.8–73.6° | all | `ptat_loop` |
 | bias_startup (≤ 1 %) | ≤ 3e-4 % | all | `bias_startup` |
 | ota1/ota2 gain, ugf, pm (≥ 60 dB, 20 MHz, 55°) | ≥ 68 dB, 44–68 MHz, ≥ 69.7° (OTA1) | all | `ota1_ac`, `ota2_ac` |
-| supply_current (≤ 0.9 mA, typical 25 C) | 0.635 mA | typical | `modulator` deck by hand (86 min); times out at 60 min in CI: pending |
+| supply_current (≤ 0.9 mA, typical 25 C) | 0.635 mA | typical | `modulator` deck by hand (86 min); expected to exceed the bench's 60 minutes in CI: pending |
 | model_agreement (≤ 0.005, typical 25 C) | 0.052 (density 0.4420, model 0.494): **unmet** | typical | `modulator` deck by hand; cause in the design notes: pending |
 | density_rising (≥ 0.01) | not measured: no run at −40 or 125 C has completed | — | pending |
 | X1's lowest voltage (DR-3: ≥ 0.2 V) | −0.199 V: **unmet** | typical | `modulator` deck by hand |

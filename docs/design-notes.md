@@ -59,8 +59,9 @@ Each entry: what failed, in which run, its cause and the fix. Schematic runs unl
    - what carried 6 us at typical: a maximum step of 1 ns or 0.5 ns, or cshunt 10 fF (the
      ngspice option that puts a capacitor on every node, PSP's internal nodes too), or
      backward Euler (maxord = 1, 140 s per simulated us).
-   Cause as far as found: the PSP103 model has no limiting of its terminal voltages, and the
-   switching logic on a solved rail gives Newton iterates where it returns NaN. The kit's
+   Cause as far as found: on some Newton iterate the PSP103 model returns NaN (the runs do not
+   show at which bias, and whether the compiled model limits its terminal voltages was not
+   checked); the switching logic on a solved rail is enough to reach such an iterate. The kit's
    repository has the same symptom open ("Convergence issues in transient simulation with
    switched HBT devices"). Fix so far: see the modulator deck's options and the README.
 2. **Run time.** About 2300 accepted time points per simulated microsecond (about 30 s per us on
@@ -71,8 +72,11 @@ Each entry: what failed, in which run, its cause and the fix. Schematic runs unl
    A 22 us run with zero-volt probes in series with the cell and with DAC1: DAC1 gives 1.540 pC
    per '1' (C_ref·(VREF + VCM) = 1.54 pC, right), but the cell delivers 1.366 uA into X1 against
    1.518 uA at a still VN. X1 dips to -0.16..-0.19 V on every clock whose bit is 0, and to
-   +0.06..0.09 V when DAC1 fires: the dip comes with phase 2, when C_s2, its plate precharged to
-   VSS, shares charge with V1, which C_int1 carries straight onto X1 before OTA1 recovers. The
+   +0.06..0.09 V when DAC1 fires. The lowest point comes 283 ns into the clock, a few ns after
+   P2 rises, and V1 falls by about 0.6 V in the 3 ns before it (1.56 to 0.96 V in clock 22):
+   P2 is when C_s2, its plate precharged to VSS, is switched onto V1, and C_int1 carries V1's
+   step straight onto X1 before OTA1 recovers. (Read from the probe run's waveforms; C_s2 was
+   not removed in a run to confirm it.) The
    cell does not hold its current through those kicks. Fix to make (not done yet): take C_s2's
    sample without a step on V1 (precharge to VCM or a held V1 copy, or split C_s2's sampling
    from OTA1's output), and re-run; DR-3's 0.2 V floor for X1 is missed as well.
