@@ -51,7 +51,7 @@ means one run of the same deck outside CI, named in `docs/design-notes.md`.
 | ota1/ota2 gain, ugf, pm (≥ 60 dB, 20 MHz, 55°) | ≥ 68 dB, 44–68 MHz, ≥ 69.7° (OTA1) | all | `ota1_ac`, `ota2_ac` |
 | supply_current (≤ 0.9 mA, typical 25 C) | 0.635 mA | typical | `modulator` deck by hand (86 min); expected to exceed the bench's 60 minutes in CI: pending |
 | model_agreement (≤ 0.005, typical 25 C) | 0.052 (density 0.4420, model 0.494): **unmet** | typical | `modulator` deck by hand; cause in the design notes: pending |
-| density_rising (≥ 0.01) | not measured: no run at −40 or 125 C has completed | — | pending |
+| density_rising (≥ 0.01) | not measured: no run at −40 or 125 C has completed (operating point fails at −40 C in CI) | — | pending |
 | X1's lowest voltage (DR-3: ≥ 0.2 V) | −0.199 V: **unmet** | typical | `modulator` deck by hand |
 | V1, V2 ranges (DR-1) | V1 0.88–1.97 V, V2 0.44–1.62 V | typical | `modulator` deck by hand |
 | temp_noise (≤ 0.1 C rms) | not built (model bench) | — | pending |
@@ -63,7 +63,7 @@ non-overlap gap ≥ 19.4 ns (`ctrl_tran`); VDDL 2.09–2.95 V over the corners (
 
 Wall time (DR-11): one whole-modulator run of 138.8 µs takes 86 minutes on one thread at
 typical (by hand, with other runs on the machine), against 8 minutes in the plan. CI wall time:
-not measured yet: the first CI run on a clean clone had not finished after 35 minutes, with the two whole-modulator benches still running; with their 60-minute limit and one corner after another it needs about three hours, far past the 30-minute aim.
+3619 s for `make test` in the first CI run on a clean clone (SIGNOFF OPEN), twice the 30-minute aim: the whole-modulator benches ran into their 60 minutes (typical, and modulator_temps at slow), while modulator_temps at typical and fast stopped at once on a failed operating point at −40 C.
 
 ## Sign-off
 

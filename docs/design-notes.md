@@ -80,3 +80,7 @@ Each entry: what failed, in which run, its cause and the fix. Schematic runs unl
    cell does not hold its current through those kicks. Fix to make (not done yet): take C_s2's
    sample without a step on V1 (precharge to VCM or a held V1 copy, or split C_s2's sampling
    from OTA1's output), and re-run; DR-3's 0.2 V floor for X1 is missed as well.
+4. **Operating point fails at -40 C** (first CI run, modulator_temps): "Transient op failed,
+   timestep too small" at typical -40 C and at fast -40 and 25 C, before the transient starts;
+   the modulator bench at typical 25 C and modulator_temps at slow ran into their 60 minutes.
+   Not fixed yet.
