@@ -37,9 +37,11 @@ sim: check-tools check-python
 	signoff sim $(CONFIG) modulator --corner $(CORNER) --at temp=$(TEMP)
 
 # The curvature term q and the nominal conversion, fitted once at typical without mismatch.
+# signoff sim exits 1 on a failed run and on a missed row alike: write_curvature.py fails the
+# target on a failed run (from its log and this exit status), not on a missed row.
 curvature: check-tools check-python
-	signoff sim $(CONFIG) temp_error --corner typical --samples 0 || true
-	$(PYTHON) tools/write_curvature.py build/signoff/erita.sim.temp_error
+	signoff sim $(CONFIG) temp_error --corner typical --samples 0; \
+	  $(PYTHON) tools/write_curvature.py --status $$? build/signoff/erita.sim.temp_error
 
 swings: check-python
 	$(PYTHON) -m model.loop

@@ -8,8 +8,9 @@
 * design value of the constant-gm loop, I = 2/(beta R^2) (1 - 1/sqrt(K))^2, with
 * beta = mu Cox W/L of the core's unit PMOS extracted on two replicas at
 * bias_icore and bias_icore/K (the current densities of the unit and K devices).
-* A DC point more than 25 % from it (a bias stuck off, a broken loop) gives
-* err_pct = 100. Otherwise err_pct = 100 |I(21 us) - I_final| / I_final.
+* err_pct = 100 |I(21 us) - I_final| / I_final. A DC point more than 25 % from
+* the design value (a bias stuck off, a broken loop) prints an "error:" line and
+* no err_pct.
 * Also prints i_final_ua, i_design_ua, vcm_v (at 21 us), the supply currents of
 * the bias, OTA1 and OTA2 at 21 us, and the start-up device's Vgs once running.
 Vdds vsrc 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -61,15 +62,16 @@ meas tran vgs_st find v(xb.nst) at=21u
 meas tran vnbn find v(xb.nbn) at=21u
 let i21 = (vdd21 - vr21)/op1.r_ohm
 let err_pct = 100*abs(i21 - op1.i_op)/op1.i_op
-if op1.dev > 0.25
-  echo "ERROR: the DC point is more than 25 % from the constant-gm design value"
-  let err_pct = 100
-end
 let i_final_ua = op1.i_final_ua
 let ibias_ua = ib21*1e6
 let iota1_ua = io1*1e6
 let iota2_ua = io2*1e6
 let startup_vgs_v = vgs_st - vnbn
-print err_pct i_final_ua vcm_v ibias_ua iota1_ua iota2_ua startup_vgs_v
+print i_final_ua vcm_v ibias_ua iota1_ua iota2_ua startup_vgs_v
+if op1.dev > 0.25
+  echo "error: bias_startup: the DC point is more than 25 % from the constant-gm design value"
+else
+  print err_pct
+end
 .endc
 .end

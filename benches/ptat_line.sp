@@ -2,7 +2,8 @@ ptat_line: erita_ptat current from VP = 3.0 to 3.6 V, V- held at the integrator'
 * The cell's current is taken where it leaves the cell, at VN (the current the integrator gets).
 * VN sits at 0.45 V: VCM (0.4 V) plus the test switch and the kick margin.
 * line_pct = |I(3.6) - I(3.0)| / I(3.3) * 100; a cell in the wrong state (not within 20 % of
-* I_T = 3*nf*(kT/q)*ln(8)/R(T), R from a replica rppd at this corner and temperature) prints 100.
+* I_T = 3*nf*(kT/q)*ln(8)/R(T), R from a replica rppd at this corner and temperature) prints an
+* "error:" line and no line_pct.
 
 VP  vp 0 dc {vdd}
 VN  vn 0 dc 0.45
@@ -36,13 +37,12 @@ dc vp 3.0 3.6 0.01
 let i30 = i(vn)[0]
 let i33 = i(vn)[30]
 let i36 = i(vn)[60]
-let line = 100*abs(i36 - i30)/i33
+let line_pct = 100*abs(i36 - i30)/i33
 let serr = {$p_op}.state_err
 if serr > 0.2
-  echo "ptat_line: the operating point is more than 20 % from the design value"
-  let line = 100
+  echo "error: ptat_line: the operating point is more than 20 % from the design value"
+else
+  print line_pct
 end
-let line_pct = line
-print line_pct
 .endc
 .end

@@ -7,9 +7,10 @@ ptat_loop: erita_ptat feedback loop, broken for AC at MF's gate (Middlebrook), D
 *  - current injection: iz into GF (IIZ); Ti = i(into RG)/i(into MF's gate).
 * T = (Tv*Ti - 1)/(Tv + Ti + 2). RG is measured in place first: at DC a test current into GF can
 * only return through RG (a MOS gate takes none), so RG = dV/dI exactly, at this corner and temp.
-* Prints loop_gain_db (at 0.01 Hz), ugf_khz and pm_deg. It prints pm_deg = 0 when the loop gain
-* never crosses unity, when the loop is not negative feedback at low frequency, or when the DC
-* point is not within 20 % of I_T = 3*nf*(kT/q)*ln(8)/R(T) (R from a replica rppd, as ptat_line).
+* Prints loop_gain_db (at 0.01 Hz), ugf_khz and pm_deg. It prints none of them, and an "error:"
+* line instead, when the DC point is not within 20 % of I_T = 3*nf*(kT/q)*ln(8)/R(T) (R from a
+* replica rppd, as ptat_line), when the loop is not negative feedback at low frequency, or when
+* the loop gain never crosses unity.
 
 VP  vp 0 dc {vdd}
 VN  vn 0 dc 0.45
@@ -60,27 +61,27 @@ let tdb = db(t)
 let tph = cph(t)*180/pi
 let loop_gain_db = tdb[0]
 let ph_low = tph[0]
-print loop_gain_db
 let serr = {$p_op0}.state_err
-let ugf = -1
-meas ac ugf when tdb=0 fall=1
-if ugf > 0
-  meas ac phu find tph at=ugf
-  let ugf_khz = ugf/1e3
-  let pm_deg = 180 + phu
-  print ugf_khz
-else
-  echo "ptat_loop: the loop gain never crosses unity"
-  let pm_deg = 0
+let ok = 1
+if serr > 0.2
+  echo "error: ptat_loop: the operating point is more than 20 % from the design value"
+  let ok = 0
 end
 if abs(ph_low) > 90
-  echo "ptat_loop: the loop is not negative feedback at low frequency"
-  let pm_deg = 0
+  echo "error: ptat_loop: the loop is not negative feedback at low frequency"
+  let ok = 0
 end
-if serr > 0.2
-  echo "ptat_loop: the operating point is more than 20 % from the design value"
-  let pm_deg = 0
+if ok > 0
+  let ugf = -1
+  meas ac ugf when tdb=0 fall=1
+  if ugf > 0
+    meas ac phu find tph at=ugf
+    let ugf_khz = ugf/1e3
+    let pm_deg = 180 + phu
+    print loop_gain_db ugf_khz pm_deg
+  else
+    echo "error: ptat_loop: the loop gain never crosses unity"
+  end
 end
-print pm_deg
 .endc
 .end

@@ -4,8 +4,9 @@ ptat_startup: erita_ptat current 20 us after a 1 us supply ramp, against its int
 * (a separate DC run), itself checked against the design value
 *   I_T = 3*nf*(kT/q)*ln(8)/R(T), nf = 1.018,
 * with R(T) measured on a replica rppd of the cell's R (same w, l) at this corner and temperature.
-* A DC point more than 10 % from it (the cell or the op in the wrong state) prints err_pct = 100.
-* err_pct = 100*|I(21 us) - final|/final.
+* err_pct = 100*|I(21 us) - final|/final. A DC point more than 10 % from the design value (the cell
+* or the op in the wrong state), or a sweep that did not end at vdd, prints an "error:" line and no
+* err_pct.
 
 VSUP vs 0 dc {vdd} pwl(0 0 1u {vdd})
 XRS  vs vp 0 rppd w=20u l=0.7u b=0
@@ -30,9 +31,7 @@ let rrep = v(rr)[nl]/0.5e-6
 let i_design = 3*1.018*8.617333e-5*v(tk)[nl]*ln(8)/rrep
 let i_final = i(vn)[nl]
 let dc_err = abs(i_final/i_design - 1)
-if abs(v_end - vddv) > 1e-6
-  let dc_err = 1
-end
+let end_err = abs(v_end - vddv)
 let i_final_ua = i_final*1e6
 let i_design_ua = i_design*1e6
 set p_op = $curplot
@@ -43,12 +42,19 @@ tran 20n 21u 0 50n
 meas tran i21 find i(vn) at=21u
 let ifin = {$p_op}.i_final
 let dcerr = {$p_op}.dc_err
-let err = 100*abs(i21 - ifin)/ifin
-if dcerr > 0.1
-  echo "ptat_startup: the DC point is more than 10 % from the design value"
-  let err = 100
+let enderr = {$p_op}.end_err
+let err_pct = 100*abs(i21 - ifin)/ifin
+let ok = 1
+if enderr > 1e-6
+  echo "error: ptat_startup: the DC sweep did not end at vdd"
+  let ok = 0
 end
-let err_pct = err
-print err_pct
+if dcerr > 0.1
+  echo "error: ptat_startup: the DC point is more than 10 % from the design value"
+  let ok = 0
+end
+if ok > 0
+  print err_pct
+end
 .endc
 .end

@@ -14,6 +14,8 @@ from . import charge_balance, design, spice
 TOP = spice.ROOT / "spice" / "erita_top.spice"
 PTAT = spice.ROOT / "spice" / "erita_ptat.spice"
 STATE_TOL = 0.35    # wider than the cell's mismatch spread (sigma ~6 %, untrimmed gain); off is -90 %
+CMIM_F_PER_UM2 = 1.5e-15
+CREF_TOL = 0.25     # wider than the kit's cmim corners (+-10 %); an open or doubled C_ref is out
 
 # Initial guess for the DC solver only (the cell's wanted state, from its own benches); every
 # solution is then checked against the design value with R measured on a replica.
@@ -86,6 +88,7 @@ def run(env, folder, temps, name="corner_sims"):
     cref = np.array(spice.need(figs, *[f"cref_{k}" for k in range(len(temps))]))
     rr = np.array(spice.need(figs, *[f"rr_{k}" for k in range(len(temps))]))
     check_state(temps, it, rr)
+    check_cref(temps, cref, *dac1_size())
     return it, cref
 
 
@@ -98,3 +101,15 @@ def check_state(temps, it, r_ohm, tol=STATE_TOL):
         k = bad[0]
         raise spice.SimError(f"cell current {it[k]:.4g} A at {temps[k]:g} C is {100 * rel[k]:+.1f} % "
                              f"from its design value {design_i[k]:.4g} A: not the wanted state")
+
+
+def check_cref(temps, cref, w_um, l_um, tol=CREF_TOL):
+    """Every C_ref within tol of the cmim's 1.5 fF/um2 times DAC1's area: an open, missing or
+    mis-sized capacitor fails."""
+    nominal = CMIM_F_PER_UM2 * w_um * l_um
+    rel = np.asarray(cref, dtype=float) / nominal - 1.0
+    bad = np.where(~(np.abs(rel) <= tol))[0]
+    if bad.size:
+        k = bad[0]
+        raise spice.SimError(f"C_ref {cref[k]:.4g} F at {temps[k]:g} C is {100 * rel[k]:+.1f} % from "
+                             f"{nominal:.4g} F (cmim {w_um:g} x {l_um:g} um)")

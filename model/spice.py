@@ -11,7 +11,9 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+# A figure's line: a name, "=", then one whitespace-delimited value (meas may add "from= ...").
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*(\S+)")
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
                     r"|no such (?:vector|subcircuit)|unknown subckt|could not find", re.I)
 
@@ -113,12 +115,16 @@ def run(deck_text, folder, name, timeout_s=600, cmd=("ngspice", "-b")):
 
 
 def figures(text):
-    """Every 'name = number' line of a log, as a dict (a later line overrides)."""
+    """Every 'name = value' line of a log, as a dict (a later line overrides).
+
+    A value that is not one whole number ("1.2.3", "1.2V", "nan") is kept as NaN, so that
+    need() fails on it rather than reading a part of it."""
     out = {}
     for line in text.splitlines():
         m = _FIGURE.match(line)
         if m:
-            out[m.group(1)] = float(m.group(2))
+            value = m.group(2)
+            out[m.group(1)] = float(value) if _NUMBER.fullmatch(value) else float("nan")
     return out
 
 
@@ -130,7 +136,7 @@ def need(figs, *names):
             raise SimError(f"figure {n} missing from the simulation's output")
         v = figs[n]
         if v != v or v in (float("inf"), float("-inf")):
-            raise SimError(f"figure {n} is not finite")
+            raise SimError(f"figure {n} is garbled or not finite")
         vals.append(v)
     return vals
 

@@ -17,9 +17,17 @@ import numpy as np
 from . import charge_balance, corner_sims, design, spice, trim
 
 TEMPS = tuple(float(t) for t in range(-40, 126, 5))
+# the one failure of a run whose simulation completed: make curvature writes the term
+NO_CURVATURE = "no committed curvature term (model/curvature.py): run make curvature"
 
 
 def codes_from(it, cref, n=design.OSR):
+    """Ideal sinc2 codes N^2*mu of the cell currents it (A) against DAC1's capacitances cref (F)."""
+    it, cref = np.asarray(it, dtype=float), np.asarray(cref, dtype=float)
+    if it.shape != cref.shape or it.size == 0:
+        raise ValueError("need one C_ref for each cell current")
+    if not (np.all(np.isfinite(it)) and np.all(np.isfinite(cref))):
+        raise ValueError("a cell current or C_ref is not finite")
     return np.array([n * n * charge_balance.density(i, charge_balance.q_ref(c))
                      for i, c in zip(it, cref)])
 
@@ -33,24 +41,36 @@ def load_curvature():
     return curvature
 
 
+def fit_figures(temps, codes):
+    """This curve's own curvature fit and two-point trim: curv_q, trim_a, trim_b."""
+    a, b = trim.trim_points(temps, codes)
+    return {"curv_q": trim.fit_curvature(temps, codes), "trim_a": a, "trim_b": b}
+
+
+def error_figures(temps, codes, cur):
+    """err_c and untrimmed_c (C, magnitudes) with the committed curvature cur (Q, A, B)."""
+    err = trim.worst(trim.errors(temps, codes, cur.Q))
+    untrimmed = trim.worst(trim.apply(codes, cur.A, cur.B, cur.Q) - np.asarray(temps, dtype=float))
+    return {"err_c": abs(err), "untrimmed_c": abs(untrimmed)}
+
+
 def main():
     env = spice.signoff_env()
     folder = Path(env["SIGNOFF_DIR"])
     it, cref = corner_sims.run(env, folder, TEMPS)
     temps = np.array(TEMPS)
     codes = codes_from(it, cref)
-    a, b = trim.two_point(np.interp(0.0, temps, codes), np.interp(100.0, temps, codes))
-    print(f"curv_q = {trim.fit_curvature(temps, codes):.6e}")
-    print(f"trim_a = {a:.6f}")
-    print(f"trim_b = {b:.8f}")
+    fit = fit_figures(temps, codes)
+    print(f"curv_q = {fit['curv_q']:.6e}")
+    print(f"trim_a = {fit['trim_a']:.6f}")
+    print(f"trim_b = {fit['trim_b']:.8f}")
     print(f"it_25_ua = {np.interp(25.0, temps, it) * 1e6:.5f}")
     cur = load_curvature()
     if cur is None:
-        raise spice.SimError("no committed curvature term (model/curvature.py): run make curvature")
-    err = trim.worst(trim.errors(temps, codes, cur.Q))
-    untrimmed = trim.worst(trim.apply(codes, cur.A, cur.B, cur.Q) - temps)
-    print(f"err_c = {abs(err):.4f}")
-    print(f"untrimmed_c = {abs(untrimmed):.4f}")
+        raise spice.SimError(NO_CURVATURE)
+    figs = error_figures(temps, codes, cur)
+    print(f"err_c = {figs['err_c']:.4f}")
+    print(f"untrimmed_c = {figs['untrimmed_c']:.4f}")
     return 0
 
 

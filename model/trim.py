@@ -27,15 +27,34 @@ def apply(codes, a, b, q):
     return t_lin + q * t_lin * (t_lin - T_HIGH)
 
 
+def trim_points(temps_c, codes):
+    """Gain and offset (a, b) of one curve, from its codes at 0 and 100 C (interpolated).
+
+    The curve may come in either temperature order; a curve that is not over distinct
+    temperatures, holds a non-finite value or does not span both trim points fails."""
+    temps = np.asarray(temps_c, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if temps.ndim != 1 or temps.size != codes.size or temps.size < 3:
+        raise ValueError("need matching temperatures and codes, at least three points")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(codes))):
+        raise ValueError("a temperature or code is not finite")
+    order = np.argsort(temps)
+    t, c = temps[order], codes[order]
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("the temperatures are not distinct")
+    if not (t[0] <= T_LOW and t[-1] >= T_HIGH):
+        raise ValueError("the sweep must include both trim temperatures")
+    return two_point(np.interp(T_LOW, t, c), np.interp(T_HIGH, t, c))
+
+
 def fit_curvature(temps_c, codes):
     """Least-squares q for the curvature term, after the two-point trim of this curve.
 
     The residual T - T_lin is modelled as q*T_lin*(T_lin - 100), zero at both trim points.
     """
+    a, b = trim_points(temps_c, codes)
     temps = np.asarray(temps_c, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    a, b = two_point(np.interp(T_LOW, temps, codes), np.interp(T_HIGH, temps, codes))
-    t_lin = a + b * codes
+    t_lin = a + b * np.asarray(codes, dtype=float)
     basis = t_lin * (t_lin - T_HIGH)
     den = float(np.dot(basis, basis))
     if den == 0.0:
@@ -44,15 +63,10 @@ def fit_curvature(temps_c, codes):
 
 
 def errors(temps_c, codes, q):
-    """Error after trim (C) of every point: codes at 0 and 100 C are read off the curve."""
-    temps = np.asarray(temps_c, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if temps.size != codes.size or temps.size < 3:
-        raise ValueError("need matching temperatures and codes, at least three points")
-    if not (temps.min() <= T_LOW and temps.max() >= T_HIGH):
-        raise ValueError("the sweep must include both trim temperatures")
-    a, b = two_point(np.interp(T_LOW, temps, codes), np.interp(T_HIGH, temps, codes))
-    return apply(codes, a, b, q) - temps
+    """Error after trim (C) of every point, in the order given: codes at 0 and 100 C are
+    read off the curve."""
+    a, b = trim_points(temps_c, codes)
+    return apply(codes, a, b, q) - np.asarray(temps_c, dtype=float)
 
 
 def worst(errs):

@@ -83,10 +83,20 @@ def test_sizing_writes_consistent_params(tmp_path):
     # OTA1's loop unity gain estimate meets the 40 MHz target
     assert est["ota1"]["fu"] > 40e6 and est["ota2"]["fu"] > 40e6
     b, _ = erita_bias.size(tables)
-    # core: Vsg(unit) - Vsg(K device) = I R
-    c = b["core"]
-    assert (c["vsg1"] - c["vsg2"]) == pytest.approx(erita_bias.I_CORE * c["r"], rel=1e-6)
-    assert 10e3 < c["r"] < 200e3
+    # core, read back from the table by Vgs: the unit PMOS carries I_CORE at vsg1 and the
+    # K-wide one at vsg2, the lower Vsg (so I R = vsg1 - vsg2 > 0 holds at both devices)
+    c, pm, i_ua = b["core"], tables["pmos"], erita_bias.I_CORE * 1e6
+    assert pm.at_vgs(erita_bias.L_CORE, c["vsg1"], "id_w_ua_um") * c["wp"] == pytest.approx(i_ua, rel=0.01)
+    assert (pm.at_vgs(erita_bias.L_CORE, c["vsg2"], "id_w_ua_um") * erita_bias.K * c["wp"]
+            == pytest.approx(i_ua, rel=0.01))
+    assert c["vsg1"] > c["vsg2"] and 10e3 < c["r"] < 200e3
+    # constant gm: the unit PMOS's gm (table gm/ID times I) is 2 (1 - 1/sqrt(K)) / R, to the
+    # square law's accuracy at gm/ID 6
+    gm = erita_bias.GMID_P * erita_bias.I_CORE
+    assert gm * c["r"] == pytest.approx(2 * (1 - 1 / erita_bias.K ** 0.5), rel=0.15)
+    # the drawn rppd: 260 ohm/sq over (W + 0.006 um), plus 35 ohm um at each end
+    w = erita_bias.W_R
+    assert 260.0 * b["lr"] / (w + 0.006) + 2 * 35.0 / w == pytest.approx(c["r"], rel=1e-3)
 
 
 def test_make_tables_fails_without_kit_or_ngspice(monkeypatch):

@@ -51,17 +51,38 @@ def test_errors_known_answer_without_curvature():
     assert trim.worst(e) == pytest.approx(5.6)
 
 
-def test_worst_keeps_sign_in_both_orders():
-    assert trim.worst([0.5, -1.5, 1.0]) == -1.5
-    assert trim.worst([1.0, -1.5, 0.5][::-1]) == -1.5
-    assert trim.worst([-0.2, 0.9]) == 0.9
-    assert trim.worst([0.9, -0.2]) == 0.9
+@pytest.mark.parametrize("errs, worst", [
+    ([-1.5, 0.5, 1.0], -1.5), ([1.0, 0.5, -1.5], -1.5),      # negative worst first, then last
+    ([1.5, -0.5, -1.0], 1.5), ([-1.0, -0.5, 1.5], 1.5),      # positive worst first, then last
+    ([0.5, -1.5, 1.0], -1.5),                                # and in the middle
+])
+def test_worst_keeps_sign_in_both_orders(errs, worst):
+    assert trim.worst(errs) == worst
 
 
-@pytest.mark.parametrize("temps", [[0.0, 100.0], [10.0, 20.0, 30.0]])
+def test_errors_in_both_temperature_orders():
+    codes = curve(0.02, -150.0, 3.0e-4) + 0.5 * np.cos(T / 15.0)
+    up = trim.errors(T, codes, 1e-4)
+    down = trim.errors(T[::-1], codes[::-1], 1e-4)
+    assert np.allclose(down, up[::-1], rtol=0, atol=1e-12)
+    assert trim.fit_curvature(T[::-1], codes[::-1]) == pytest.approx(trim.fit_curvature(T, codes))
+    # a shuffled sweep reads the same trim points
+    k = np.random.default_rng(1).permutation(T.size)
+    assert np.allclose(trim.errors(T[k], codes[k], 1e-4), up[k], rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("temps", [[0.0, 50.0, 50.0, 100.0], [0.0, np.nan, 100.0]])
+def test_repeated_or_missing_temperature_fails(temps):
+    with pytest.raises(ValueError):
+        trim.errors(temps, np.arange(len(temps), dtype=float), 0.0)
+
+
+@pytest.mark.parametrize("temps", [[0.0, 100.0], [10.0, 20.0, 30.0], [0.0, 50.0, 90.0]])
 def test_sweep_without_trim_points_fails(temps):
     with pytest.raises(ValueError):
         trim.errors(temps, np.arange(len(temps), dtype=float), 0.0)
+    with pytest.raises(ValueError):
+        trim.fit_curvature(temps, np.arange(len(temps), dtype=float))
 
 
 def test_worst_of_nothing_fails():
