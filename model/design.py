@@ -14,7 +14,8 @@ C_INT2 = 2.0e-12        # F
 OSR = 128               # sinc2 decimation N: a code every 64 us, 2N = 256 bits
 SETTLE_CLOCKS = 16      # clocks after RST before counting (DR-11)
 COUNTED_CLOCKS = 2 * OSR
-T_RST = 2e-6            # s, RST from the DC operating point (DR-11)
+T_CLK_START = 16e-6     # s, CLK starts (the supplies ramp under RST from 0 to 1 us, R-5)
+T_RST = 18e-6           # s, RST falls; 4 clocks run under RST first
 NF = 1.018              # npn13G2 ideality at 25 C (architecture)
 LN8 = 2.0794415416798357
 K_B = 1.380649e-23

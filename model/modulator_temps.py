@@ -3,7 +3,11 @@
 It runs the modulator deck (benches/modulator.sp) on $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 at three temperatures in parallel (DR-11), takes the sinc2-weighted density of each, and
 compares the 25 C one with the model, mu = I_T*T_clk/Q_ref, whose I_T and Q_ref are
-simulated at the same corner (corner_sims). Prints:
+simulated at the same corner (corner_sims). Its rows allow fewer counted clocks than the
+modulator bench's 256: sinc2 with N = 64 (128 counted clocks after the same 16 settling
+clocks) weighs the bits within 6e-4 of the density over mu = 0.3..0.8 in the loop model
+(model/loop.py), against the 0.005 of model_agreement and the 0.01 of density_rising.
+Prints:
   density_m40, density_25, density_125   transistor densities
   rise_min                               the smaller step, -40 -> 25 and 25 -> 125 C
   density_err                            |transistor - model| at 25 C
@@ -21,6 +25,26 @@ from . import bitstream, charge_balance, corner_sims, design, spice
 TEMPS = (-40.0, 25.0, 125.0)
 DECK = spice.ROOT / "benches" / "modulator.sp"
 TIMEOUT_S = 3600
+N = 64                          # sinc2 length of this bench (the modulator bench: design.OSR)
+
+
+def shortened(body, n=N):
+    """The modulator deck's body with its run and measure windows cut to 2n counted clocks.
+
+    The deck's own numbers (the end of the run and of the measure windows, for 2*OSR
+    counted clocks) are replaced; each must be there, or the deck changed and this fails."""
+    full_stop = bitstream.t_stop(2 * design.OSR)
+    k0 = bitstream.first_counted_clock()
+    full_last = (k0 + 2 * design.OSR) * design.T_CLK     # the end of the last counted clock
+    new_stop = bitstream.t_stop(2 * n)
+    new_last = (k0 + 2 * n) * design.T_CLK
+    swaps = [(f"{full_stop * 1e6:.3f}u", f"{new_stop * 1e6:.3f}u"),
+             (f"to={full_last * 1e6:.1f}u", f"to={new_last * 1e6:.1f}u")]
+    for old, new in swaps:
+        if old not in body:
+            raise spice.SimError(f"the modulator deck has no '{old}': its run length changed")
+        body = body.replace(old, new)
+    return body
 
 
 def rise_min(dens):
@@ -44,7 +68,7 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    body = spice.bench_body(DECK)
+    body = shortened(spice.bench_body(DECK))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
     if not vddd > 0:
         raise spice.SimError("SIGNOFF_VDDD is not set")
@@ -55,16 +79,25 @@ def main():
         procs.append((t, sub, spice.start(deck, sub, "modulator")))
     it, cref = corner_sims.run(env, folder, TEMPS)
     mu_model = [charge_balance.density(i, charge_balance.q_ref(c)) for i, c in zip(it, cref)]
-    dens = []
-    for t, sub, p in procs:
-        log = spice.finish(p, TIMEOUT_S)
-        d, _ = bitstream.density_from_file(sub / "bs.txt", vddd)
-        dens.append(d)
-        figs = spice.figures(log)
-        for k in ("idd_ma", "x1_min_v"):
-            if k in figs:
-                print(f"{k}_{'m40' if t < 0 else int(t)} = {figs[k]:.6g}")
+    dens, x1_min, x1_max = [], [], []
     names = ["m40", "25", "125"]
+    for (t, sub, p), n in zip(procs, names):
+        log = spice.finish(p, TIMEOUT_S)
+        d, _ = bitstream.density_from_file(sub / "bs.txt", vddd, N)
+        dens.append(d)
+        # every run must print these: a missing one is an error, not a skipped line (R-9)
+        idd, lo, hi, v1lo, v1hi = spice.need(spice.figures(log), "idd_ma", "x1_min_v", "x1_max_v",
+                                             "v1_min_v", "v1_max_v")
+        x1_min.append(lo)
+        x1_max.append(hi)
+        print(f"idd_ma_{n} = {idd:.6g}")
+        print(f"x1_min_v_{n} = {lo:.6g}")
+        print(f"x1_max_v_{n} = {hi:.6g}")
+        print(f"v1_min_v_{n} = {v1lo:.6g}")
+        print(f"v1_max_v_{n} = {v1hi:.6g}")
+    # X1, the cell's V-, over the three runs (DR-3: within 0.15 V of VCM)
+    print(f"x1_min_v = {min(x1_min):.6g}")
+    print(f"x1_max_v = {max(x1_max):.6g}")
     for n, d, m in zip(names, dens, mu_model):
         print(f"density_{n} = {d:.6f}")
         print(f"model_{n} = {m:.6f}")

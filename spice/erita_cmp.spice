@@ -3,7 +3,7 @@
 * CK high = evaluate, CK low = precharge. Q = 1 when INP > INN; the SR latch holds
 * the decision through precharge (both StrongARM outputs high = hold).
 * HV devices only: NMOS L >= 0.6 um, PMOS L >= 0.5 um; VDDL <= 3.0 V keeps |Vgs| < 3.3 V.
-.subckt erita_cmp VDDL VSS INP INN CK Q QB
+.subckt erita_cmp VDDL VSS INP INN CK RSTX Q QB
 * tail switch: sized so the pair, not the tail, sets the current (Vds ~ 0.1 V)
 XMT  tail CK   VSS  VSS  sg13_hv_nmos w=2u l=0.6u ng=1
 * NMOS input pair: common mode 1.2 V is 0.5 V above Vth at ss -40 C (0.70 V), so
@@ -31,11 +31,14 @@ XIA1 so   om   VDDL VDDL sg13_hv_pmos w=1u l=0.5u ng=1
 XIA2 so   om   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
 XIB1 ro   op   VDDL VDDL sg13_hv_pmos w=1u l=0.5u ng=1
 XIB2 ro   op   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
-* NOR SR latch: Q = NOR(ro, QB), QB = NOR(so, Q); series PMOS doubled
+* NOR SR latch: Q = NOR(ro, QB, RSTX), QB = NOR(so, Q); series PMOS doubled. RSTX clears it,
+* so the DC point under RST has the latch defined (R-5)
 XSA1 sa   ro   VDDL VDDL sg13_hv_pmos w=2u l=0.5u ng=1
-XSA2 Q    QB   sa   VDDL sg13_hv_pmos w=2u l=0.5u ng=1
+XSA5 sr   RSTX sa   VDDL sg13_hv_pmos w=2u l=0.5u ng=1
+XSA2 Q    QB   sr   VDDL sg13_hv_pmos w=2u l=0.5u ng=1
 XSA3 Q    ro   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
 XSA4 Q    QB   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
+XSA6 Q    RSTX VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1
 XSB1 sb   so   VDDL VDDL sg13_hv_pmos w=2u l=0.5u ng=1
 XSB2 QB   Q    sb   VDDL sg13_hv_pmos w=2u l=0.5u ng=1
 XSB3 QB   so   VSS  VSS  sg13_hv_nmos w=0.5u l=0.6u ng=1

@@ -1,19 +1,6 @@
-* erita_ctrl: two-phase non-overlapping clock, early phases, comparator strobe and the
-* bit register (architecture: blocks and ports; DR-13, DR-14), all on VDDL (DR-6).
-*
-* CK high -> P1, CK low -> P2 (2 MHz, 500 ns). Cross-coupled NOR generator: each phase
-* may rise only after the other has fallen and its RC-delayed copy (rppd + cmim, so the
-* gap follows R and C, +-20 % over corners, rather than the gate speed) has fallen too:
-* gap >= 10 ns at every corner. P1E/P2E = AND(early tap, P1/P2): they fall one slow
-* inverter pair (a few ns) before P1/P2 and rise after them. CKC (comparator strobe)
-* is a copy of P1 from its own driver. The register is an edge-triggered flip-flop clocked
-* by CKD, CKC (= P1) delayed by an RC (~85 ns at typical): it captures Q (the comparator's SR
-* latch, settled within 2 ns of CKC, cmp_tran) in mid-P1, so D and DB change once per
-* cycle, mid-P1, and hold through the following P2 (DR-14). RSTX high clears it (D = 0).
-*
-* Gate sizes: unit HV inverter NMOS 0.5/0.6 um, PMOS 1/0.5 um (the HV PMOS gives about a
-* third of the NMOS current per um); phase drivers 4x for ~100 fF of switch gates each.
-.subckt erita_ctrl VDDL VSS CK RSTX P1 P1B P2 P2B P1E P2E CKC Q D DB
+* erita_ctrl: non-overlapping phases, comparator strobe, bit register and the DAC switch gates, on VDDL.
+.subckt erita_ctrl VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
++ S1 S1B S2 S2B
 
 * ---- gates (HV; L = 0.6 um NMOS, 0.5 um PMOS unless stated) ----------------------
 .subckt ectl_inv a y vp vn wn=0.5u wp=1u lgn=0.6u lgp=0.5u
@@ -103,6 +90,43 @@ XQ6  qi   qc   clrb qbi  VDDL VSS ectl_nand3
 XDDB qi   DB   VDDL VSS ectl_inv wn=1u wp=2u
 XDD  qbi  D    VDDL VSS ectl_inv wn=1u wp=2u
 
+* ---- DAC switch gates, shared by the four branches (erita_top: DAC1 on D, DAC2 on DB,
+* ---- C_s2 and DACB every clock). HOLD = P1E or P2E, the X-side gates of C_s2 and DACB;
+* S1 (S2) = phase 1 (2) and HOLD: the IN sides move two gates after the X sides close and
+* stop two gates after they open (bottom-plate sampling; about 1 ns at slow, -40 C).
+XHN  P1E  P2E  holdb VDDL VSS ectl_nor2
+XHI  holdb hold VDDL VSS ectl_inv
+XS1N P1   hold S1B  VDDL VSS ectl_nand2
+XS1I S1B  S1   VDDL VSS ectl_inv wn=1u wp=2u
+XS2N P2   hold S2B  VDDL VSS ectl_nand2
+XS2I S2B  S2   VDDL VSS ectl_inv wn=1u wp=2u
+XP1I P1E  p1eb VDDL VSS ectl_inv
+* DAC1, enabled by D: BV1 = P1E or DB; BX1 = P2E and D through a current-starved pull-up
+* (two 0.5/10 um PMOS in series, ~1 uA into ~10 fF: BX1 rises over ~30 ns, DR-3);
+* TI1 = S1 and D; TV1 = (P2 and BX1) or DB, so DAC1's IN side falls only once its X side
+* has joined X1. D changes mid-P1 with the X side held at VSS: the IN side then settles to
+* VREF or VSS before P1 ends, whatever the order of its two switches.
+XB1N p1eb D    BV1  VDDL VSS ectl_nand2
+XX1N P2E  D    bx1b VDDL VSS ectl_nand2
+XX1P1 bx1s bx1b VDDL VDDL sg13_hv_pmos w=0.5u l=10u ng=1
+XX1P2 BX1  bx1b bx1s VDDL sg13_hv_pmos w=0.5u l=10u ng=1
+XX1N1 BX1  bx1b VSS  VSS  sg13_hv_nmos w=1u l=0.6u ng=1
+XT1N S1   D    TIB1 VDDL VSS ectl_nand2
+XT1I TIB1 TI1  VDDL VSS ectl_inv wn=1u wp=2u
+XV1A P2   BX1  v1a  VDDL VSS ectl_nand2
+XV1N v1a  D    TV1  VDDL VSS ectl_nand2
+* TF1 = P2 and D and not CKD: DAC1's fast VSS path from CKD's fall (~65 ns into P2, 80 at
+* slow) to the end of P2; h3 is CKD's complement
+XF1N P2   h3   D    tf1b VDDL VSS ectl_nand3
+XF1I tf1b TF1  VDDL VSS ectl_inv
+* DAC2, enabled by DB: BV2 = P1E or D; BX2 = P2E and DB; TI2 = S1 and DB; TV2 = S2 or D
+XB2N p1eb DB   BV2  VDDL VSS ectl_nand2
+XX2N P2E  DB   bx2b VDDL VSS ectl_nand2
+XX2I bx2b BX2  VDDL VSS ectl_inv
+XT2N S1   DB   TIB2 VDDL VSS ectl_nand2
+XT2I TIB2 TI2  VDDL VSS ectl_inv wn=1u wp=2u
+XV2N S2B  DB   TV2  VDDL VSS ectl_nand2
+
 * estimated wire loads on the long nets
 XW1  P1   VSS  cparasitic c=10f
 XW2  P2   VSS  cparasitic c=10f
@@ -110,4 +134,20 @@ XW3  P1E  VSS  cparasitic c=10f
 XW4  P2E  VSS  cparasitic c=10f
 XW5  D    VSS  cparasitic c=10f
 XW6  DB   VSS  cparasitic c=10f
+* the DAC gate nets run to the four branches
+XW7  S1   VSS  cparasitic c=10f
+XW8  S1B  VSS  cparasitic c=10f
+XW9  S2   VSS  cparasitic c=10f
+XW10 S2B  VSS  cparasitic c=10f
+XW11 BV1  VSS  cparasitic c=5f
+XW12 BX1  VSS  cparasitic c=5f
+XW13 TI1  VSS  cparasitic c=5f
+XW14 TIB1 VSS  cparasitic c=5f
+XW15 TV1  VSS  cparasitic c=5f
+XW16 TF1  VSS  cparasitic c=5f
+XW17 BV2  VSS  cparasitic c=5f
+XW18 BX2  VSS  cparasitic c=5f
+XW19 TI2  VSS  cparasitic c=5f
+XW20 TIB2 VSS  cparasitic c=5f
+XW21 TV2  VSS  cparasitic c=5f
 .ends erita_ctrl

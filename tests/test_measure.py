@@ -55,8 +55,8 @@ def test_sample_edges_are_the_falling_clock_edges():
     t = bitstream.sample_times()
     assert t.size == 256
     assert np.allclose(np.diff(t), 500e-9)
-    # first counted clock: RST ends at 2 us, first rising edge after it at 2.5 us, plus 16
-    assert t[0] == pytest.approx(21 * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
+    # first counted clock: RST ends at 18 us, first rising edge after it at 18.5 us, plus 16
+    assert t[0] == pytest.approx(53 * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
 
 
 def test_mid_rail_sample_fails():
@@ -96,6 +96,20 @@ def test_figures_parse_echo_print_and_meas():
     assert spice.need(f, "it_0") == [pytest.approx(1.19e-06)]
     with pytest.raises(spice.SimError):
         spice.need(f, "it_9")
+
+
+@pytest.mark.parametrize("name", ["err_c", "idd_ma", "pm_deg", "x1_min_v", "it_1"])
+def test_garbled_figure_fails(name):
+    # 1.2.3 is not 1.2, 0.5123mA not 0.5123; a garbled line after a good one overrides it
+    f = spice.figures((CASES / "ngspice_garbled.log").read_text())
+    with pytest.raises(spice.SimError, match="garbled"):
+        spice.need(f, name)
+
+
+def test_figures_beside_garbled_ones_read():
+    f = spice.figures((CASES / "ngspice_garbled.log").read_text())
+    assert spice.need(f, "it_0", "ugf", "line_pct") == [pytest.approx(1.19e-6), pytest.approx(3.710799e5),
+                                                        pytest.approx(1.2e-3)]
 
 
 def test_error_lines_fail():
