@@ -5,7 +5,7 @@ Reads the gm/ID tables (tables/sg13_hv_nmos.csv, tables/sg13_hv_pmos.csv,
 written by tools/make_tables.py), picks gm/ID for each device and writes
 spice/sizes/erita_ota.spice: .param lines for one unit (mult = 1, 100 uA) and
 the two instances' multipliers. The subcircuit scales every width and finger
-count by its parameter mult.
+count by its parameter mult, and the output R-C with it (C times mult, R over mult).
 
 The input pair's gm/ID follows from the loop unity-gain target in the circuit
 (architecture, DR-10: >= 40 MHz with the feedback network and the next stage):
@@ -133,6 +133,20 @@ LOADS = {
                  c_next=20e-15 + 50e-15),
 }
 C_DRAIN_UNIT = 60e-15    # OUT's own junction and overlap caps per unit (estimate)
+# Output R-C per unit (cmim from OUT, rppd to VSS). The switch states leave OUT all but
+# unloaded (phase 1: C_int and wire; the branch caps hang behind their rppd), so without it
+# the loop crossed unity at 200-305 MHz in phase 1, where the folding and mirror nodes' lag
+# left 35-38 deg (OTA1) and 16-22 deg (OTA2) over the corners (ota1_ac, ota2_ac). C_OUT sets
+# the unity gain; R_OUT puts a zero at 1/(2 pi R_OUT C_OUT) = 127 MHz, near the crossing, for
+# phase lead there. A plain 0.4 pF per unit left 61 deg and 44 MHz (-40 C), and 35 MHz
+# (OTA2, phase 2, D = 0, slow -40 C) with DAC2 and DACB switched straight to VSS; the R-C
+# leaves 71 deg and 67 MHz (47 MHz with those branches).
+C_OUT = 0.25e-12
+R_OUT = 5e3
+CMIM_F_UM2 = 1.5e-15      # cmim, F per um2
+RPPD_SQ = 260.0           # rppd, ohm per square over (W + 0.006 um), plus 35 ohm um an end
+W_R_OUT = 2.0             # rppd width per unit, um
+
 # Devices biased from erita_bias are built of unit fingers, each a copy of the bias
 # reference finger that carries I_REF: the HV NMOS carries ~40 % more per um at 1 um
 # than at 10 um, with a temperature dependence, so only equal fingers mirror truly.
@@ -218,7 +232,16 @@ def size(tables):
     # plus 0.05 V above VSS; the top mirror's likewise below VDD (bias generator targets)
     est["vds_sink"] = 2 / dev["n"]["gmid"] + 0.05
     est["vsd_top"] = 2 / dev["p"]["gmid"] + 0.05
+    est["out_rc"] = output_rc()
     return dev, est
+
+
+def output_rc():
+    """The output R-C's drawn sizes per unit: a square cmim and an rppd of W_R_OUT."""
+    side = math.sqrt(C_OUT / CMIM_F_UM2)
+    l_r = (R_OUT - 2 * 35.0 / W_R_OUT) * (W_R_OUT + 0.006) / RPPD_SQ
+    return dict(c=C_OUT, r=R_OUT, side=round(side, 2), wr=W_R_OUT, lr=round(l_r, 2),
+                f_zero=1 / (2 * math.pi * R_OUT * C_OUT))
 
 
 NAMES = {"in": "input pair", "t": "tail", "n": "folding sinks", "nc": "NMOS cascodes",
@@ -231,7 +254,8 @@ def write(dev, est, out, tables_dir):
              "* erita_ota unit (mult = 1): 100 uA, tail 50 uA, cascode branches 25 uA each.",
              "* Estimates from the tables (tt 27 C): "
              f"DC gain {est['gain_db']:.0f} dB (device gm/gds at |Vds| 1.65 V; the sinks "
-             "at ~0.3 V give less, see the ota_ac benches); loop unity gain "
+             "at ~0.3 V give less, see the ota_ac benches); input-pair sizing model's loop unity "
+             "gain (transfer-phase caps to ground, no output R-C; the ota_ac benches give the states') "
              f"OTA1 {est['ota1']['fu'] / 1e6:.0f} MHz (beta {est['ota1']['beta']:.2f}, "
              f"C_out {est['ota1']['c_out'] * 1e12:.2f} pF), "
              f"OTA2 {est['ota2']['fu'] / 1e6:.0f} MHz (beta {est['ota2']['beta']:.2f}, "
@@ -241,6 +265,11 @@ def write(dev, est, out, tables_dir):
                      f"|Vgs| {d['vgs']:.2f} V, gm/gds {d['gm_gds']:.0f}, fT {d['ft_ghz']:.2f} GHz, "
                      f"Cgg {d['cgg_ff']:.0f} fF")
         lines.append(f".param ota_w{k}={d['w']:g}u ota_l{k}={d['l']:g}u ota_ng{k}={d['ng']}")
+    rc = est["out_rc"]
+    lines.append(f"* output R-C: cmim {rc['c'] * 1e12:.2f} pF, rppd {rc['r'] / 1e3:.1f} kohm per unit "
+                 f"(zero at {rc['f_zero'] / 1e6:.0f} MHz); C times mult, R over mult")
+    lines.append(f".param ota_wcl={rc['side']:g}u ota_lcl={rc['side']:g}u ota_wrl={rc['wr']:g}u "
+                 f"ota_lrl={rc['lr']:g}u")
     lines.append("* instances: OTA1 300 uA, OTA2 200 uA")
     lines.append(f".param ota_mult1={MULT['ota1']} ota_mult2={MULT['ota2']}")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)

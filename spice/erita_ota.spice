@@ -1,16 +1,4 @@
-* erita_ota: single-ended PMOS-input folded-cascode integrator OTA, HV devices.
-* Inputs at VCM = 0.4 V (INP = VCM, INN = the integrator's virtual ground). Output range
-* (DC gain within 6 dB of its value at 1.45 V; OTA1 DC sweeps): 0.47 to 2.48 V at ss 3.0 V
-* -40 C, 0.68 to 2.20 V at ss 3.0 V 125 C, 0.56 V to VDD-0.73 V at tt 25 C, 0.74 V to
-* VDD-0.97 V at ff 125 C. It shrinks with temperature: VBNC and VBPC track the constant-gm
-* bias current, which rises with it, and so do the cascodes' saturation voltages. In the
-* loop V1 stays within 0.73..2.10 V (model, mu 0.25..0.85), and mu is highest hot, where
-* V1 sits lowest. One unit (mult = 1) draws 100 uA: tail 50 uA, two cascode
-* branches of 25 uA; every width and finger count scales by mult (OTA1 mult =
-* ota_mult1, OTA2 mult = ota_mult2). Sizes: spice/sizes/erita_ota.spice, written
-* by sizing/erita_ota.py from the gm/ID tables. Bias voltages from erita_bias:
-* VBP tail gate, VBN sink gate, VBNC / VBPC cascode gates. The load is the
-* integrator itself: no compensation capacitor (dominant pole at OUT).
+* erita_ota: PMOS-input folded-cascode integrator OTA (HV); unit 100 uA, every device and the output R-C scale by mult.
 .subckt erita_ota VDD VSS INP INN OUT VBP VBPC VBNC VBN mult=1
 * tail: 50 uA per unit, gm/ID 8, L = 1 um (Vsd > 1.8 V at 3.0 V supply), 10 fingers
 XM0 ntail VBP VDD VDD sg13_hv_pmos w={ota_wt*mult} l={ota_lt} ng={ota_ngt*mult}
@@ -27,8 +15,7 @@ XM4 nf2 VBN VSS VSS sg13_hv_nmos w={ota_wn*mult} l={ota_ln} ng={ota_ngn*mult}
 * NMOS cascodes: gm/ID 16, L = 1 um. Moderate inversion keeps their saturation voltage low
 * (output swing): at gm/ID 10 the gain fell 6 dB at OUT = 0.59 V (ss -40 C) and 0.90 V
 * (ff 125 C), at 16 at 0.47 and 0.74 V. L = 1 um for gm/gds ~140 (the sinks' low ro near
-* saturation left 62 dB with L = 0.6 um); the folding-node pole stays far above the loop's
-* unity gain (phase margin 72 deg in the circuit at tt)
+* saturation left 62 dB with L = 0.6 um)
 XM5 nd VBNC nf1 VSS sg13_hv_nmos w={ota_wnc*mult} l={ota_lnc} ng={ota_ngnc*mult}
 XM6 OUT VBNC nf2 VSS sg13_hv_nmos w={ota_wnc*mult} l={ota_lnc} ng={ota_ngnc*mult}
 * top mirror, wide-swing: gates on the diode side's cascode drain (nd); gm/ID 6, L = 1 um
@@ -42,4 +29,10 @@ XCw1 nf1 VSS cparasitic c={5f*mult}
 XCw2 nf2 VSS cparasitic c={5f*mult}
 XCw3 nd VSS cparasitic c={5f*mult}
 XCw4 OUT VSS cparasitic c={10f*mult}
+* output R-C: the switch states leave OUT all but unloaded (16-38 deg in phase 1 without it);
+* 0.25 pF per unit sets the unity gain and 5 kohm a zero at 127 MHz, phase lead at the crossing
+XCL OUT ncl cap_cmim w={ota_wcl} l={ota_lcl*mult}
+XRL ncl VSS VSS rppd w={ota_wrl*mult} l={ota_lrl} b=0
+* the cmim's Metal5 plate to substrate (0.008 fF/um2) and routing
+XCw5 ncl VSS cparasitic c={0.008e-15*ota_wcl*ota_lcl*mult*1e12 + 2f*mult}
 .ends erita_ota
