@@ -27,11 +27,11 @@ XDUT vdd 0 vddd vref clk tm rst tpad bs erita_top
 XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 
-* KLU; a 1 ns ceiling on the time step (with larger steps a PSP Newton iterate at a clock edge
-* can stop ngspice with "timestep too small": design notes, whole modulator)
+* KLU; a 0.5 ns ceiling on the time step: with 1 ns, runs at -40 C stopped with "timestep too
+* small" at logic edges (design notes, whole modulator)
 .option klu
 .save v(bs) i(VDD) v(xdut.x1) v(xdut.v1) v(xdut.v2)
-.tran 1n 154.755u 0 1n
+.tran 0.5n 154.755u 0 0.5n
 
 .control
 run

@@ -1,40 +1,220 @@
-Design review: cases on the start-up checks and the reset
-=========================================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification, checked against the benches and
-circuits as built. Each case that held for the plan is entered here with what now covers it.
+Every fault found in Erita's reviews: the plan's (DR-1 to DR-15), the cases on the start-up
+checks and the reset (SU-1, RS-1), the review of the first landed circuit (R-1 to R-10), and the
+review of the shared DAC gating, rate limits and dump switch (RV-1 to RV-9, read against the
+specification by a reviewer with no part in the change, with a few runs of its own). A run is
+named by its bench as ``signoff sim signoff/erita.toml BENCH --corner C`` (or ``signoff run``)
+runs it; figures are schematic unless said. "Pending" points at ``signoff/pending``.
 
-1. Start-up benches could pass a cell or bias that never starts
-----------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-*Held for the plan.* ``ptat_startup`` and ``bias_startup`` compared the current at 21 us with
-a "final" value that the plan did not define. Read as the end of the same transient, a
-cell stuck in its zero-current state (only its start-up leg's few nA flowing) reads the
-same at 21 us and at the end, and passes with an error near 0 %. The other cell benches use
-DC solutions, and the whole-modulator runs start from a DC point that can find the wanted
-state, so nothing else would catch it.
-
-*Fixed in the benches.* ``final`` is the intended operating current at that corner and
-temperature from a separate DC run, itself checked against the design value: for the cell
-I_T(T) = 3 nf (kT/q) ln 8 / R(T), with R(T) measured on a replica rppd in the same deck; for
-the bias the constant-gm value from replicas of its devices. A DC point more than 10 %
-(cell) or 25 % (bias) from the design value prints ``err_pct = 100``, which fails the row.
-The planted fault ``tests/faults/ptat_startup_leg_open.patch`` (the start-up leg cut) is a
-[[fault]] of ``signoff/erita.toml`` and must fail ``ptat_startup``.
-
-2. No minimum RST time: the first valid code can be about 13 C too cold
----------------------------------------------------------------------
-
-*Held for the plan.* RST had no specified length; the benches release it 2 us after a
-settled DC point. After a real power-up the cell may need up to 20 us to start; bits taken
-while it carries almost no current are weighted into the first sinc2 code after reset
-(36 such bits weigh 666 of 16384 at N = 128, 0.02 in density, about 13 C), and ``valid``
-would still be high. A long clock gap does the same: the cell current rails V1, lifts X1
-until the cell collapses, and the restart happens under the counted span.
-
-*Not built yet: the rule is in the description, the check is pending.* The datasheet's Reset
-section now requires RST asserted for at least 25 us after VDD, VDDD, VREF and CLK are valid,
-and again for 25 us after any clock gap or TM change. The check (the
-first valid code after a 1 us supply ramp, and after a long clock gap, against the settled
-code) needs the decimator, which is not built: it stands in ``signoff/pending`` as
-``reset_first_code``.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - DR-1
+     - The first integrator had no valid DC level (V1's mean below OTA1's floor, D stuck).
+     - high
+     - DAC2 fires on DB and takes charge; DACB centres V1; C_int1 = 3.3 C_ref.
+     - ``make swings`` and ``test_loop_*``; the modulator deck prints V1 and V2 ranges
+       (``modulator_temps``: ``v1_min_v_*``, ``v1_max_v_*`` at every corner).
+   * - DR-2
+     - VCM was the return path of the sensor current.
+     - high
+     - Bottom plates precharge to VSS; VCM = VREF/3 from a divider feeding gates, its cmim and
+       the off test paths' middle nodes only.
+     - Rows model_agreement and density_rising (``modulator_temps``).
+   * - DR-3
+     - X1 (the cell's V-) kicked below VSS.
+     - high
+     - Every branch's IN side moves through rppd (DAC1 92 squares then a late 10-square path,
+       C_s2 77, DAC2 80, DACB 300), its X side switching while the IN side floats.
+     - Own rows x1_floor, x1_ceiling (``modulator_temps``, every corner) and x1_floor_256
+       (``modulator``, typical). The cell driven by the simulated X1 waveform: pending
+       (``cell_x1_waveform``).
+   * - DR-4
+     - The test-mode dump switch leaked; V- jumped on a mode change.
+     - medium
+     - T-switches with their middle nodes to VCM; DUMP held at VCM at TM = 0 (R-4).
+     - The leakage bench at fast, 125 C: pending (``testmode``); the TM 1 to 0 change with RST
+       needs the decimator.
+   * - DR-5
+     - Nothing reset the integrators or qualified the code.
+     - high
+     - RST shorts C_int1, C_int2, clears the register and the comparator's latch.
+     - Every whole-circuit run starts under RST. Clock-gap run and decimator reset test:
+       pending (``reset_first_code``, ``erita_dec``).
+   * - DR-6
+     - HV gates over the 3.3 V rating at 3.6 V.
+     - high
+     - VDDL rail for every rail-to-rail gate; 1.2 V inputs up-shifted; HV L >= 0.6/0.5 um.
+     - ``io_tran`` (VDDL at each corner). Largest |Vgs| over a whole run at fast: pending
+       (``hv_vgs_run``).
+   * - DR-7
+     - Headroom at slow had no margin.
+     - high
+     - VCM = 0.4 V; the cell regulates from 2.45 V across it.
+     - Row ptat_line at every corner, -40 to 125 C.
+   * - DR-8
+     - The curvature term was in code units.
+     - medium
+     - q applied to temperature: T = T_lin + q T_lin (T_lin - 100).
+     - ``tests/test_trim.py``; row temp_error at every corner, 20 mismatch samples.
+   * - DR-9
+     - Density 0.83 at fast, 125 C.
+     - medium
+     - Q_ref sized with the kit's nf; the loop shown from mu = 0.25 to 0.85.
+     - ``make swings``; row density_rising at fast.
+   * - DR-10
+     - 20 MHz did not settle to 1e-4 in 150 ns; the AC load was short.
+     - high
+     - OTA1 3 units, OTA2 2; AC decks carry the whole network in each switch state (R-1).
+     - Rows ota1_*, ota2_*; own bench ``ota1_settle`` (R-2).
+   * - DR-11
+     - CI time rested on unplanned parallelism.
+     - medium
+     - Whole-circuit runs start from a supply ramp under RST; ``modulator_temps`` runs its
+       three temperatures at once and counts 128 clocks (N = 64).
+     - The README records one run's time, its points a clock and CI's wall time.
+   * - DR-12
+     - The agreement window and the modulator's share were unchecked.
+     - medium
+     - ``modulator_temps`` prints ``modulator_share_c``.
+     - ``modulator_temps`` at every corner; the model's offset, gain and kick terms: pending
+       (``model``).
+   * - DR-13
+     - The DAC's bottom-plate switches opened with the top-plate switches.
+     - medium
+     - The X sides switch on the early phases P1E, P2E; the IN sides two gates later (S1, S2).
+     - ``dac_tran`` (charge per cycle against a replica cmim); ``ctrl_tran`` (bottom-plate order).
+   * - DR-14
+     - The comparator's decision against the non-overlap gap.
+     - medium
+     - Strobe at the start of P1; one register output D drives DAC1, DAC2 (DB) and BS.
+     - ``cmp_tran``, ``ctrl_tran``; ``modulator_temps`` at slow.
+   * - DR-15
+     - Flicker noise missing; mismatch mislabelled.
+     - low
+     - Budget wording fixed.
+     - Row temp_noise from the model: pending (``model``).
+   * - SU-1
+     - Start-up benches could pass a cell or bias that never starts (a "final" value read from
+       the same stuck transient).
+     - high
+     - ``ptat_startup`` and ``bias_startup`` compare with a separate DC point checked against
+       the design value; a DC point off it prints an ``error:`` line and no figure.
+     - Planted fault ``tests/faults/ptat_startup_leg_open.patch`` must fail ptat_startup;
+       ``tests/test_bench_control.py``.
+   * - RS-1
+     - No minimum RST time: the first valid code can read about 13 C cold.
+     - medium
+     - The datasheet's Reset section: RST >= 25 us after the supplies and CLK are valid, and
+       after a clock gap or a TM change.
+     - Pending (``reset_first_code``: needs the decimator).
+   * - R-1
+     - OTA benches loaded only the heaviest switch state: 39.5 deg in phase 1.
+     - high
+     - AC decks run phase 1, phase 2 with D = 0, with D = 1 and with DAC1's late path closed,
+       on the top's own network; an output R-C (0.25 pF, 5 kohm a unit) on each OTA.
+     - Rows ota1_pm, ota2_pm (worst state), every corner and temperature;
+       ``tests/test_ota_states.py``.
+   * - R-2
+     - ``ota1_settle`` drove OTA1 from a PWL and an ideal switch.
+     - high
+     - Rebuilt on the real DAC branches, erita_ctrl and OTA2.
+     - Own row of ``ota1_settle``.
+   * - R-3
+     - C_s2 drew its sample from V1 in 3 ns: X1 to -0.18 V, density 0.052 low.
+     - high
+     - 20 kohm rppd in C_s2's IN path (tau ~ 10 ns); the other branches rate-limited too
+       (design notes, whole modulator 4 to 6).
+     - Own rows x1_floor, x1_ceiling; row model_agreement.
+   * - R-4
+     - DUMP floated at TM = 0.
+     - medium
+     - XSDV holds DUMP at VCM on TMXB; the dump device's gate goes to VSS at TM = 0.
+     - Leakage bench at fast, 125 C: see DR-4.
+   * - R-5
+     - SR latch undefined at DC; the DC point failed at -40 C.
+     - high
+     - RSTX clears the latch; whole-circuit decks start from a supply ramp under RST.
+     - Row density_rising at every corner (``modulator_temps`` runs -40, 25, 125 C).
+   * - R-6
+     - A whole-modulator run took 86 minutes.
+     - medium
+     - Shared DAC gating (180 gating devices to 65), a 1 ns step ceiling, 128 counted clocks in
+       ``modulator_temps``. Three attempts recorded in the design notes; the 15-minute target
+       is missed (pending).
+     - The README's wall-time figures; CI's wall time.
+   * - R-7
+     - Function benches ran on ideal neighbours.
+     - high
+     - ``cmp_tran``, ``ctrl_tran``, ``io_tran``, ``dac_tran`` rebuilt on erita_io's VDDL,
+       the real gating and OTAs, the top's RC.
+     - Own rows of those benches.
+   * - R-8
+     - ``dac_tran`` compared charge with the nominal cmim.
+     - medium
+     - A replica cmim measured in the same deck.
+     - Own row of ``dac_tran`` at every corner.
+   * - R-9
+     - Failed measurements printed numbers.
+     - medium
+     - An ``error:`` line and no figure, in every deck and command bench.
+     - ``tests/test_bench_control.py``, ``tests/test_measure.py`` (garbled and missing input).
+   * - R-10
+     - Untested measurements; two tests that could not fail.
+     - medium
+     - Known-answer cases (a two-pole loop of 59.9 deg in ngspice, lags, stand-in cells),
+       both orders, garbled input; the two tests now able to fail.
+     - ``tests/`` (pytest).
+   * - RV-1
+     - After the gating change ``cmp_tran``, ``ctrl_tran`` and ``dac_tran`` used old ports.
+     - high
+     - Rebuilt (R-7).
+     - Their own rows.
+   * - RV-2
+     - OTA benches copied a DAC1 of 46 squares while the top had 92.
+     - high
+     - The OTA benches take the top's instance lines.
+     - ``tests/test_ota_states.py`` compares them with erita_top.
+   * - RV-3
+     - DAC1's slower fall left -1.4e-3 of Q_ref at slow, -40 C (-5.1e-3 with ss at 125 C).
+     - medium
+     - A 10-square VSS path closed from CKD's fall to the end of P2.
+     - ``dac_tran`` at every corner.
+   * - RV-4
+     - The new gate nets had no estimated wire loads.
+     - medium
+     - ``cparasitic`` of 5 to 10 fF on each.
+     - Every whole-circuit run.
+   * - RV-5
+     - Bottom-plate order rests on two gate delays (about 1 ns at slow, -40 C).
+     - low
+     - None yet: the order held in every run; the comment now says what it rests on.
+     - ``ctrl_tran`` prints the smallest X-off to IN-off delay.
+   * - RV-6
+     - C_s2's X side pushed to -0.6 V at each P1 start.
+     - low
+     - 40 squares in C_s2's VSS path.
+     - Not re-measured yet.
+   * - RV-7
+     - The dump device with 0.4 V across it draws about 0.24 nA from VCM (about 0.1 mV).
+     - low
+     - None: 0.03 C, and VCM's divider absorbs it; a series switch would remove it.
+     - Leakage bench (pending).
+   * - RV-8
+     - When D changes mid-P1, TI1 and TV1 overlap for about 0.3 ns.
+     - low
+     - None: VREF recovers within the phase; the X side is held at VSS meanwhile.
+     - ``dac_tran`` charge per cycle.
+   * - RV-9
+     - Documents described the old ports and the 2 us start.
+     - low
+     - README, datasheet and design notes rewritten.
+     - This table.

@@ -4,9 +4,10 @@ It runs the modulator deck (benches/modulator.sp) on $SIGNOFF_HEADER and $SIGNOF
 at three temperatures in parallel (DR-11), takes the sinc2-weighted density of each, and
 compares the 25 C one with the model, mu = I_T*T_clk/Q_ref, whose I_T and Q_ref are
 simulated at the same corner (corner_sims). Its rows allow fewer counted clocks than the
-modulator bench's 256: sinc2 with N = 64 (128 counted clocks after the same 16 settling
-clocks) weighs the bits within 6e-4 of the density over mu = 0.3..0.8 in the loop model
-(model/loop.py), against the 0.005 of model_agreement and the 0.01 of density_rising.
+modulator bench's 256: in the loop model (model/loop.py, mu = 0.3..0.8) sinc2 with N = 64
+(128 counted clocks after the same 16 settling clocks) weighs the bits within 6e-4 of the
+density, against the 0.005 of model_agreement at 25 C; at -40 and 125 C, where only
+density_rising's 0.01 steps count, N = 32 (within 2.5e-3).
 Prints:
   density_m40, density_25, density_125   transistor densities
   rise_min                               the smaller step, -40 -> 25 and 25 -> 125 C
@@ -24,11 +25,12 @@ from . import bitstream, charge_balance, corner_sims, design, spice
 
 TEMPS = (-40.0, 25.0, 125.0)
 DECK = spice.ROOT / "benches" / "modulator.sp"
-TIMEOUT_S = 3600
-N = 64                          # sinc2 length of this bench (the modulator bench: design.OSR)
+TIMEOUT_S = 6000                # s, as the bench's minutes in signoff/erita.toml
+N = {-40.0: 32, 25.0: 64, 125.0: 32}   # sinc2 length at each temperature (the modulator bench: OSR)
+RUN_FIGURES = ("idd_ma", "x1_min_v", "x1_max_v", "v1_min_v", "v1_max_v")
 
 
-def shortened(body, n=N):
+def shortened(body, n):
     """The modulator deck's body with its run and measure windows cut to 2n counted clocks.
 
     The deck's own numbers (the end of the run and of the measure windows, for 2*OSR
@@ -55,6 +57,18 @@ def rise_min(dens):
     return float(min(d[1] - d[0], d[2] - d[1]))
 
 
+def run_figures(log_text):
+    """The figures every modulator run must print; a missing or garbled one raises (R-9)."""
+    return dict(zip(RUN_FIGURES, spice.need(spice.figures(log_text), *RUN_FIGURES)))
+
+
+def x1_range(runs):
+    """X1's lowest and highest voltage over several runs' figures (the cell's V-, DR-3)."""
+    if not runs:
+        raise ValueError("no runs")
+    return min(r["x1_min_v"] for r in runs), max(r["x1_max_v"] for r in runs)
+
+
 def share_c(mu_tran, mu_model, mu_model_lo, mu_model_hi, t_lo, t_hi):
     """The transistor circuit's departure from the model at one temperature, in C."""
     slope = (mu_model_hi - mu_model_lo) / (t_hi - t_lo)
@@ -68,36 +82,31 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    body = shortened(spice.bench_body(DECK))
+    body = spice.bench_body(DECK)
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
     if not vddd > 0:
         raise spice.SimError("SIGNOFF_VDDD is not set")
     procs = []
     for t in TEMPS:
         sub = folder / f"t{t:+.0f}"
-        deck = spice.build_deck(f"* Erita modulator at {t:g} C", header, netlist, body, temp_c=t)
+        deck = spice.build_deck(f"* Erita modulator at {t:g} C", header, netlist,
+                                shortened(body, N[t]), temp_c=t)
         procs.append((t, sub, spice.start(deck, sub, "modulator")))
     it, cref = corner_sims.run(env, folder, TEMPS)
     mu_model = [charge_balance.density(i, charge_balance.q_ref(c)) for i, c in zip(it, cref)]
-    dens, x1_min, x1_max = [], [], []
+    dens, runs = [], []
     names = ["m40", "25", "125"]
     for (t, sub, p), n in zip(procs, names):
         log = spice.finish(p, TIMEOUT_S)
-        d, _ = bitstream.density_from_file(sub / "bs.txt", vddd, N)
+        d, _ = bitstream.density_from_file(sub / "bs.txt", vddd, N[t])
         dens.append(d)
-        # every run must print these: a missing one is an error, not a skipped line (R-9)
-        idd, lo, hi, v1lo, v1hi = spice.need(spice.figures(log), "idd_ma", "x1_min_v", "x1_max_v",
-                                             "v1_min_v", "v1_max_v")
-        x1_min.append(lo)
-        x1_max.append(hi)
-        print(f"idd_ma_{n} = {idd:.6g}")
-        print(f"x1_min_v_{n} = {lo:.6g}")
-        print(f"x1_max_v_{n} = {hi:.6g}")
-        print(f"v1_min_v_{n} = {v1lo:.6g}")
-        print(f"v1_max_v_{n} = {v1hi:.6g}")
-    # X1, the cell's V-, over the three runs (DR-3: within 0.15 V of VCM)
-    print(f"x1_min_v = {min(x1_min):.6g}")
-    print(f"x1_max_v = {max(x1_max):.6g}")
+        figs = run_figures(log)
+        runs.append(figs)
+        for k, v in figs.items():
+            print(f"{k}_{n} = {v:.6g}")
+    lo, hi = x1_range(runs)
+    print(f"x1_min_v = {lo:.6g}")
+    print(f"x1_max_v = {hi:.6g}")
     for n, d, m in zip(names, dens, mu_model):
         print(f"density_{n} = {d:.6f}")
         print(f"model_{n} = {m:.6f}")

@@ -216,3 +216,45 @@ def test_sizes_read_from_the_netlists():
     assert 260.0 * rl / rw == pytest.approx(108e3, rel=0.05)        # ~109 kohm of rppd
     with pytest.raises(spice.SimError):
         corner_sims.dac1_size(CASES / "bs_garbled.txt")
+
+
+# ---- modulator_temps: its shorter run, the figures each run must print, X1's range ----------
+def test_shortened_deck_known_answer():
+    body = spice.bench_body(modulator_temps.DECK)
+    short = modulator_temps.shortened(body, 64)
+    # 18 us RST, 16 settling clocks, then 128 counted clocks of 500 ns: the last ends at 90.5 us
+    assert ".tran 0.5n 90.755u 0 0.5n" in short
+    assert "from=26.5u to=90.5u" in short
+    assert "154.5u" not in short and "154.755u" not in short
+    # N = 128 leaves the deck as it is
+    assert modulator_temps.shortened(body, 128) == body
+
+
+def test_shortened_fails_on_a_changed_deck():
+    body = spice.bench_body(modulator_temps.DECK).replace("154.755u", "150u")
+    with pytest.raises(spice.SimError):
+        modulator_temps.shortened(body, 64)
+
+
+def test_run_figures_missing_or_garbled_fail():
+    good = "idd_ma = 0.63\nx1_min_v = 0.31\nx1_max_v = 0.45\nv1_min_v = 0.9\nv1_max_v = 1.9\n"
+    assert modulator_temps.run_figures(good)["x1_min_v"] == pytest.approx(0.31)
+    with pytest.raises(spice.SimError):
+        modulator_temps.run_figures(good.replace("idd_ma = 0.63\n", ""))
+    with pytest.raises(spice.SimError):
+        modulator_temps.run_figures(good.replace("0.31", "0.3.1"))
+
+
+def test_x1_range_in_both_orders():
+    runs = [dict(x1_min_v=0.31, x1_max_v=0.45), dict(x1_min_v=0.27, x1_max_v=0.52),
+            dict(x1_min_v=0.35, x1_max_v=0.41)]
+    assert modulator_temps.x1_range(runs) == (0.27, 0.52)
+    assert modulator_temps.x1_range(runs[::-1]) == (0.27, 0.52)
+    with pytest.raises(ValueError):
+        modulator_temps.x1_range([])
+
+
+def test_shortened_deck_at_n32():
+    short = modulator_temps.shortened(spice.bench_body(modulator_temps.DECK), 32)
+    # 64 counted clocks from 26.5 us end at 58.5 us; the run stops one clock after the last sample
+    assert ".tran 0.5n 58.755u 0 0.5n" in short and "to=58.5u" in short

@@ -35,52 +35,91 @@ Each entry: what failed, in which run, its cause and the fix. Schematic runs unl
 6. **Slow settling tail from VCM** (84 ns at fast 125 C in `ota1_settle`). Cause: OTA1's input
    pair kicks VCM on each DAC1 step and the divider leaks part of it. Fix: VCM decoupling 3 -> 6 pF.
 
+7. **Phase margin 16-38 deg in phase 1** (R-1; `ota1_ac`, `ota2_ac` rebuilt to run every switch
+   state). Cause: in phase 1 the outputs are nearly unloaded (the branch caps sit at VSS or behind
+   their rppd), so the loop crosses unity at 200-305 MHz, into the folding and mirror nodes' lag.
+   A plain load cap could not hold both 55 deg and 20 MHz over the states (35 MHz left for OTA2
+   in phase 2, D = 0, slow, -40 C). Fix: an output R-C per unit (0.25 pF cmim and 5 kohm rppd,
+   zero near 127 MHz): every state >= 70.8 deg and >= 67 MHz at all corners and temperatures.
+8. **Loop-sign check at 1 Hz failed hot**: leakage on X1 makes the integrator lossy below about
+   100 Hz, so the loop's phase at 1 Hz read +78 deg. Fix: the check is made at 1 kHz.
+
 ## Measurement code
 1. **The model's corner run stopped on ngspice's "singular matrix" warning**, which ngspice
    recovers from by gmin stepping. Fix: the warning no longer voids the run; instead every cell
    current is checked against its design value (a stuck or latched cell fails).
+2. **An open C_ref passed the corner runs** (read as 0 F). Fix: C_ref must lie within 25 % of
+   1.5 fF/um2 times DAC1's area.
+3. **The trim read wrong points from a descending sweep** (`np.interp` needs ascending x). Fix:
+   the trim points are found on a sorted, checked sweep that must hold 0 and 100 C.
+4. **`1.2.3` read as 1.2** (the figure pattern stopped at a word boundary). Fix: the whole value
+   must be one number, or the figure is garbled and `need()` fails.
+5. **Failed measurements printed stand-ins** (0 or 100) that a row could judge (R-9). Fix: each
+   deck prints an `error:` line and no figure; signoff then reports the row as not measured.
 
 ## Whole modulator (erita_top) in ngspice
-1. **"Timestep too small" within the first microseconds**, naming an npn13G2 of the cell (the
-   first VBIC instance in the list) or a node of the clock inputs, at clock edges; the DC
-   operating point fails gmin and source stepping and ends in ngspice's transient operating point.
-   Runs by hand in a scratch folder, typical 25 C unless said, 6 us of the modulator deck:
-   - with `set ngdebug` the io and ctrl blocks alone show a node going to NaN just before the
-     failure, first in the DC Newton iterations and again at a clock edge; with only HV devices
-     left (LV inverters and the bench's stdcell load swapped for HV ones, rppd for ideal
-     resistors) the NaN stays, so it comes from the PSP103 MOS model on some Newton iterate. Once
-     a NaN is in the solution every smaller step fails the same way (`itl4=100` changes nothing).
-   - the io and ctrl blocks run clean with VDDL an ideal source and fail with VDDL from the
-     PMOS diode, or from a 3 kohm resistor: the rail as a solved node is enough.
-   - options that moved the failure but did not remove it: reltol 1e-3 (fails at the first
-     step), 3e-4, 1e-5 (DC point fails); gmin 1e-10, rshunt 1e9, abstol 1e-9 and 1e-10, vntol,
-     trtol 20-40, chgtol, pivtol and pivrel, trap, KLU or Sparse, cshunt 1e-15; an npn copy
-     without its internal resistances; 1 pF on the cell's VN node (worse).
-   - what carried 6 us at typical: a maximum step of 1 ns or 0.5 ns, or cshunt 10 fF (the
-     ngspice option that puts a capacitor on every node, PSP's internal nodes too), or
-     backward Euler (maxord = 1, 140 s per simulated us).
-   Cause as far as found: on some Newton iterate the PSP103 model returns NaN (the runs do not
-   show at which bias, and whether the compiled model limits its terminal voltages was not
-   checked); the switching logic on a solved rail is enough to reach such an iterate. The kit's
-   repository has the same symptom open ("Convergence issues in transient simulation with
-   switched HBT devices"). Fix so far: see the modulator deck's options and the README.
-2. **Run time.** About 2300 accepted time points per simulated microsecond (about 30 s per us on
-   one thread), 90 % of them within 20 ns of the clock and phase edges; the same with reltol
-   4e-3. 440 PSP devices, each with seven internal nodes, and about 2 ms a Newton iteration: a
-   whole-modulator run of 138.8 us takes over an hour, against the 8 minutes the plan assumed.
-3. **Density 10 % below the model** (0.4420 against 0.494, typical 25 C, the whole run by hand).
-   A 22 us run with zero-volt probes in series with the cell and with DAC1: DAC1 gives 1.540 pC
-   per '1' (C_ref·(VREF + VCM) = 1.54 pC, right), but the cell delivers 1.366 uA into X1 against
-   1.518 uA at a still VN. X1 dips to -0.16..-0.19 V on every clock whose bit is 0, and to
-   +0.06..0.09 V when DAC1 fires. The lowest point comes 283 ns into the clock, a few ns after
-   P2 rises, and V1 falls by about 0.6 V in the 3 ns before it (1.56 to 0.96 V in clock 22):
-   P2 is when C_s2, its plate precharged to VSS, is switched onto V1, and C_int1 carries V1's
-   step straight onto X1 before OTA1 recovers. (Read from the probe run's waveforms; C_s2 was
-   not removed in a run to confirm it.) The
-   cell does not hold its current through those kicks. Fix to make (not done yet): take C_s2's
-   sample without a step on V1 (precharge to VCM or a held V1 copy, or split C_s2's sampling
-   from OTA1's output), and re-run; DR-3's 0.2 V floor for X1 is missed as well.
-4. **Operating point fails at -40 C** (first CI run, modulator_temps): "Transient op failed,
-   timestep too small" at typical -40 C and at fast -40 and 25 C, before the transient starts;
-   the modulator bench at typical 25 C and modulator_temps at slow ran into their 60 minutes.
-   Not fixed yet.
+Runs named "probe" are scratch copies of `benches/modulator.sp` at typical, 25 C, unless said,
+cut to a few microseconds; they are not committed.
+
+1. **"Timestep too small" at clock edges** (first landing). With `set ngdebug` the io and ctrl
+   blocks alone showed a node going to NaN in Newton iterations at a clock edge; they ran clean
+   with VDDL from an ideal source. Options that moved the failure but did not remove it: reltol
+   1e-3 to 1e-5, gmin, rshunt, abstol, vntol, trtol 20-40, chgtol, pivtol, trap, KLU or Sparse,
+   cshunt 1e-15. The kit's repository has the same symptom open ("Convergence issues in
+   transient simulation with switched HBT devices"). Read since in ngspice's OSDI load routine
+   (not run): the kit's OSDI devices are evaluated at the solver's last solution vector, with no
+   extrapolation from accepted time points such as the built-in devices make at a new step, so
+   a retry after a failed attempt may start from the failed iterate (the transient loop's retry
+   code was not read).
+   Fix so far: a step ceiling. Probes with the present circuit (8 us): 0.5 ns gives 1,696
+   points a clock, 1 ns 1,293 with the same x1_min_v and idd_ma within 0.2 mV and 0.01 %;
+   2 ns and 5 ns stop at the first clocks; trtol = 20 and 40 (1,000 and 820 points a clock)
+   stopped at 24-26 us in full-length runs at typical and at -40 C. With 1 ns the
+   `modulator_temps` runs at typical, -40 C and fast, -40 C stopped at 30.1 and 21.8 us (a
+   logic edge each time: CKD's rise, CLK's fall); with 5 fF more on the up-shifter's nodes the
+   fast one stopped at 19.1 us instead, and with the VREF node's resistors made ideal (a scratch
+   check, not a design) at 17-19 us. The same two decks with a 0.5 ns ceiling ran past 45 us.
+   The deck keeps 0.5 ns.
+2. **The VREF node went to NaN** (a full-length run at typical, -40 C, 1 ns ceiling, stopped at
+   19.09 us; `set ngdebug`: "non-convergence, node vref is nan"). The VREF branches had a
+   1-square rppd (0.5 x 0.5 um) in their IN path. With 8 squares the same deck ran past the point
+   where it had stopped, with nothing else changed (a control run with 1 square stopped at 19.09 us
+   again). Not a proof: a run with a 2 ns ceiling and an ideal resistor there still showed VREF
+   at NaN. Fix: no rppd under 8 squares in the switched paths.
+3. **Run time.** First landing: 86 minutes for one run (about 1,780 points a clock at a 0.5 ns
+   ceiling, about 10 ms a point, with other runs on the machine). Attempts, each recorded by a
+   probe: (a) the gating of the four DAC branches moved into one shared block of erita_ctrl: 180
+   gating devices became 65 (about 300 MOS in all), 4.8 ms a point, 1,696 points a clock at
+   0.5 ns; (b) a 1 ns step ceiling: 1,293 points a clock, but runs at -40 C stopped (entry 1),
+   so the ceiling stays 0.5 ns; (c) trtol = 20 or 40 (987 and 823 points a clock) stopped with
+   "timestep too small" at -40 C and at typical in full-length runs, so the default stays.
+   Left: `modulator_temps` counts 128 clocks at 25 C and 64 at -40 and 125 C, where its rows
+   allow; the 15-minute target for one run of 256 counted clocks is missed (pending).
+   Where the points go (probe, 1 ns): about 780 a clock in 1-2 ns bursts at the logic's edges
+   (CLK edge and the P2 fall; the non-overlap delay and P1; CKD and the register; CLK's fall and
+   P1; P2 and the DAC gates; CKD's fall), 25-40 points a nanosecond in each, and about 400 a
+   clock at the ceiling in between. A whole run (16 us of supply ramp, 4 clocks under RST, 16
+   settling, 256 counted clocks) comes to about 370,000 points.
+4. **Density 10 % below the model** (first landing: 0.4420 against 0.494, typical 25 C). Cause:
+   C_s2, its IN side precharged to VSS, was switched onto V1 in about 3 ns; V1 fell 0.6 V, C_int1
+   carried the step onto X1 (-0.18 V), and the cell then delivered 1.366 uA instead of 1.518 uA
+   (probe with zero-volt probes in series, 22 us). Fix (R-3): 77 squares of rppd (20 kohm) in
+   C_s2's IN path, tau ~ 10 ns. Probe: X1's lowest point became 0.236 V, then came from other
+   branches (next entries).
+5. **DAC2 and DACB pulled X2 to -0.3 V, and through C_s2 X1 to 0.24 V** on clocks with D = 0
+   (probe, 24 us from the supply ramp). Cause: their IN sides fell from VREF to VSS through one
+   square, faster than OTA2 follows; X2's dip pulled C_s2's IN side down and so drew more from
+   V1. Fix: 80 squares (DAC2) and 300 (DACB), tau ~ 10 ns each.
+6. **DAC1 dipped X1 to 0.25 V** on clocks with D = 1 (probe). Cause: its IN side fell through
+   12 kohm (tau ~ 12 ns), drawing up to 110 uA from X1 against OTA1's ~0.8 mS. Fix: 24 kohm
+   (X1's lowest point on those clocks 0.31 V). A reviewer then measured the charge left on the
+   slower fall: -1.4e-3 of Q_ref at slow, -40 C (and -5.1e-3 with the ss process at 125 C), a
+   temperature-dependent gain error. Fix: a second VSS path (10 squares) closed from CKD's fall,
+   about 65 ns into P2, to the end of P2.
+7. **Operating point failed at -40 C** (first CI run; typical -40 C, fast -40 and 25 C). Causes
+   found: the comparator's SR latch had no defined state at DC (RST did not reach it), and with
+   the latch cleared the fast -40 C point still failed whenever the DAC branches and the solved
+   VDDL rail were both in the circuit (each alone converged). Fix (R-5): RSTX clears the latch,
+   and the whole-circuit deck starts from a supply ramp under RST (all sources 0 V at t = 0, so
+   the first point is trivial): VDD, VDDD, VREF ramp in 1 us, CLK starts at 16 us, RST falls at
+   18 us. The cell starts in time (ptat_startup: 1 % by 13 us at slow, -40 C).
