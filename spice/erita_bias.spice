@@ -1,13 +1,4 @@
-* erita_bias: self-biased constant-gm reference of the integrator OTAs, HV devices.
-* Core: PMOS beta multiplier (unit PMOS diode MP1, K = bias_k times wider MP2 with
-* rppd R in its source, NMOS mirror MN1/MN2): Vsg1 - Vsg2 = I R, so the PMOS
-* gm is 2 (1 - 1/sqrt(K)) / R at every temperature and corner; the OTAs' PMOS
-* input pairs keep their gm, hence the loop's unity gain. Four output branches
-* of bias_icore (5 uA) each give VBN, VBNC, VBP, VBPC: 6 x bias_icore + start-up
-* bleed, 34 uA at tt 25 C; the current rises with temperature (constant gm).
-* VCM = VREF/3 from three matched rhigh units (>= 1.2 Mohm at every corner,
-* <= 1 uA from VREF), decoupled by a cmim: it feeds gates only (DR-2).
-* Sizes: spice/sizes/erita_bias.spice, written by sizing/erita_bias.py.
+* erita_bias: constant-gm bias of the OTAs (PMOS beta multiplier with start-up) and VCM = VREF/3; doc/blocks.md.
 .subckt erita_bias VDD VSS VREF VBP VBPC VBNC VBN VCM
 * ---- core (L = 2 um: gm/gds > 200, mirror errors a few per cent)
 * MP1: unit PMOS diode, gm/ID 6 (strong enough inversion for the square law)

@@ -1,8 +1,4 @@
-* erita_cmp: StrongARM latch comparator with an SR (NAND) latch, on VDDL (DR-6)
-* (architecture: blocks and ports). INP = V2 (0.5-2.4 V), INN = VREF (1.2 V).
-* CK high = evaluate, CK low = precharge. Q = 1 when INP > INN; the SR latch holds
-* the decision through precharge (both StrongARM outputs high = hold).
-* HV devices only: NMOS L >= 0.6 um, PMOS L >= 0.5 um; VDDL <= 3.0 V keeps |Vgs| < 3.3 V.
+* erita_cmp: StrongARM comparator with a NOR SR latch on VDDL (Q = 1 when INP > INN); doc/blocks.md.
 .subckt erita_cmp VDDL VSS INP INN CK RSTX Q QB
 * tail switch: sized so the pair, not the tail, sets the current (Vds ~ 0.1 V)
 XMT  tail CK   VSS  VSS  sg13_hv_nmos w=2u l=0.6u ng=1

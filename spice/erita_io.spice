@@ -1,22 +1,4 @@
-* erita_io: the VDDL rail, the up-shifters for CLK, TM, RST (1.2 V CMOS in, VDDD domain)
-* and the down-shifter for BS (architecture: blocks and ports; DR-6).
-*
-* VDDL = VDD minus the Vsg of a wide diode-connected HV PMOS, with a stack of three
-* diode-connected HV NMOS from VDDL to VSS as bleed and clamp: at slow (ss, 3.0 V, -40 C)
-* the stack (3 x Vgs ~ 0.8 V with body effect) is off and VDDL = 3.0 V - Vsg stays
-* >= 2.1 V up to ~100 uA of load; at fast (ff, 3.6 V, 125 C) the stack's low thresholds
-* make it draw ~100 uA, which raises the PMOS Vsg and holds VDDL below 3.0 V even idle
-* (the PMOS Vth alone spans 0.41-0.74 V over the corners, too much for the 2.0-3.0 V
-* window). The stack is also the bleed: VDDL can't float up when the logic is idle.
-* A 5 pF cmim decouples the clock-edge current spikes of the VDDL logic.
-*
-* Up-shifters: an LV inverter on VDDD makes the input's complement; a cross-coupled HV
-* shifter on VDDL (wide NMOS: at slow VDDD = 1.08 V gives them ~0.4 V of overdrive; narrow
-* long PMOS that they overpower); an HV inverter buffers each output.
-* CK = CLK, TMX = TM, TMXB = not TM, RSTX = RST, all at VDDL levels.
-* Down-shifter: an HV inverter on VDDD driven by D (VDDL levels; its NMOS sees up to 3.0 V
-* of Vgs, its PMOS +1.7 V, both within the HV rating), then an LV inverter on VDDD, so
-* BS = D at VDDD levels (BS = 1: the cycle's reference charge was subtracted).
+* erita_io: the VDDL rail, up-shifters for CLK, TM, RST and the BS down-shifter; doc/blocks.md.
 .subckt erita_io VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS
 
 * ---- helpers -------------------------------------------------------------------------

@@ -1,22 +1,4 @@
-* erita_ptat: two-terminal PTAT current cell (the AD590 principle), IHP SG13G2.
-*
-* I_T = 3*I_b, I_b = nf*(kT/q)*ln(8)/R: Q1 (1 unit) and Q8 (8 units) run at equal collector
-* currents, set by the PMOS quad; their Vbe difference (54.4 mV at 25 C, nf = 1.018) lies across R.
-* QS, a unit diode at Q1's Vbe, carries a third I_b and takes every current that is not in the
-* core (MF, base currents, start-up), so the terminal current stays 3*I_b (Timko, "A Two-Terminal
-* IC Temperature Transducer", section III, the role of diode Q10).
-*
-* Loop: VB up -> Q1's current rises more than degenerated Q8's -> OUTB rises -> MF (gate OUTB)
-* cuts its current into VC/ND/VB -> VB down: negative feedback, one high-impedance node (OUTB),
-* compensated there by CC to VP (OUTB sits a Vsg below VP, so CC holds MF's gate drive when VP or
-* VN move). Every internal node but OUTB, GF, the quad's and the start-up leg's rides on VB, a Vbe
-* above VN. VSS is substrate only (npn substrate, NMOS bulk): only junction leakage reaches it.
-* Start-up: a long PMOS leg (gate VB) always feeds 63-200 nA into VC, through ND into VB and QS.
-*
-* Nodes: GA quad gate = branch A drain; SA, SB self-cascode mid nodes; OUTB branch B drain (gain
-* node); GF MF gate; C1, C8 npn collectors; E8 Q8's joined emitters; VB npn bases; VC cascode gate;
-* S1 inside the start-up leg.
-
+* erita_ptat: two-terminal PTAT current cell (AD590 principle), I_T = 3 nf (kT/q) ln 8 / R; doc/blocks.md.
 .subckt erita_ptat VP VN VSS
 
 * ---- PTAT core: nine unit npn13G2 (1 in the centre of a 3x3 array), separate instances so that
