@@ -1,162 +1,262 @@
-* dac_tran: erita_dac function bench: charge per cycle delivered out of X
-* Branch 1: C_ref (cw=20u cl=32u, 0.96 pF), ph=1, slow=1, IN = VREF (1.2 V behind 1 kohm).
-* Branch 2: C_s2 (cw=20u cl=16.7u, 0.50 pF), ph=2 (phase ports swapped), slow=0, IN = V1 at 2.0 V behind 1 kohm
-* (near the top of what the transmission gate must pass at slow).
-* X of each branch: a 0.4 V source behind 100 ohm standing for the integrator's virtual
-* ground.
-* VDDL from a source at the rail erita_io makes at the corner (1.25*vdd - 1.6).
-* Phases: VDDL-level sources through 50 ohm with 5 ns edges, 500 ns period: P1 230 ns at
-* 50 %, P1E rising 1 ns after P1 and falling 6 ns before it, 20 ns gaps, P2/P2E alike.
-* EN changes mid-P1 (90 ns into P1), as the bit register does, through the register's
-* output driver (two HV inverters); pattern 1 1 1 0 1 1 0 0 1 0 1 1.
-* Charge of cycle k = integral of the X source current from 150 ns into its P1 (after the
-* EN change and the P1 settling) to 150 ns into the next P1: one whole P2 in between.
-* Prints: vddl_v, cref_pf / cs2_pf (nominal C of the kit's typical cmim: 1.5 fF/um2 plus
-* 0.04 fF/um of perimeter), q_en_pc (mean over EN=1 cycles 1-11), q_en_dev_pc (largest
-* deviation of one EN=1 cycle from that mean: residue of an EN change), q_dis_pc (largest
-* |charge| of an EN=0 cycle), q_err_pct = 100*(q_en - C*(VREF+VX))/(C*(VREF+VX)); the
-* same for branch 2 with q2_*, against C*(V1-VX); tp_fall_ns (DAC1's IN side from 90 % to
-* 10 % of VREF in P2, the rate limit), bx_rise_ns (its X-switch gate 10 % to 90 %),
-* settle_ppm (DAC1, cycle 4: IN side at the end of P1 after EN rose mid-P1, against IN;
-* voltage across the cap at the end of P2 against VX; both over VREF + VX), i_avg_ua.
-.param vddl={1.25*vdd-1.6}
-VDDL vddl 0 {vddl}
-VP1  p1s  0 PULSE(0 {vddl} 100n 5n 5n 225n 500n)
-VP1B p1bs 0 PULSE({vddl} 0 100n 5n 5n 225n 500n)
-VP1E p1es 0 PULSE(0 {vddl} 101n 5n 5n 218n 500n)
-VP2  p2s  0 PULSE(0 {vddl} 350n 5n 5n 225n 500n)
-VP2B p2bs 0 PULSE({vddl} 0 350n 5n 5n 225n 500n)
-VP2E p2es 0 PULSE(0 {vddl} 351n 5n 5n 218n 500n)
-RP1  p1s  p1  50
-RP1B p1bs p1b 50
-RP1E p1es p1e 50
-RP2  p2s  p2  50
-RP2B p2bs p2b 50
-RP2E p2es p2e 50
-VEN  ens  0 PWL(
-+ 0n {vddl} 690n {vddl} 695n {vddl} 1190n {vddl} 1195n {vddl} 1690n {vddl} 1695n 0 2190n 0
-+ 2195n {vddl} 2690n {vddl} 2695n {vddl} 3190n {vddl} 3195n 0 3690n 0 3695n 0 4190n 0
-+ 4195n {vddl} 4690n {vddl} 4695n 0 5190n 0 5195n {vddl} 5690n {vddl} 5695n {vddl}
-+ )
-REN  ens  en0 50
-* EN comes from the bit register's output driver (two HV inverters, as in erita_ctrl)
-XEP1 enm en0 vddl vddl sg13_hv_pmos w=1u l=0.5u ng=1
-XEN1 enm en0 0    0    sg13_hv_nmos w=0.5u l=0.6u ng=1
-XEP2 en  enm vddl vddl sg13_hv_pmos w=2u l=0.5u ng=1
-XEN2 en  enm 0    0    sg13_hv_nmos w=1u l=0.6u ng=1
-VREF vref 0 1.2
-RREF vref in1 1k
-VV1  v1   0 2.0
-RV1  v1   in2 1k
-* X: 0.4 V sources behind 100 ohm (the virtual ground's low but finite impedance; the
-* charge is the source's, the resistor only keeps the switch node from being ideal)
-VX1  x1s  0 0.4
-RX1  x1s  x1 100
-VX2  x2s  0 0.4
-RX2  x2s  x2 100
-XD1 vddl 0 in1 x1 p1 p1b p2 p2b p1e p2e en erita_dac cw=20u cl=32u ph=1 slow=1
-XD2 vddl 0 in2 x2 p2 p2b p1 p1b p1e p2e en erita_dac cw=20u cl=16.7u ph=2 slow=0
-.save v(vddl) v(xd1.tp) v(xd1.bp) v(xd1.bx) v(in1) i(VX1) i(VX2) i(VDDL)
+* dac_tran: charge per clock of DAC1 and C_s2 in the whole modulator against replica cmim measured in the same run (R-7, R-8), and DAC1's IN-side fall (DR-3)
+* erita_top's lines (tests/test_function_benches.py compares them) with two 0 V ammeters, VAM1
+* from X1 to DAC1's X side and VAM2 from C_s2's X side to X2: erita_ctrl switches the four
+* branches on erita_io's VDDL, X1 and X2 are the virtual grounds of the real OTAs with C_int1 and
+* C_int2, C_s2's IN side is OTA1's output, D comes from the comparator. Start and clocks as in
+* ota1_settle: the run stops at the loop's first turn (a D = 0 after a '1') and measures that
+* '1' clock and that '0' clock, each with X1, X2 within 10 mV of VCM 5 ns before P2E rises and
+* 5 ns before it falls.
+* cref_pf, cs2_pf: replicas of DAC1's and C_s2's cmim ramped 0 -> 1.6 V from 2 to 3 us, charge
+* over 1.6 V (an error beyond 15 % of 1.5 fF/um2 + 0.04 fF/um).
+* Charges from 20 ns before P2E rises to 40 ns after it falls. DAC1, '1' clock: q_pc against
+* q_ideal_pc = C_ref (VREF + X1), VREF 5 ns before P1E falls (its X side opens there and freezes
+* the sample; at the edge VREF carries the switches' glitch), X1 5 ns before P2E falls;
+* q_err_pct = 100 (q - q_ideal)/q_ideal; q_idle_fc, its charge on the '0' clock. C_s2, both
+* clocks: q2_err_pct (the larger in size) against C_s2 (V1 - X2), V1 at P2E's fall (its X side
+* opens first), X2 5 ns before. A charge of the wrong sign is an error.
+* DAC1's IN side (tp), '1' clock: tp_fall_ns from 90 % to 10 % of its highest value in phase 2
+* (rate limit, DR-3); settle_ppm, the larger of |tp - bp - VREF| 5 ns before P1E falls and
+* |tp| + |bp - X1| 5 ns before P2E falls, over VREF + X1.
+.csparam tck0=8u tclk=500n trst=8.9u nclk=40
+
+VDDS VDD 0 PWL(0 0 1u {vdd})
+VSS  VSS 0 0
+VDDDS VDDD 0 PWL(0 0 1u {vddd})
+* VREF 1.2 V behind 1 kohm
+VREFS vrefs 0 PWL(0 0 1u 1.2)
+RREF vrefs VREF 1k
+* 1.2 V CMOS inputs through 50 ohm with 5 ns edges; TM = 0
+VCLK clks 0 PULSE(0 {vddd} 8u 5n 5n 245n 500n)
+RCLK clks CLK 50
+VRST rsts 0 PWL(0 0 1u {vddd} 8.9u {vddd} 8.905u 0)
+RRST rsts RST 50
+VTM tms 0 0
+RTM tms TM 50
+* the test pad, unused at TM = 0: 10 kohm to 0.45 V stands for the tester
+VPAD tpads 0 PWL(0 0 1u 0.45)
+RPAD tpads TPAD 10k
+* BS into a standard-cell input (sg13g2_inv_1 sizes) on VDDD
+XLN bsl BS 0 0 sg13_lv_nmos w=0.74u l=0.13u
+XLP bsl BS VDDD VDDD sg13_lv_pmos w=1.12u l=0.13u
+
+* ---- erita_top's lines ----------------------------------------------------------------
+XIO   VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS erita_io
+XCTRL VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
++ S1 S1B S2 S2B erita_ctrl
+XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
+XPTAT VDD VNC VSS erita_ptat
+XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
+XSA2 MA   TMXB X1   VSS sg13_hv_nmos w=1.5u l=0.6u
+XSA3 MA   TMX  VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
+XSD  VNC  TMX  DUMP VSS sg13_hv_nmos w=1.5u l=0.6u
+XSDV DUMP TMXB VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
+XMDP DUMP GD   VSS  VSS sg13_hv_nmos w=20u l=0.6u
+XDG1 GD   TMX  DUMP VSS sg13_hv_nmos w=0.5u l=0.6u
+XDG2 GD   TMXB VSS  VSS sg13_hv_nmos w=0.5u l=0.6u
+XST1 TPAD TMX  MT   VSS sg13_hv_nmos w=1.5u l=0.6u
+XST2 MT   TMX  X1   VSS sg13_hv_nmos w=1.5u l=0.6u
+XST3 MT   TMXB VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
+XCI1  X1 V1 cap_cmim w=40u l=53.3u
+XOTA1 VDD VSS VCM X1 V1 VBP VBPC VBNC VBN erita_ota mult={ota_mult1}
+VAM1  X1 X1A 0
+XDAC1 VDDL VSS VREF X1A BV1 BX1 TI1 TIB1 TV1 TF1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
+XRS1  X1 RSTX V1 VSS sg13_hv_nmos w=1u l=0.6u
+XCI2  X2 V2 cap_cmim w=40u l=33.3u
+XOTA2 VDD VSS VCM X2 V2 VBP VBPC VBNC VBN erita_ota mult={ota_mult2}
+XCS2  VDDL VSS V1 X2C P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=40
+VAM2  X2C X2 0
+XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
+XDACB VDDL VSS VREF X2 P1E P2E S1 S1B S2 VSS erita_dac cw=8u cl=10u ri=8 rv=300
+XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
+XRVC  VREF VREFC VSS rppd w=0.5u l=96u b=0
+XCVC  VREFC VSS cap_cmim w=18u l=18.5u
+XCMP  VDDL VSS V2 VREFC CKC RSTX Q QB erita_cmp
+XW1 X1   VSS cparasitic c=20f
+XW2 X2   VSS cparasitic c=15f
+XW3 V1   VSS cparasitic c=20f
+XW4 V2   VSS cparasitic c=15f
+XW5 VNC  VSS cparasitic c=10f
+XW6 D    VSS cparasitic c=10f
+XW7 DB   VSS cparasitic c=10f
+
+* ---- replicas of DAC1's and C_s2's cmim, measured at this corner -------------------------
+VCR1 cr1 0 PWL(0 0 2u 0 3u 1.6)
+XCR1 cr1 0 cap_cmim w=20u l=32u
+VCR2 cr2 0 PWL(0 0 2u 0 3u 1.6)
+XCR2 cr2 0 cap_cmim w=16u l=20.83u
+
+* KLU and a 1 ns step ceiling (2 ns and more can stop at a clock edge; the long modulator runs
+* need 0.5 ns at -40 C, this run's few clocks at slow, -40 C complete with 1 ns)
+.option klu
+.save v(x1) v(x2) v(v1) v(vcm) v(vref) v(d) v(p1e) v(p2e) v(vddl) v(xdac1.tp) v(xdac1.bp)
++ i(vam1) i(vam2) i(vcr1) i(vcr2)
+.tran 1n 30u 0 1n
+
 .control
-tran 0.5n 6.3u
-meas tran vddl_v avg v(vddl) from=0 to=1u
-compose env values 1 1 1 0 1 1 0 0 1 0 1 1
-let q1 = vector(12)
-let q2 = vector(12)
-let k = 1
-while k < 12
-  let ta = 250n + k*500n
-  let tb = ta + 500n
-  meas tran qa integ i(VX1) from=$&ta to=$&tb
-  meas tran qb integ i(VX2) from=$&ta to=$&tb
-  let q1[k] = -qa
-  let q2[k] = qb
-  let k = k + 1
-end
-* means and spreads over cycles 1-11
-let n1 = 0
-let s1 = 0
-let s2 = 0
-let dis1 = 0
-let dis2 = 0
-let k = 1
-while k < 12
-  if env[k] eq 1
-    let n1 = n1 + 1
-    let s1 = s1 + q1[k]
-    let s2 = s2 + q2[k]
-  else
-    if abs(q1[k]) gt dis1
-      let dis1 = abs(q1[k])
-    end
-    if abs(q2[k]) gt dis2
-      let dis2 = abs(q2[k])
-    end
+* ---- run clock by clock until the loop's first turn (a D = 0 after a D = 1) ----------------
+let kc = floor((trst - tck0)/tclk) + 1
+let dprev = 0
+let kturn = -1
+let ts = tck0 + (kc + 1)*tclk + 100n
+stop when time > $&ts
+run
+while kc lt nclk
+  let nt = length(time)
+  let iv = vector(nt)
+  let tq = tck0 + kc*tclk + 370n
+  let iq = vecmax((time le tq)*iv)
+  let vdq = v(d)
+  let vlq = v(vddl)
+  let dk = vdq[iq] gt vlq[iq]/2
+  echo "clock $&kc: D $&dk"
+  if (dk eq 0) & (dprev eq 1)
+    let kturn = kc
+    break
   end
-  let k = k + 1
+  let dprev = dk
+  let kc = kc + 1
+  delete all
+  let ts = tck0 + (kc + 1)*tclk + 100n
+  stop when time > $&ts
+  resume
 end
-let m1 = s1/n1
-let m2 = s2/n1
-let dev1 = 0
-let dev2 = 0
-let k = 1
-while k < 12
-  if env[k] eq 1
-    if abs(q1[k]-m1) gt dev1
-      let dev1 = abs(q1[k]-m1)
-    end
-    if abs(q2[k]-m2) gt dev2
-      let dev2 = abs(q2[k]-m2)
-    end
+let ok = 1
+if kturn lt 0
+  echo "error: dac_tran: the loop did not turn (no D = 0 after a D = 1) within $&nclk clocks"
+  let ok = 0
+end
+if ok gt 0
+  let nt = length(time)
+  let iv = vector(nt)
+  let tt = time
+  let vx1 = v(x1)
+  let vx2 = v(x2)
+  let vv1 = v(v1)
+  let vcm = v(vcm)
+  let vrf = v(vref)
+  let vpe = v(p2e)
+  let vp1 = v(p1e)
+  let vdl = v(vddl)
+  let vtp = v(xdac1.tp)
+  let vbp = v(xdac1.bp)
+  let qa1 = integ(i(vam1))
+  let qa2 = integ(i(vam2))
+  * replicas: the charge their sources gave from 1.9 to 3.1 us, over 1.6 V
+  let qr1 = integ(-i(vcr1))
+  let qr2 = integ(-i(vcr2))
+  let ia = vecmax((tt le 1.9u)*iv)
+  let ib = vecmax((tt le 3.1u)*iv)
+  let cref = (qr1[ib] - qr1[ia])/1.6
+  let cs2 = (qr2[ib] - qr2[ia])/1.6
+  let cref_nom = 1.5e-15*20*32 + 0.04e-15*2*(20 + 32)
+  let cs2_nom = 1.5e-15*16*20.83 + 0.04e-15*2*(16 + 20.83)
+  if (abs(cref/cref_nom - 1) gt 0.15) | (abs(cs2/cs2_nom - 1) gt 0.15)
+    echo "error: dac_tran: a replica cmim measures more than 15 % from its nominal value"
+    let ok = 0
   end
-  let k = k + 1
+  let q_c = vector(2)
+  let q2e_c = vector(2)
+  let j = 0
+  while j lt 2
+    let kk = kturn - 1 + j
+    let t0 = tck0 + kk*tclk
+    let iq = vecmax((tt le t0 + 370n)*iv)
+    let vh = vdl[iq]/2
+    * P1E's fall, P2E's rise and P2E's fall of this clock
+    let i1 = vecmin(iv + nt*(1 - (vp1 lt vh)*(tt ge t0 + 150n)*(tt le t0 + 300n)))
+    let ir = vecmin(iv + nt*(1 - (vpe gt vh)*(tt ge t0 + 200n)*(tt le t0 + 300n)))
+    let ifl = vecmin(iv + nt*(1 - (vpe lt vh)*(tt ge t0 + 350n)*(tt le t0 + 600n)))
+    let edges = (i1 lt nt)*(ir lt nt)*(ifl lt nt)*(i1 gt 0)*(ir gt 0)*(ifl gt 0)
+    if edges gt 0
+      let edges = (vp1[i1-1] ge vh)*(vpe[ir-1] le vh)*(vpe[ifl-1] ge vh)
+    end
+    if edges eq 0
+      echo "error: dac_tran: no P1E or P2E edges in clock $&kk"
+      let ok = 0
+      break
+    end
+    let t1 = tt[i1-1] + (tt[i1] - tt[i1-1])*(vh - vp1[i1-1])/(vp1[i1] - vp1[i1-1])
+    let tr = tt[ir-1] + (tt[ir] - tt[ir-1])*(vh - vpe[ir-1])/(vpe[ir] - vpe[ir-1])
+    let tf = tt[ifl-1] + (tt[ifl] - tt[ifl-1])*(vh - vpe[ifl-1])/(vpe[ifl] - vpe[ifl-1])
+    let k1 = vecmax((tt le t1 - 5n)*iv)
+    let kb = vecmax((tt le tr - 5n)*iv)
+    let kf = vecmax((tt le tf)*iv)
+    let ke = vecmax((tt le tf - 5n)*iv)
+    let dx1 = abs(vx1[kb] - vcm[kb])
+    if abs(vx1[ke] - vcm[ke]) gt dx1
+      let dx1 = abs(vx1[ke] - vcm[ke])
+    end
+    let dx2 = abs(vx2[kb] - vcm[kb])
+    if abs(vx2[ke] - vcm[ke]) gt dx2
+      let dx2 = abs(vx2[ke] - vcm[ke])
+    end
+    if (dx1 gt 10m) | (dx2 gt 10m)
+      echo "error: dac_tran: clock $&kk: X1 or X2 more than 10 mV from VCM (|X1 - VCM| $&dx1 V, |X2 - VCM| $&dx2 V), an OTA is not in its range"
+      let ok = 0
+    end
+    * charges from 20 ns before P2E's rise to 40 ns after its fall
+    let ka = vecmax((tt le tr - 20n)*iv)
+    let kz = vecmax((tt le tf + 40n)*iv)
+    let q1 = qa1[kz] - qa1[ka]
+    let q2 = qa2[kz] - qa2[ka]
+    let q2i = cs2*(vv1[kf] - vx2[ke])
+    if q2 le 0
+      echo "error: dac_tran: clock $&kk: C_s2 takes charge from X2 ($&q2 C), the wrong sign"
+      let ok = 0
+    end
+    let q_c[j] = q1
+    let q2e_c[j] = 100*(q2 - q2i)/q2i
+    if j eq 0
+      * DAC1 fires: its charge, its IN side's fall and its settling
+      let qid = cref*(vrf[k1] + vx1[ke])
+      if q1 le 0
+        echo "error: dac_tran: DAC1 gives charge to X1 ($&q1 C), the wrong sign"
+        let ok = 0
+      end
+      let q_pc = q1*1e12
+      let q_ideal_pc = qid*1e12
+      let q_err_pct = 100*(q1 - qid)/qid
+      let mw = (tt ge tr)*(tt le tf)
+      let tpmax = vecmax(vtp*mw)
+      let im = vecmin(iv + nt*(1 - (vtp ge tpmax)*mw))
+      let i90 = vecmin(iv + nt*(1 - (vtp lt 0.9*tpmax)*(iv gt im)*mw))
+      let i10 = vecmin(iv + nt*(1 - (vtp lt 0.1*tpmax)*(iv gt im)*mw))
+      if (i90 ge nt) | (i10 ge nt)
+        echo "error: dac_tran: DAC1's IN side does not fall to 10 % in phase 2"
+        let ok = 0
+      else
+        let t90 = tt[i90-1] + (tt[i90] - tt[i90-1])*(0.9*tpmax - vtp[i90-1])/(vtp[i90] - vtp[i90-1])
+        let t10 = tt[i10-1] + (tt[i10] - tt[i10-1])*(0.1*tpmax - vtp[i10-1])/(vtp[i10] - vtp[i10-1])
+        let tp_fall_ns = (t10 - t90)*1e9
+      end
+      let fs = vrf[k1] + vx1[ke]
+      let settle_p1_ppm = 1e6*abs(vtp[k1] - vbp[k1] - vrf[k1])/fs
+      let settle_p2_ppm = 1e6*(abs(vtp[ke]) + abs(vbp[ke] - vx1[ke]))/fs
+      let settle_ppm = settle_p1_ppm
+      if settle_p2_ppm gt settle_p1_ppm
+        let settle_ppm = settle_p2_ppm
+      end
+      let vref_v = vrf[k1]
+      let x1_v = vx1[ke]
+    end
+    let j = j + 1
+  end
 end
-let cref = 1.5e-15*20*32 + 0.04e-15*2*(20+32)
-let cs2 = 1.5e-15*20*16.7 + 0.04e-15*2*(20+16.7)
-let cref_pf = 1e12*cref
-let cs2_pf = 1e12*cs2
-let q_en_pc = m1*1e12
-let q_en_dev_pc = dev1*1e12
-let q_dis_pc = dis1*1e12
-let q_err_pct = 100*(m1 - cref*1.6)/(cref*1.6)
-let q2_en_pc = m2*1e12
-let q2_en_dev_pc = dev2*1e12
-let q2_dis_pc = dis2*1e12
-let q2_err_pct = 100*(m2 - cs2*1.6)/(cs2*1.6)
-* DAC1 edges in P2 of cycle 4 (EN = 1), and settling
-meas tran t90 when v(xd1.tp)=1.08 fall=1 td=2.3u
-meas tran t10 when v(xd1.tp)=0.12 fall=1 td=2.3u
-let vb10 = 0.1*vddl_v
-let vb90 = 0.9*vddl_v
-meas tran b10 when v(xd1.bx)=$&vb10 rise=1 td=2.3u
-meas tran b90 when v(xd1.bx)=$&vb90 rise=1 td=2.3u
-meas tran tpe1 find v(xd1.tp) at=2.324u
-meas tran ine1 find v(in1) at=2.324u
-meas tran tpe2 find v(xd1.tp) at=2.574u
-meas tran bpe2 find v(xd1.bp) at=2.574u
-let tp_fall_ns = (t10 - t90)*1e9
-let bx_rise_ns = (b90 - b10)*1e9
-* settling as a share of the charge swing VREF + VX = 1.6 V: the IN side against IN at
-* the end of P1, the voltage across the cap against VX at the end of P2
-let settle_ppm = abs(tpe1 - ine1)/1.6*1e6
-if abs(bpe2 - tpe2 - 0.4)/1.6*1e6 gt settle_ppm
-  let settle_ppm = abs(bpe2 - tpe2 - 0.4)/1.6*1e6
+if ok gt 0
+  let cref_pf = cref*1e12
+  let cs2_pf = cs2*1e12
+  let q_idle_fc = q_c[1]*1e15
+  let q2_err_pct = q2e_c[0]
+  if abs(q2e_c[1]) gt abs(q2e_c[0])
+    let q2_err_pct = q2e_c[1]
+  end
+  let q2_err_d1_pct = q2e_c[0]
+  let q2_err_d0_pct = q2e_c[1]
+  let turn_clock = kturn
+  print turn_clock cref_pf cs2_pf vref_v x1_v
+  print q_pc q_ideal_pc q_err_pct q_idle_fc
+  print q2_err_d1_pct q2_err_d0_pct q2_err_pct
+  print tp_fall_ns settle_p1_ppm settle_p2_ppm settle_ppm
 end
-meas tran iv avg i(VDDL) from=600n to=6.1u
-let i_avg_ua = -iv*1e6
-echo "cref_pf = $&cref_pf"
-echo "cs2_pf = $&cs2_pf"
-echo "q_en_pc = $&q_en_pc"
-echo "q_en_dev_pc = $&q_en_dev_pc"
-echo "q_dis_pc = $&q_dis_pc"
-echo "q_err_pct = $&q_err_pct"
-echo "q2_en_pc = $&q2_en_pc"
-echo "q2_en_dev_pc = $&q2_en_dev_pc"
-echo "q2_dis_pc = $&q2_dis_pc"
-echo "q2_err_pct = $&q2_err_pct"
-echo "tp_fall_ns = $&tp_fall_ns"
-echo "bx_rise_ns = $&bx_rise_ns"
-echo "settle_ppm = $&settle_ppm"
-echo "i_avg_ua = $&i_avg_ua"
 .endc
 .end
