@@ -46,7 +46,9 @@ XCTRL VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 T
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 XPTAT VDD VNC VSS erita_ptat
 XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
-XSA2 MA   TMXB X1   VSS sg13_hv_nmos w=1.5u l=0.6u
+XSA2 MA   TMXB XF   VSS sg13_hv_nmos w=1.5u l=0.6u
+XRF  XF   X1   VSS  rppd w=0.5u l=38.5u b=0
+XCF  VNC  VSS  cap_cmim w=57.7u l=57.7u
 XSA3 MA   TMX  VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
 XSD  VNC  TMX  DUMP VSS sg13_hv_nmos w=1.5u l=0.6u
 XSDV DUMP TMXB VCM  VSS sg13_hv_nmos w=0.5u l=0.6u

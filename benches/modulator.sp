@@ -4,7 +4,7 @@
 * Start (R-5): VDD, VDDD and VREF ramp from 0 V in 1 us with RST high and CLK low, so the run
 * needs no DC point (the all-zero state at t = 0 is trivial); the cell and the bias start as in
 * ptat_startup (within 1 % by 13 us at slow, -40 C). CLK starts at 16 us, RST falls at 18 us,
-* then 16 settling clocks and 256 counted clocks (2N, N = 128) at 2 MHz (model/design.py).
+* then 32 settling clocks and 256 counted clocks (2N, N = 128) at 2 MHz (model/design.py).
 VDD  vdd 0 PWL(0 0 1u {vdd})
 VDDD vddd 0 PWL(0 0 1u {vddd})
 * VREF 1.2 V behind 1 kohm
@@ -31,18 +31,18 @@ XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 * small" at logic edges (design notes, whole modulator)
 .option klu
 .save v(bs) i(VDD) v(xdut.x1) v(xdut.v1) v(xdut.v2)
-.tran 0.5n 154.755u 0 0.5n
+.tran 0.5n 162.755u 0 0.5n
 
 .control
 run
-* counted clocks: 26.5 us to 154.5 us (model/bitstream.py)
-meas tran idd_a avg i(VDD) from=26.5u to=154.5u
-meas tran x1_min_v min v(xdut.x1) from=26.5u to=154.5u
-meas tran x1_max_v max v(xdut.x1) from=26.5u to=154.5u
-meas tran v1_min_v min v(xdut.v1) from=26.5u to=154.5u
-meas tran v1_max_v max v(xdut.v1) from=26.5u to=154.5u
-meas tran v2_min_v min v(xdut.v2) from=26.5u to=154.5u
-meas tran v2_max_v max v(xdut.v2) from=26.5u to=154.5u
+* counted clocks: 34.5 us to 162.5 us (model/bitstream.py)
+meas tran idd_a avg i(VDD) from=34.5u to=162.5u
+meas tran x1_min_v min v(xdut.x1) from=34.5u to=162.5u
+meas tran x1_max_v max v(xdut.x1) from=34.5u to=162.5u
+meas tran v1_min_v min v(xdut.v1) from=34.5u to=162.5u
+meas tran v1_max_v max v(xdut.v1) from=34.5u to=162.5u
+meas tran v2_min_v min v(xdut.v2) from=34.5u to=162.5u
+meas tran v2_max_v max v(xdut.v2) from=34.5u to=162.5u
 let idd_ma = -1000*idd_a
 echo "idd_ma = $&idd_ma"
 let npoints = length(time)

@@ -12,7 +12,8 @@ C_DAC2 = 0.47e-12       # F, DAC2, fires on D-bar and takes charge (DR-1)
 C_H = 0.12e-12          # F, fixed branch that centres V1 over mu = 0.25..0.85
 C_INT2 = 2.0e-12        # F
 OSR = 128               # sinc2 decimation N: a code every 64 us, 2N = 256 bits
-SETTLE_CLOCKS = 16      # clocks after RST before counting (DR-11)
+SETTLE_CLOCKS = 32      # clocks after RST before counting: at fast, 125 C the loop first turns
+                        # ~25 clocks after RST, V1 climbing from VCM (ota1_settle runs)
 COUNTED_CLOCKS = 2 * OSR
 T_CLK_START = 16e-6     # s, CLK starts (the supplies ramp under RST from 0 to 1 us, R-5)
 T_RST = 18e-6           # s, RST falls; 4 clocks run under RST first

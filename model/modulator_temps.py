@@ -5,7 +5,7 @@ at three temperatures in parallel (DR-11), takes the sinc2-weighted density of e
 compares the 25 C one with the model, mu = I_T*T_clk/Q_ref, whose I_T and Q_ref are
 simulated at the same corner (corner_sims). Its rows allow fewer counted clocks than the
 modulator bench's 256: in the loop model (model/loop.py, mu = 0.3..0.8) sinc2 with N = 64
-(128 counted clocks after the same 16 settling clocks) weighs the bits within 6e-4 of the
+(128 counted clocks after the same 32 settling clocks) weighs the bits within 6e-4 of the
 density, against the 0.005 of model_agreement at 25 C; at -40 and 125 C, where only
 density_rising's 0.01 steps count, N = 32 (within 2.5e-3).
 Prints:

@@ -102,14 +102,15 @@ XS2N P2   hold S2B  VDDL VSS ectl_nand2
 XS2I S2B  S2   VDDL VSS ectl_inv wn=1u wp=2u
 XP1I P1E  p1eb VDDL VSS ectl_inv
 * DAC1, enabled by D: BV1 = P1E or DB; BX1 = P2E and D through a current-starved pull-up
-* (two 0.5/10 um PMOS in series, ~1 uA into ~10 fF: BX1 rises over ~30 ns, DR-3);
+* (~1 uA into ~10 fF: BX1 rises over ~30 ns, DR-3);
 * TI1 = S1 and D; TV1 = (P2 and BX1) or DB, so DAC1's IN side falls only once its X side
 * has joined X1. D changes mid-P1 with the X side held at VSS: the IN side then settles to
 * VREF or VSS before P1 ends, whatever the order of its two switches.
 XB1N p1eb D    BV1  VDDL VSS ectl_nand2
 XX1N P2E  D    bx1b VDDL VSS ectl_nand2
-XX1P1 bx1s bx1b VDDL VDDL sg13_hv_pmos w=0.5u l=10u ng=1
-XX1P2 BX1  bx1b bx1s VDDL sg13_hv_pmos w=0.5u l=10u ng=1
+* one 0.5/20 um PMOS: two 0.5/10 in series left a mid-node with no capacitance of its own that
+* the simulation drove to -11 V at BX1's rise (hv_stress, fast)
+XX1P  BX1  bx1b VDDL VDDL sg13_hv_pmos w=0.5u l=20u ng=1
 XX1N1 BX1  bx1b VSS  VSS  sg13_hv_nmos w=1u l=0.6u ng=1
 XT1N S1   D    TIB1 VDDL VSS ectl_nand2
 XT1I TIB1 TI1  VDDL VSS ectl_inv wn=1u wp=2u

@@ -57,15 +57,15 @@ XCC  VP OUTB cap_cmim w=31u l=31u
 
 * ---- Start-up leg: always on, from VP into VC, through ND into VB and QS. The loop takes its
 * ---- current out of MF's, so it adds no error while it stays below I_b.
-* Two 0.3/50 HV PMOS in series (0.3/100), gate at VB: 63-200 nA over corners, 3.0-3.6 V and
+* One 0.3/100 HV PMOS, gate at VB (two 0.3/50 in series left a mid-node that the simulation drove
+* to -8.7 V during the supply ramp, hv_stress): 63-200 nA over corners, 3.0-3.6 V and
 * -40..125 C (Vsg = VP - VB, 1.8-2.7 V), at most 45 % of I_b (fast, -40 C, 3.6 V), so MF keeps
 * >= 0.24 uA. |Vgs| stays below 3.3 V even when VN is kicked low. Into VC rather than VB: the leg
 * biases the cascodes before the loop runs, so the npn collectors do not hang in saturation.
 * Start-up time is set by CC slewing at the core's start-up currents (I(Q8) - I(Q1)), which scale
 * with this leg: 1 % in 12.8 us after a 1 us ramp at ss, 3.0 V, -40 C; shorter legs (less than
 * 0.3/100) would push the leg towards I_b at ff, -40 C, 3.6 V. Its own RC delay is ~1 us.
-XMS1 S1 VB VP VP sg13_hv_pmos w=0.3u l=50u ng=1
-XMS2 VC VB S1 VP sg13_hv_pmos w=0.3u l=50u ng=1
+XMS  VC VB VP VP sg13_hv_pmos w=0.3u l=100u ng=1
 
 * ---- Estimated wire loads (dropped once drawn).
 XCP1 VB   VSS cparasitic c=5f

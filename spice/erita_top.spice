@@ -14,7 +14,12 @@ XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 XPTAT VDD VNC VSS erita_ptat
 * 1.5 um / 0.6 um NMOS: I_T <= 2.2 uA gives < 5 mV drop with VDDL-0.4 V of drive
 XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
-XSA2 MA   TMXB X1   VSS sg13_hv_nmos w=1.5u l=0.6u
+XSA2 MA   TMXB XF   VSS sg13_hv_nmos w=1.5u l=0.6u
+* cell filter (DR-3): 20 kohm rppd to X1 and 5 pF on VNC hold the cell's V- through X1's kicks
+* (tau 100 ns); with X1's waveform on V- the cell lost up to 0.96 % of its charge (cell_x1, slow,
+* -40 C), with the filter 0.06 %; 2.2 uA drops at most 44 mV across it (switch budget 0.05 V)
+XRF  XF   X1   VSS  rppd w=0.5u l=38.5u b=0
+XCF  VNC  VSS  cap_cmim w=57.7u l=57.7u
 XSA3 MA   TMX  VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
 XSD  VNC  TMX  DUMP VSS sg13_hv_nmos w=1.5u l=0.6u
 * TM = 0: DUMP held at VCM, so the off XSD has ~0 V across it and leaks nothing out of the

@@ -55,8 +55,8 @@ def test_sample_edges_are_the_falling_clock_edges():
     t = bitstream.sample_times()
     assert t.size == 256
     assert np.allclose(np.diff(t), 500e-9)
-    # first counted clock: RST ends at 18 us, first rising edge after it at 18.5 us, plus 16
-    assert t[0] == pytest.approx(53 * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
+    # first counted clock: RST ends at 18 us, first rising edge after it at 18.5 us, plus 32
+    assert t[0] == pytest.approx(69 * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
 
 
 def test_mid_rail_sample_fails():
@@ -222,16 +222,16 @@ def test_sizes_read_from_the_netlists():
 def test_shortened_deck_known_answer():
     body = spice.bench_body(modulator_temps.DECK)
     short = modulator_temps.shortened(body, 64)
-    # 18 us RST, 16 settling clocks, then 128 counted clocks of 500 ns: the last ends at 90.5 us
-    assert ".tran 0.5n 90.755u 0 0.5n" in short
-    assert "from=26.5u to=90.5u" in short
-    assert "154.5u" not in short and "154.755u" not in short
+    # 18 us RST, 32 settling clocks, then 128 counted clocks of 500 ns: the last ends at 98.5 us
+    assert ".tran 0.5n 98.755u 0 0.5n" in short
+    assert "from=34.5u to=98.5u" in short
+    assert "162.5u" not in short and "162.755u" not in short
     # N = 128 leaves the deck as it is
     assert modulator_temps.shortened(body, 128) == body
 
 
 def test_shortened_fails_on_a_changed_deck():
-    body = spice.bench_body(modulator_temps.DECK).replace("154.755u", "150u")
+    body = spice.bench_body(modulator_temps.DECK).replace("162.755u", "150u")
     with pytest.raises(spice.SimError):
         modulator_temps.shortened(body, 64)
 
@@ -256,5 +256,5 @@ def test_x1_range_in_both_orders():
 
 def test_shortened_deck_at_n32():
     short = modulator_temps.shortened(spice.bench_body(modulator_temps.DECK), 32)
-    # 64 counted clocks from 26.5 us end at 58.5 us; the run stops one clock after the last sample
-    assert ".tran 0.5n 58.755u 0 0.5n" in short and "to=58.5u" in short
+    # 64 counted clocks from 34.5 us end at 66.5 us; the run stops one clock after the last sample
+    assert ".tran 0.5n 66.755u 0 0.5n" in short and "to=66.5u" in short

@@ -129,5 +129,6 @@ dump device's gate is at VSS (R-4).
 
 `benches/modulator.sp` starts from a supply ramp under RST (R-5): VDD, VDDD and VREF rise from
 0 V in 1 us (so the first point of the run needs no DC solution), CLK starts at 16 us, RST falls
-at 18 us, then 16 settling clocks and 256 counted clocks. `model/modulator_temps.py` runs the
+at 18 us, then 32 settling clocks (at fast, 125 C the loop first turns about 25 clocks after
+RST, V1 climbing from VCM) and 256 counted clocks. `model/modulator_temps.py` runs the
 same deck at -40, 25 and 125 C at once, counting 128 clocks at 25 C and 64 at the ends.
