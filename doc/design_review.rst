@@ -35,14 +35,15 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - Every branch's IN side moves through rppd (DAC1 92 squares then a late 10-square path,
        C_s2 77, DAC2 80, DACB 300), its X side switching while the IN side floats.
      - Own rows x1_floor, x1_ceiling (``modulator_temps``, every corner) and x1_floor_256
-       (``modulator``, typical). The cell driven by the simulated X1 waveform: pending
-       (``cell_x1_waveform``).
+       (``modulator``, typical); row cell_x1_charge (``cell_x1``: the cell with its V- driven
+       by X1's simulated waveform, -40 and 125 C), which found -0.96 % at slow, -40 C and led to
+       the cell filter (20 kohm, 5 pF) in erita_top.
    * - DR-4
      - The test-mode dump switch leaked; V- jumped on a mode change.
      - medium
      - T-switches with their middle nodes to VCM; DUMP held at VCM at TM = 0 (R-4).
-     - The leakage bench at fast, 125 C: pending (``testmode``); the TM 1 to 0 change with RST
-       needs the decimator.
+     - Rows tm_leak (``tm_leak``: 0.027 nA at fast, 125 C, budget 0.2 nA) and tm_vcm_load;
+       the TM 1 to 0 change with RST needs the decimator (pending: ``testmode``).
    * - DR-5
      - Nothing reset the integrators or qualified the code.
      - high
@@ -53,8 +54,9 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - HV gates over the 3.3 V rating at 3.6 V.
      - high
      - VDDL rail for every rail-to-rail gate; 1.2 V inputs up-shifted; HV L >= 0.6/0.5 um.
-     - ``io_tran`` (VDDL at each corner). Largest |Vgs| over a whole run at fast: pending
-       (``hv_vgs_run``).
+     - Rows io_vddl_high, io_vddl_low (``io_tran``); rows hv_vgs, hv_vgd, hv_vgb, npn_vce
+       (``hv_stress``: every HV device over a whole-circuit run at fast, -40 and 125 C): 3.55 V
+       on two delay inverters of erita_ctrl, pending.
    * - DR-7
      - Headroom at slow had no margin.
      - high
@@ -138,7 +140,7 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - DUMP floated at TM = 0.
      - medium
      - XSDV holds DUMP at VCM on TMXB; the dump device's gate goes to VSS at TM = 0.
-     - Leakage bench at fast, 125 C: see DR-4.
+     - Row tm_leak (``tm_leak``).
    * - R-5
      - SR latch undefined at DC; the DC point failed at -40 C.
      - high
@@ -147,9 +149,10 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
    * - R-6
      - A whole-modulator run took 86 minutes.
      - medium
-     - Shared DAC gating (180 gating devices to 65), a 1 ns step ceiling, 128 counted clocks in
-       ``modulator_temps``. Three attempts recorded in the design notes; the 15-minute target
-       is missed (pending).
+     - Shared DAC gating (180 gating devices to 65); a 1 ns step ceiling and trtol 20 or 40
+       (each stopped at -40 C, so 0.5 ns stays); ``modulator_temps`` counts 128 clocks at 25 C and
+       64 at the ends. Attempts recorded in the design notes; the 15-minute target is missed
+       (pending: ``run_time``).
      - The README's wall-time figures; CI's wall time.
    * - R-7
      - Function benches ran on ideal neighbours.
@@ -202,12 +205,12 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - C_s2's X side pushed to -0.6 V at each P1 start.
      - low
      - 40 squares in C_s2's VSS path.
-     - Not re-measured yet.
+     - ``hv_stress`` prints every node's extremes; not re-measured for this node alone.
    * - RV-7
      - The dump device with 0.4 V across it draws about 0.24 nA from VCM (about 0.1 mV).
      - low
      - None: 0.03 C, and VCM's divider absorbs it; a series switch would remove it.
-     - Leakage bench (pending).
+     - Row tm_vcm_load (``tm_leak``: 0.24 nA at fast, 125 C).
    * - RV-8
      - When D changes mid-P1, TI1 and TV1 overlap for about 0.3 ns.
      - low

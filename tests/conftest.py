@@ -51,3 +51,16 @@ def run_control(bench, circuit, folder):
     proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
                           text=True, timeout=120)
     return Run(proc)
+
+
+def instances(text, kinds="Xx"):
+    """{NAME: tokens} of a netlist's element lines whose name starts with one of kinds
+    (continuations joined, upper case)."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return {l.split()[0].upper(): l.upper().split() for l in lines
+            if re.match(rf"[{kinds}]\w*\s", l)}

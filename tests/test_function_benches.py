@@ -13,6 +13,7 @@ import re
 import pytest
 
 from conftest import CASES, ROOT, edit, run_control
+from conftest import instances as netlist_instances
 
 SETTLE = (CASES / "settle_loop.cir").read_text()
 DAC = (CASES / "dac_loop.cir").read_text()
@@ -239,14 +240,8 @@ def test_dac_in_side_that_does_not_fall_fails(tmp_path):
 
 # ---- the benches' circuits ------------------------------------------------------------
 def instances(text):
-    """{NAME: tokens} of the X and V lines of a netlist (continuations joined, upper case)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return {l.split()[0].upper(): l.upper().split() for l in lines if re.match(r"[XxVv]\w*\s", l)}
+    """{NAME: tokens} of the X and V lines of a netlist."""
+    return netlist_instances(text, "XxVv")
 
 
 def top_body():

@@ -13,7 +13,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, edit, run_control
+from conftest import ROOT, edit, instances, run_control
 
 sys.path.insert(0, str(ROOT / "sizing"))
 import erita_ota  # noqa: E402
@@ -194,17 +194,6 @@ LEFT_OUT = {"XIO", "XCTRL", "XST1", "XW6", "XW7"}
 # the cell to its own supply, whose current is a state check
 MOVED = {"ota1_ac": {"XOTA1": {1: "VDDA", 4: "INN"}, "XPTAT": {1: "VPT"}},
          "ota2_ac": {"XOTA2": {1: "VDDA", 4: "INN"}, "XPTAT": {1: "VPT"}}}
-
-
-def instances(text):
-    """{NAME: tokens} of the X lines of a netlist (continuations joined, upper case)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return {l.split()[0].upper(): l.upper().split() for l in lines if re.match(r"[Xx]\w*\s", l)}
 
 
 def top_core():

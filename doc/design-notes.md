@@ -123,3 +123,28 @@ cut to a few microseconds; they are not committed.
    and the whole-circuit deck starts from a supply ramp under RST (all sources 0 V at t = 0, so
    the first point is trivial): VDD, VDDD, VREF ramp in 1 us, CLK starts at 16 us, RST falls at
    18 us. The cell starts in time (ptat_startup: 1 % by 13 us at slow, -40 C).
+8. **The loop winds up after RST at fast, 125 C** (`ota1_settle` run and a probe): RST shorts
+   C_int1, so V1 starts at VCM, below OTA1's output range; at mu near 0.8 V1 climbs back only
+   about 0.1 V a '1' clock, X1 rises to 0.95 V meanwhile, and the loop first turns about 25
+   clocks after RST. With 16 settling clocks the counted window began inside this. Fix: 32
+   settling clocks (model/design.py). Not fixed: a reset that leaves V1 inside its range.
+9. **Floating mid-nodes between series long-L PMOS** (`hv_stress`, fast): the node between the
+   two 0.5/10 um PMOS of BX1's current-starved pull-up went to -11.2 V in 0.15 ns at BX1's rise,
+   and the one inside the cell's start-up leg (two 0.3/50 um) to -8.7 V during the supply ramp;
+   2 fF more on them still left -3.3 V. Whether the PSP model or the node's missing capacitance
+   is to blame was not settled. Fix: one device each (0.5/20 um and 0.3/100 um).
+10. **e1 and e2 in erita_ctrl overshoot VDDL by 0.63 V** (`hv_stress`, fast, 125 C): the fast
+   edge of b1 (b2) couples through the long-L delay inverters' gate capacitance; XF1 and XF2 then
+   see 3.55 V |Vgs|, over the 3.3 V rating. Not fixed yet (pending: hv_vgs).
+11. **The cell loses charge when X1 is kicked** (DR-3; `cell_x1`: the cell with its V- driven by
+   X1's waveform from a whole-circuit run against V- held at VCM): -0.96 % at slow, -40 C,
+   -0.37 % at slow, 125 C, -0.26 % at typical, 125 C; the cell's own VDD charge drops by the same
+   amount, so it delivers less rather than leaking. Fix: 20 kohm rppd between the T-switch and
+   X1 and 5 pF on VNC (scratch runs: slow, -40 C -0.06 %; typical, 125 C -0.04 % with the cap
+   alone).
+12. **The comparator has +5.4 to +8.1 mV of systematic offset on its real inputs** (`cmp_tran`),
+   and VREF falls to about 0.90 V some 1.5 ns after the decision when DAC1 starts charging (the
+   25 ns RC on VREFC does not hold through that). Left: the offset only moves V2's mean, and the
+   decision (2 ns) ends before the dip.
+13. **The VREF node went to NaN in `ctrl_tran`** at fast with a 1 ns ceiling, at the register's
+   edge (the same failure as entry 1). Fix: 0.5 ns in `ctrl_tran` and `io_tran`.
