@@ -38,12 +38,14 @@ XPTAT vdd vn 0 erita_ptat
 * I_T: the current out of the cell's V-
 VPT   vn vnc 0
 XSA1 vnc  tmxb ma   bsa sg13_hv_nmos w=1.5u l=0.6u
-XSA2 ma   tmxb xf   bsa sg13_hv_nmos w=1.5u l=0.6u
-XRF  xf   xa   0  rppd w=0.5u l=38.5u b=0
-XCF  vnc  0    cap_cmim w=57.7u l=57.7u
+XSA2 ma   tmxb xa   bsa sg13_hv_nmos w=1.5u l=0.6u
+* the cell filter of erita_top: its cap on the cell's side of the I_T probe, its resistor past
+* the switch probe, so neither's settling current falls between the probes
+XCF  vn   0    cap_cmim w=57.7u l=57.7u
+XRF  xf   x1   0  rppd w=0.5u l=38.5u b=0
 * the on switches' junctions to the substrate
 VPSAB bsa 0 0
-VPXA  xa x1 0
+VPXA  xa xf 0
 VPSA3 ma ma3 0
 XSA3 ma3  tmx  vcm  0 sg13_hv_nmos w=0.5u l=0.6u
 VPSD  vnc vnd 0
