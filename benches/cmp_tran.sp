@@ -66,7 +66,7 @@ XDAC1 vddl 0 vref x1 bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92
 XCS2  vddl 0 v1 xt p1e p2e s2 s2b s1 0 erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 vddl 0 vref xt bv2 bx2 ti2 tib2 tv2 0 erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB vddl 0 vref xt p1e p2e s1 s1b s2 0 erita_dac cw=8u cl=10u ri=8 rv=300
-* KLU and a 1 ns step ceiling (with 3 ns ngspice stopped on "timestep too small", node vref)
+* KLU and a 0.5 ns step ceiling (with 1 ns ngspice stopped on "timestep too small" at fast, node vref)
 .option klu
 .save v(vddl) v(ckc) v(q) v(v2) v(vrefc)
 .control
@@ -89,7 +89,7 @@ let tgt = -bmv*1e-3
 let vqa = kq*(tgt - a)
 alter vqa dc = $&vqa
 let tend = tc0 + nmax*tclk
-tran 1n $&tend 0 1n
+tran 0.5n $&tend 0 0.5n
 let vddl_v = v(vddl)[length(time)-1]
 let vh = 0.5*vddl_v
 let v10 = 0.1*vddl_v

@@ -87,12 +87,12 @@ XCR1 cr1 0 cap_cmim w=20u l=32u
 VCR2 cr2 0 PWL(0 0 2u 0 3u 1.6)
 XCR2 cr2 0 cap_cmim w=16u l=20.83u
 
-* KLU and a 1 ns step ceiling (2 ns and more can stop at a clock edge; the long modulator runs
-* need 0.5 ns at -40 C, this run's few clocks at slow, -40 C complete with 1 ns)
+* KLU and a 0.5 ns step ceiling (1 ns stopped at fast with "timestep too small"; the long modulator runs
+* need it as well)
 .option klu
 .save v(x1) v(x2) v(v1) v(vcm) v(vref) v(d) v(p1e) v(p2e) v(vddl) v(xdac1.tp) v(xdac1.bp)
 + i(vam1) i(vam2) i(vcr1) i(vcr2)
-.tran 1n 30u 0 1n
+.tran 0.5n 30u 0 0.5n
 
 .control
 * ---- run clock by clock until the loop's first turn (a D = 0 after a D = 1) ----------------

@@ -44,12 +44,23 @@ let ifin = {$p_op}.i_final
 let dcerr = {$p_op}.dc_err
 let enderr = {$p_op}.end_err
 let err_pct = 100*abs(i21 - ifin)/ifin
+let idsg = {$p_op}.i_design
+let start_err = abs(i21/idsg - 1)
 let ok = 1
 if enderr > 1e-6
   echo "error: ptat_startup: the DC sweep did not end at vdd"
   let ok = 0
 end
-if dcerr > 0.1
+* a DC point off its design value leaves no final value to compare with; when the current at
+* 21 us is below half the design value too, the cell did not start, and that is measured
+* against the design value itself
+if (dcerr > 0.1) & (start_err > 0.5) & (enderr <= 1e-6)
+  echo "ptat_startup: the DC point and the current at 21 us are both far below the design value"
+  let err_pct = 100*start_err
+  print err_pct
+  let ok = 0
+end
+if (dcerr > 0.1) & (start_err <= 0.5)
   echo "error: ptat_startup: the DC point is more than 10 % from the design value"
   let ok = 0
 end

@@ -109,7 +109,10 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
        the same stuck transient).
      - high
      - ``ptat_startup`` and ``bias_startup`` compare with a separate DC point checked against
-       the design value; a DC point off it prints an ``error:`` line and no figure.
+       the design value; a DC point off it prints an ``error:`` line and no figure, except in
+       ``ptat_startup`` when the current at 21 us is below half the design value too: the cell
+       did not start, and err_pct is measured against the design value (a fault must fail the
+       row, not void it).
      - Planted fault ``tests/faults/ptat_startup_leg_open.patch`` must fail ptat_startup;
        ``tests/test_bench_control.py``.
    * - RS-1

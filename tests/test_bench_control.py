@@ -150,7 +150,7 @@ def test_ptat_startup_cell_that_never_starts_reads_100(tmp_path):
 
 # the design current is 1.497 uA: within 10 % is 1.347 .. 1.647 uA
 @pytest.mark.parametrize("i0, ok", [("1.38u", True), ("1.62u", True), ("1.30u", False),
-                                    ("1.70u", False), ("0.1u", False)])
+                                    ("1.70u", False), ("0.8u", False)])
 def test_ptat_startup_dc_state_check(tmp_path, i0, ok):
     r = run_control("ptat_startup", edit(STARTUP, ".param i0=1.5u tau=4u s=1 vdd=3.3",
                                          f".param i0={i0} tau=4u s=1 vdd=3.3"), tmp_path)
@@ -160,6 +160,15 @@ def test_ptat_startup_dc_state_check(tmp_path, i0, ok):
     else:
         assert "err_pct" not in r.figures
         assert any("10 % from the design value" in e for e in r.errors)
+
+
+def test_ptat_startup_cell_that_never_starts_reads_against_the_design_value(tmp_path):
+    # DC point and current at 21 us both far below the design current (1.497 uA): the cell
+    # did not start, and err_pct is its distance from the design value, 100 (1 - 0.1/1.497)
+    r = run_control("ptat_startup", edit(STARTUP, ".param i0=1.5u tau=4u s=1 vdd=3.3",
+                                         ".param i0=0.1u tau=4u s=1 vdd=3.3"), tmp_path)
+    assert r.errors == []
+    assert r.figures["err_pct"] == pytest.approx(100 * (1 - 0.1 / 1.497), rel=0.01)
 
 
 def test_ptat_startup_sweep_short_of_vdd_fails(tmp_path):

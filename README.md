@@ -37,7 +37,42 @@ is in `doc/blocks.md`.
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (ngspice 45 on the kit's devices with estimated wire loads; nothing is drawn
+or extracted yet, so rows the specification judges on the extracted cell, temp_error and
+ptat_line, are shown on the schematic). "CI" is one `.ci/run` on a clean clone of commit
+564339e (`signoff run signoff/erita.toml`, every corner); "sim" is `signoff sim
+signoff/erita.toml BENCH --corner C` on a later commit where only that bench changed.
+
+| row (limit) | figure | run |
+|---|---|---|
+| model_agreement (≤ 0.005, typical 25 C) | 0.00075 (density 0.4908 against the model's charge balance; sinc2 N = 64) | CI, `modulator_temps` |
+| density_rising (≥ 0.01) | smallest step 0.088 (slow), 0.107 (typical), 0.133 (fast) | CI, `modulator_temps` |
+| supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA (density 0.4912 over 256 counted clocks, X1 ≥ 0.327 V) | CI, `modulator` |
+| X1 within 0.15 V of VCM (own rows) | 0.302–0.419 V over every corner and −40/25/125 C | CI, `modulator_temps` |
+| temp_error (≤ 2.0 C after trim), 20 mismatch samples | at most 0.26 C | CI, `temp_error` (schematic cell current and C_ref) |
+| ptat_line (≤ 0.5 %) | ≤ 0.0032 % | CI, all corners, −40/25/125 C |
+| ptat_startup (≤ 1 %) | ≤ 0.014 % | CI |
+| ptat_loop_pm (≥ 55°) | 68.7–73.5° | CI |
+| bias_startup (≤ 1 %) | ≤ 3e-4 % | CI |
+| OTA1 gain / ugf / pm, worst switch state | ≥ 69.5 dB / ≥ 76 MHz / ≥ 76.6° | CI, `ota1_ac` |
+| OTA2 gain / ugf / pm, worst switch state | ≥ 69.0 dB / ≥ 87 MHz / ≥ 70.8° | CI, `ota2_ac` |
+| DAC1 charge against a replica cmim (±0.1 %) | +0.03 to +0.08 % | CI, `dac_tran` |
+| comparator decision (≤ 50 ns), offset (±20 mV) | 1.9–2.1 ns, +5.4 to +8.1 mV | CI (typical, slow); sim (fast) |
+| non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.36 ns | CI, `ctrl_tran` |
+| VDDL (2.0–3.0 V) | 2.18–2.95 V | CI, `io_tran` |
+| TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA | sim, `tm_leak` |
+| HV \|Vgs\| (≤ 3.3 V, fast) | 3.61 V: **unmet** (pending) | CI, `hv_stress` |
+| npn Vce (≤ 1.2 V, fast) | ≤ 0.74 V | CI, `hv_stress` |
+| cell charge with X1's waveform on V− (±0.1 %) | +0.31 % typical: **unmet** (pending) | CI, `cell_x1` |
+| OTA1 settling to 1e-4 (≤ 150 ns, own target) | not measured since the cell filter (pending) | CI, `ota1_settle` |
+| temp_noise, decimator rows | not built (pending) | — |
+
+Wall time (DR-11, R-6): one `modulator_temps` run at 25 C (16 µs ramp, 4 + 32 + 128 clocks,
+0.5 ns step ceiling) took about 290,000 time points; a whole `modulator` run (256 counted
+clocks) about 1,700 points a clock; at 5–10 ms a point on a loaded machine that is 40 to 90
+minutes, against a 15-minute target (pending: run_time; design notes, whole modulator 3). CI:
+3669 s for `make test` in that `.ci/run` on this machine's 8 cores (the whole `modulator` run,
+532,007 time points, was the longest bench), past the 30-minute aim.
 
 ## Sign-off
 

@@ -54,6 +54,8 @@ first code after reset, which would then read cold while flagged valid (at µ = 
 make the first code about 13 C cold). Likewise a stopped clock lets the cell current rail the
 first integrator. The first valid code comes 2N = 256 clocks (128 µs) after RST falls.
 
+The benches start from a supply ramp under RST held 18 µs, then 32 settling clocks.
+
 Not built: the check of the first valid code after a supply ramp and after a clock gap
 (signoff/pending: reset_first_code).
 
@@ -71,12 +73,13 @@ own supply and temperature (typical: tt, 3.3 V, 25 C; slow: ss, 3.0 V, −40 C; 
 | cell start-up, 20 µs after a 1 µs ramp | ≤ 0.018 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup` |
 | cell loop phase margin | 68.8–73.6°, all corners | `ptat_loop` |
 | cell current at 25 C, typical | 1.518 µA | `temp_error` (it_25_ua) |
-| OTA1 DC gain / unity gain / phase margin into its load | ≥ 68 dB / 44–68 MHz / ≥ 69.7°, all corners | `ota1_ac` |
-| OTA1 settling of a DAC1 step to 1e-4 | 51–55 ns, all corners | `ota1_settle` |
-| supply current, typical 25 C | see README results | `modulator` |
+| OTA1 DC gain / unity gain / phase margin into its load, worst switch state | ≥ 69.5 dB / ≥ 76 MHz / ≥ 76.6°, all corners | `ota1_ac` (CI run of 564339e) |
+| OTA1 settling of a DAC1 step to 1e-4 | not measured with the cell filter (pending); 170–183 ns before it | `ota1_settle` |
+| supply current, typical 25 C | 0.633 mA | `modulator` (CI run of 564339e) |
+| density against the charge-balance model, typical 25 C | 0.00075 | `modulator_temps` (same run) |
 
 ## Not characterised yet
 
 Noise (model bench not built), test-mode gain (make testmode not built), the decimator and its
-timing, the drawn and extracted PTAT core, the whole modulator at the slow and fast corners
-(see the README's results and signoff/pending for what has been run).
+timing, the drawn and extracted PTAT core (see the README's results and signoff/pending for what has
+been run).

@@ -147,4 +147,12 @@ cut to a few microseconds; they are not committed.
    25 ns RC on VREFC does not hold through that). Left: the offset only moves V2's mean, and the
    decision (2 ns) ends before the dip.
 13. **The VREF node went to NaN in `ctrl_tran`** at fast with a 1 ns ceiling, at the register's
-   edge (the same failure as entry 1). Fix: 0.5 ns in `ctrl_tran` and `io_tran`.
+   edge (the same failure as entry 1), and in CI `cmp_tran` (3.09 us) and `dac_tran` (10.09 us)
+   stopped the same way at fast. Fix: 0.5 ns in every bench that switches the logic.
+14. **The planted start-up fault voided its row instead of failing it** (CI): with R-9 an off DC
+   point printed no figure, and signoff counts a run with no value as an error, not a catch.
+   Fix: when the current at 21 us is also below half the design value, `ptat_startup` prints
+   err_pct against the design value (the faulted copy: 100 % in all six runs).
+15. **The cell filter broke `ota1_settle`'s step check** (CI): its 5 pF gives part of DAC1's
+   charge back over ~100 ns, so V1's step in phase 2 reads 7 % short and V1 still moves at the
+   end of the phase. Not fixed yet (pending: ota1_settle_*).
