@@ -56,8 +56,8 @@ signoff/erita.toml BENCH --corner C` on a later commit where only that bench cha
 | bias_startup (≤ 1 %) | ≤ 3e-4 % | CI |
 | OTA1 gain / ugf / pm, worst switch state | ≥ 69.5 dB / ≥ 76 MHz / ≥ 76.6° | CI, `ota1_ac` |
 | OTA2 gain / ugf / pm, worst switch state | ≥ 69.0 dB / ≥ 87 MHz / ≥ 70.8° | CI, `ota2_ac` |
-| DAC1 charge against a replica cmim (±0.1 %) | +0.03 to +0.08 % | CI, `dac_tran` |
-| comparator decision (≤ 50 ns), offset (±20 mV) | 1.9–2.1 ns, +5.4 to +8.1 mV | CI (typical, slow); sim (fast) |
+| DAC1 charge against a replica cmim (±0.1 %) | +0.131 % typical: **unmet** (pending), +0.03 % slow, +0.076 % fast | sim, `dac_tran` (0.5 ns ceiling) |
+| comparator decision (≤ 50 ns), offset (±20 mV) | 1.9–2.1 ns, +5.4 to +8.1 mV | sim, `cmp_tran` (0.5 ns ceiling) |
 | non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.36 ns | CI, `ctrl_tran` |
 | VDDL (2.0–3.0 V) | 2.18–2.95 V | CI, `io_tran` |
 | TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA | sim, `tm_leak` |
