@@ -17,7 +17,8 @@ XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
 XSA2 MA   TMXB XF   VSS sg13_hv_nmos w=1.5u l=0.6u
 * cell filter (DR-3): 20 kohm rppd to X1 and 5 pF on VNC hold the cell's V- through X1's kicks
 * (tau 100 ns); with X1's waveform on V- the cell lost up to 0.96 % of its charge (cell_x1, slow,
-* -40 C), with the filter 0.06 %; 2.2 uA drops at most 44 mV across it (switch budget 0.05 V)
+* -40 C); with the filter -0.06 % there in a scratch run, but +0.31 % at typical in CI (pending);
+* 2.2 uA drops at most 44 mV across it (switch budget 0.05 V)
 XRF  XF   X1   VSS  rppd w=0.5u l=38.5u b=0
 XCF  VNC  VSS  cap_cmim w=57.7u l=57.7u
 XSA3 MA   TMX  VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
@@ -25,6 +26,7 @@ XSD  VNC  TMX  DUMP VSS sg13_hv_nmos w=1.5u l=0.6u
 * TM = 0: DUMP held at VCM, so the off XSD has ~0 V across it and leaks nothing out of the
 * cell (R-4); the dump device's gate goes to VSS, so it draws no current from VCM
 XSDV DUMP TMXB VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
+* XSDV, XDG1, XDG2 at the smallest HV size: they carry only leakage or a gate's charge
 * dump device, diode-connected at TM = 1: wide so 2 uA sits near threshold, DUMP ~ 0.4-0.6 V
 XMDP DUMP GD   VSS  VSS sg13_hv_nmos w=20u l=0.6u
 XDG1 GD   TMX  DUMP VSS sg13_hv_nmos w=0.5u l=0.6u
