@@ -8,7 +8,7 @@ CORNER ?= typical
 OSR ?= 128
 I ?= 1.5u
 
-.PHONY: help check-tools check-python tables sizes sim curvature model testmode core test pytest signoff swings
+.PHONY: help check-tools check-python tables sizes sim curvature model testmode core gds layout test pytest signoff swings
 
 help:
 	@echo "make sim [TEMP=25] [CORNER=typical]   whole modulator on transistors, 256 clocks at 2 MHz: sinc2 density"
@@ -16,6 +16,7 @@ help:
 	@echo "make tables                            gm/ID and delay tables of sg13_hv (ngspice sweeps)"
 	@echo "make sizes                             OTA and bias sizes from the tables (spice/sizes/)"
 	@echo "make curvature                         the fixed curvature term of the trim, fitted at typical"
+	@echo "make core                              erita_ptat drawn (layout/erita_ptat.py), extracted, then signed off alone"
 	@echo "make swings                            V1 and V2 ranges of the loop model, mu = 0.25..0.85"
 
 check-tools:
@@ -46,7 +47,27 @@ curvature: check-tools check-python
 swings: check-python
 	$(PYTHON) -m model.loop
 
-model testmode core:
+# The drawn PTAT cell: the layout script through KLayout with the kit's PCells, signoff's
+# extraction with the schematic's npn13G2 selft=0 restored (the netlist both configurations
+# simulate), the project's own LU.b and wide-metal measures, then the cell's own sign-off
+# (KLayout DRC, Magic/netgen LVS, extraction, ptat_line on the extracted cell).
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+gds: check-tools
+	@command -v klayout >/dev/null || { echo "error: klayout not found on PATH (see README, Tools)"; exit 1; }
+	@mkdir -p build/layout
+	klayout -zz -r layout/erita_ptat.py -rd out=build/layout/erita_ptat.gds
+
+layout: gds
+	signoff extract layout/extract.toml erita_ptat
+	$(PYTHON) layout/extracted.py spice/erita_ptat.spice build/extracted/erita_ptat.spice build/layout/erita_ptat.ext.spice
+	$(PYTHON) tools/layout_rules.py build/layout/erita_ptat.gds
+
+core: layout
+	signoff run signoff/erita_ptat.toml
+
+model testmode:
 	@echo "error: 'make $@' is not built yet (signoff/pending lists it)"; exit 1
 
 pytest: check-python
@@ -56,4 +77,4 @@ signoff: check-tools
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
-test: pytest signoff
+test: pytest layout signoff

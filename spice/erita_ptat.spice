@@ -67,13 +67,4 @@ XCC  VP OUTB cap_cmim w=31u l=31u
 * 0.3/100) would push the leg towards I_b at ff, -40 C, 3.6 V. Its own RC delay is ~1 us.
 XMS  VC VB VP VP sg13_hv_pmos w=0.3u l=100u ng=1
 
-* ---- Estimated wire loads (dropped once drawn).
-XCP1 VB   VSS cparasitic c=5f
-XCP2 VC   VSS cparasitic c=3f
-XCP3 GA   VSS cparasitic c=5f
-XCP4 OUTB VSS cparasitic c=3f
-XCP5 C1   VSS cparasitic c=2f
-XCP6 C8   VSS cparasitic c=3f
-XCP7 E8   VSS cparasitic c=5f
-
 .ends erita_ptat
