@@ -73,7 +73,7 @@ model testmode:
 pytest: check-python
 	$(PYTHON) -m pytest -q tests
 
-signoff: check-tools
+signoff: check-tools layout
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 

@@ -4,7 +4,9 @@ Design review table
 Every fault found in Erita's reviews: the plan's (DR-1 to DR-15), the cases on the start-up
 checks and the reset (SU-1, RS-1), the review of the first landed circuit (R-1 to R-10), and the
 review of the shared DAC gating, rate limits and dump switch (RV-1 to RV-9, read against the
-specification by a reviewer with no part in the change, with a few runs of its own). A run is
+specification by a reviewer with no part in the change, with a few runs of its own), and the
+review of the drawn PTAT cell (LV-1 to LV-9, the same way: the layout script, the extraction
+step, the faults and doc/layout.md read in full, with DRC, LVS and an RC extraction of its own). A run is
 named by its bench as ``signoff sim signoff/erita.toml BENCH --corner C`` (or ``signoff run``)
 runs it; figures are schematic unless said. "Pending" points at ``signoff/pending``.
 
@@ -224,3 +226,68 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - low
      - README, datasheet and design notes rewritten.
      - This table.
+   * - LV-1
+     - The quad's two A halves sat 1.5 and 6.8 um from the n-well edge, with MF beside one of
+       them. The well-proximity effect is not linear, so the common centroid does not cancel
+       it, and the kit's HV MOS model cannot show it. Estimate: 1 mV on one half gives about
+       0.3 % on the PTAT current.
+     - medium
+     - A dummy column at each end (D A B B A D, every terminal on VP), at least 10 um of well
+       beyond the A and B halves, and MF moved past the dummy.
+     - lvs (shorted dummies dropped) and drc on the new drawing (``signoff run
+       signoff/erita_ptat.toml``).
+   * - LV-2
+     - Q1's emitter (VN) and collector (C1) ran on Metal3 over two Q8 units, and the VSS trunk
+       over the left column. Uneven metal over the array (stress) costs tens of uV on the PTAT
+       voltage at most.
+     - low
+     - VN and C1 leave in the gap between the middle and right columns. VSS leaves from the
+       tie ring's top strip, and the ring's Metal1 is joined round its corners.
+     - The layout picture (doc/erita_ptat_layout.png); lvs.
+   * - LV-3
+     - Wire resistance in the emitter paths: 74 ohm on E8's side against 22 ohm on VN's (RC
+       extraction), 30 to 50 uV at 0.5 uA, a gain error of at most 0.1 %. The signed-off
+       netlist is capacitance only.
+     - low
+     - None: the trim takes the gain error out; what the metal's tempco leaves is under
+       0.02 K. doc/layout.md says so.
+     - temp_error on the extracted cell (its trim).
+   * - LV-4
+     - doc/layout.md counted 18 extra contact ends on R (there are 36), and its 0.01 % holds
+       only at 27 C, typical.
+     - low
+     - Text mended: 36 ends; within 0.01 % at 27 C, up to ±0.12 % over the corners and
+       temperature against one 836 um device. Sign-off simulates the drawn segments.
+     - doc/layout.md.
+   * - LV-5
+     - Putting selft=0 back on signoff's extraction rested on an unrecorded claim that the
+       -40 C jump with self-heating on was the DC solver's.
+     - low
+     - Recorded: a slow VP ramp on the self-heating netlist (typical, -40 C) gave a 0.0005 %
+       line change, and a current within 0.01 % of the selft=0 one. The device heats by about
+       4 mK.
+     - Design notes, drawn erita_ptat 3; tests/test_extracted.py for the script.
+   * - LV-6
+     - The planted layout fault (Via1 left out under Q1's collector stack).
+     - (check)
+     - A realistic slip. Its build is ``make gds`` because ``signoff extract`` refuses a
+       layout that does not match.
+     - Fault ptat_layout_c1_via_missing, caught by lvs.
+   * - LV-7
+     - The start-up fault now patches the schematic and the layout alike. There is no record
+       yet of it on the extracted cell.
+     - low
+     - Its build is ``make layout``; the extracted leg reads ``vc VP VP VP``.
+     - Fault ptat_startup_leg_open in ``signoff run signoff/erita.toml`` (CI).
+   * - LV-8
+     - CC's bottom plate (Metal5) is OUTB: about 13 fF to VSS, 0.9 % of CC, at the dominant
+       pole's node.
+     - low
+     - None: harmless to the loop (ptat_loop on the extracted cell). To turn over if the cap
+       is redrawn.
+     - ptat_loop.
+   * - LV-9
+     - ``make -j test`` could run sign-off before the layout is built.
+     - low
+     - ``signoff`` depends on ``layout`` in the Makefile.
+     - ``make test``.

@@ -114,6 +114,7 @@ AX = [16.0, 25.0, 34.0]          # 9 um pitch: 2.3 um between the devices' pSD r
 AY = [9.0, 20.0, 31.0]           # 11 um pitch: room for a C bus and the next row's B bus
 B_OFF, C_OFF = -4.3, 4.85        # B bus below a row, C bus above it (Metal1, 0.5 um wide)
 X_VB, X_C8L, X_E8L, X_C8R, X_E8R = 10.0, 11.0, 12.0, 38.0, 39.0   # trunks beside the array
+X_GAP = (AX[1] + AX[2]) / 2      # Q1's collector and emitter leave in the gap, not over a Q8 unit
 
 for i, yc in enumerate(AY):
     for j, xc in enumerate(AX):
@@ -129,11 +130,10 @@ for i, yc in enumerate(AY):
     yC = yc + C_OFF
     if i == 1:
         hwire("Metal1", X_C8L - 0.2, AX[0] + 0.975, yC, 0.5, "C8")
-        hwire("Metal1", AX[1] - 0.975, AX[1] + 0.975, yC, 0.5, "C1")
+        hwire("Metal1", AX[1] - 0.975, X_GAP + 0.2, yC, 0.5, "C1")
         hwire("Metal1", AX[2] - 0.975, X_C8R + 0.2, yC, 0.5, "C8")
-        via(AX[1], yC, 1, 3, "C1")
-        vwire("Metal3", AX[1], yC - 0.15, yC + 0.15, 0.3, "C1")
-        drop("C1", AX[1], yC)
+        via(X_GAP, yC, 1, 3, "C1")
+        drop("C1", X_GAP, yC)
     else:
         hwire("Metal1", X_C8L - 0.2, X_C8R + 0.2, yC, 0.5, "C8")
     via(X_C8L, yC, 1, 3, "C8")
@@ -142,8 +142,8 @@ for i, yc in enumerate(AY):
     if i == 1:
         hwire("Metal2", X_E8L - 0.2, AX[0], yc, 0.4, "E8")
         hwire("Metal2", AX[2], X_E8R + 0.2, yc, 0.4, "E8")
-        rect("Metal2", AX[1] - 0.3, yc - 0.3, AX[1] + 0.3, yc + 0.3, "VN")
-        via(AX[1], yc, 2, 3, "VN")
+        hwire("Metal2", AX[1] - 0.3, X_GAP + 0.2, yc, 0.4, "VN")
+        via(X_GAP, yc, 2, 3, "VN")
     else:
         hwire("Metal2", X_E8L - 0.2, X_E8R + 0.2, yc, 0.4, "E8")
     via(X_E8L, yc, 2, 3, "E8")
@@ -156,8 +156,8 @@ for x, net, y0 in [(X_VB, "VB", AY[0] + B_OFF), (X_C8L, "C8", AY[0] + C_OFF), (X
 
 # Q1's emitter (VN) down to the VN bus
 VN_Y = 1.2
-vwire("Metal3", AX[1], VN_Y - 0.15, AY[1] + 0.15, 0.3, "VN")
-via(AX[1], VN_Y, 2, 3, "VN")
+vwire("Metal3", X_GAP, VN_Y - 0.15, AY[1] + 0.15, 0.3, "VN")
+via(X_GAP, VN_Y, 2, 3, "VN")
 
 # summing diode QS (base and collector on VB, emitter on VN), left of the array
 QX, QY = 5.0, AY[1]
@@ -170,9 +170,9 @@ vwire("Metal2", QX, VN_Y, QY, 0.4, "VN")
 # the array and the resistor, all on VSS through Metal3 at x = 14
 for (x, y, w, h) in [(0.0, 3.0, 41.0, 1.0), (0.0, 37.3, 41.0, 1.0), (0.0, 4.0, 1.0, 33.3), (40.0, 4.0, 1.0, 33.3)]:
     tie(x, y, w, h, "VSS")
-via(14.0, 3.5, 1, 3, "VSS")
+for x in (0.5, 40.5):
+    vwire("Metal1", x, 3.5, 37.8, 0.5, "VSS")
 via(14.0, 37.8, 1, 3, "VSS")
-vwire("Metal3", 14.0, 3.35, 37.95, 0.3, "VSS")
 drop("VSS", 14.0, 37.8)
 
 # R: 109 kohm of rppd, w = 2 um, as 19 straight segments of the kit's serpentine in series
@@ -208,14 +208,31 @@ GA_BUS = 62.3                     # Metal2 bus joining the cascode gates
 
 # ---- quad: each column is a cascode (12/0.5, two 6 um fingers) under its upper device (6/6);
 # ---- columns A B B A, so each side's two halves share a centroid
-QCOL = [(16.0, "A"), (25.0, "B"), (34.0, "B"), (43.0, "A")]
+QCOL = [(16.0, "D"), (25.0, "A"), (34.0, "B"), (43.0, "B"), (52.0, "A"), (61.0, "D")]
 UY = PY0 + 7.6
 VP_STRAP = UY + 7.3               # Metal1 strap on VP above the upper devices
 for x0, side in QCOL:
-    s_net = "SA" if side == "A" else "SB"
-    d_net = "GA" if side == "A" else "OUTB"
     pcell("pmosHV", {"w": "12u", "l": "0.5u", "ng": "2"}, x0, PY0)
     pcell("pmosHV", {"w": "6u", "l": "6u", "ng": "1"}, x0, UY)
+    if side == "D":
+        # dummy column (same devices, every terminal on VP): the A and B halves see the same
+        # neighbours and well edge on both sides
+        rect("GatPoly", x0 + 0.34, PY0 - 0.9, x0 + 1.72, PY0 - 0.18)
+        poly_contact(x0 + 0.49, PY0 - 0.65, "VP")
+        rect("Metal1", x0 + 0.07, PY0 - 0.85, x0 + 0.69, PY0 + 0.3, "VP")
+        rect("Metal1", x0 + 0.07, PY0 + 2.8, x0 + 1.99, PY0 + 3.2, "VP")
+        rect("Metal1", x0 + 0.07, PY0 + 5.9, x0 + 0.23, PY0 + 6.75, "VP")
+        rect("Metal1", x0 + 1.83, PY0 + 5.9, x0 + 1.99, PY0 + 6.75, "VP")
+        rect("Metal1", x0 + 0.07, PY0 + 6.35, x0 + 7.4, PY0 + 6.75, "VP")
+        rect("Metal1", x0 + 6.45, PY0 + 6.35, x0 + 6.61, UY + 0.1, "VP")
+        rect("Metal1", x0 + 7.0, PY0 + 6.35, x0 + 7.4, VP_STRAP, "VP")
+        rect("GatPoly", x0 + 0.34, UY + 6.0, x0 + 6.34, UY + 6.9)
+        poly_contact(x0 + 3.34, UY + 6.6, "VP")
+        rect("Metal1", x0 + 3.14, UY + 6.6, x0 + 3.54, VP_STRAP, "VP")
+        rect("Metal1", x0 + 0.07, UY + 5.9, x0 + 0.23, VP_STRAP + 0.2, "VP")
+        continue
+    s_net = "SA" if side == "A" else "SB"
+    d_net = "GA" if side == "A" else "OUTB"
     # cascode gates: a poly bar under both fingers, contact, down to the GA bus on Metal2
     rect("GatPoly", x0 + 0.34, PY0 - 0.9, x0 + 1.72, PY0 - 0.18)
     poly_contact(x0 + 0.49, PY0 - 0.65, "GA")
@@ -243,10 +260,10 @@ for x0, side in QCOL:
     pcell("ntap1", {"w": "1u", "l": "1u"}, x0 + 2.0, VP_STRAP + 0.9)
     rect("Metal1", x0 + 2.1, VP_STRAP, x0 + 2.9, VP_STRAP + 1.1, "VP")
 
-hwire("Metal2", QCOL[0][0] + 0.3, QCOL[-1][0] + 3.6, GA_BUS, 0.3, "GA")
+hwire("Metal2", QCOL[1][0] + 0.3, QCOL[-2][0] + 3.6, GA_BUS, 0.3, "GA")
 
 # ---- MF (gate GF, drain VC), in the quad's well
-MFX = 52.0
+MFX = 70.0
 pcell("pmosHV", {"w": "4u", "l": "2u", "ng": "1"}, MFX, PY0)
 rect("GatPoly", MFX + 0.34, PY0 + 4.0, MFX + 2.34, PY0 + 4.9)
 poly_contact(MFX + 1.34, PY0 + 4.6, "GF")
@@ -261,11 +278,12 @@ drop("VC", MFX + 2.53, PY0 - 1.0)
 X_VP = 13.0
 hwire("Metal1", X_VP - 0.2, MFX + 0.3, VP_STRAP, 0.4, "VP")
 via(X_VP, VP_STRAP, 1, 3, "VP")
-rect("NWell", 14.5, PY0 - 1.2, 56.5, VP_STRAP + 2.6)
-rect("ThickGateOx", 14.5, PY0 - 1.2, 56.5, VP_STRAP + 2.6)
+rect("NWell", 14.5, PY0 - 1.2, MFX + 4.5, VP_STRAP + 2.6)
+rect("ThickGateOx", 14.5, PY0 - 1.2, MFX + 4.5, VP_STRAP + 2.6)
 
 # ---- NMOS cascodes NA (C1 -> GA), NB (C8 -> OUTB) and the diode ND (VB -> VC), gates on VC
-NMOS = [(60.5, "C1", "GA"), (65.0, "C8", "OUTB"), (69.5, "VB", "VC")]
+NX = 78.5
+NMOS = [(NX, "C1", "GA"), (NX + 4.5, "C8", "OUTB"), (NX + 9.0, "VB", "VC")]
 for x0, s, d in NMOS:
     pcell("nmosHV", {"w": "4u", "l": "2u", "ng": "1"}, x0, PY0)
     for xs, net in ((x0 + 0.15, s), (x0 + 2.53, d)):
@@ -276,14 +294,14 @@ for x0, s, d in NMOS:
     poly_contact(x0 + 1.34, PY0 + 4.6, "VC")
     via(x0 + 1.34, PY0 + 4.6, 1, 3, "VC")
     drop("VC", x0 + 1.34, PY0 + 4.6)
-rect("ThickGateOx", 60.2, PY0 - 0.6, 72.5, PY0 + 4.6)
-for xt in (58.3, 73.0):           # substrate ties either side of the cascodes
+rect("ThickGateOx", NX - 0.3, PY0 - 0.6, NX + 12.0, PY0 + 4.6)
+for xt in (NX - 2.2, NX + 12.5):           # substrate ties either side of the cascodes
     pcell("ptap1", {"w": "1u", "l": "1u"}, xt, PY0 + 1.5)
     via(xt + 0.5, PY0 + 2.0, 1, 3, "VSS")
     drop("VSS", xt + 0.5, PY0 + 2.0)
 
 # ---- RG (OUTB -> GF), rppd 1 x 20 um, upright
-RGX = 76.0
+RGX = 94.0
 pcell("rppd", {"w": "1u", "l": "20u", "b": "0"}, RGX, PY0)
 via(RGX + 0.5, PY0 - 0.28, 1, 3, "OUTB")
 drop("OUTB", RGX + 0.5, PY0 - 0.28)
@@ -293,7 +311,7 @@ via(RGX + 2.0, PY0 + 20.28, 2, 3, "GF")
 drop("GF", RGX + 2.0, PY0 + 20.28)
 
 # ---- CC: cmim 31 x 31 um, bottom plate (Metal5) OUTB, top plate (TopMetal1) VP
-CX, CY = 83.0, PY0
+CX, CY = 101.0, PY0
 pcell("cmim", {"w": "31u", "l": "31u"}, CX, CY)
 rect("Metal5", CX + 0.5, CY - 2.0, CX + 2.5, CY - 0.6, "OUTB")
 via(CX + 1.5, CY - 1.5, 3, 5, "OUTB")
@@ -305,16 +323,16 @@ via(CX + 34.5, CY + 7.0, 3, 5, "VP")
 drop("VP", CX + 34.5, CY + 7.0)
 
 # ---- start-up leg MS: 0.3/100 HV PMOS along the top, source VP (left), drain VC (right), gate VB
-SX, SY = 14.0, 100.0
+SX, SY = 38.0, 100.0
 pcell("pmosHV", {"w": "0.3u", "l": "100u", "ng": "1"}, SX, SY)
-rect("GatPoly", 57.0, SY + 0.3, 58.0, SY + 1.2)
-poly_contact(57.5, SY + 0.95, "VB")
-via(57.5, SY + 0.95, 1, 3, "VB")
-drop("VB", 57.5, SY + 0.95)
+XG = MFX + 5.5                     # between the quad's well and the cascodes' tie
+rect("GatPoly", XG - 0.5, SY + 0.3, XG + 0.5, SY + 1.2)
+poly_contact(XG, SY + 0.95, "VB")
+via(XG, SY + 0.95, 1, 3, "VB")
+drop("VB", XG, SY + 0.95)
 rect("Metal1", X_VP - 0.2, SY - 0.05, SX + 0.23, SY + 0.35, "VP")
 via(X_VP, SY + 0.15, 1, 3, "VP")
-pcell("ntap1", {"w": "1u", "l": "1u"}, 11.0, SY - 0.35)
-rect("Metal1", 11.1, SY - 0.05, X_VP, SY + 0.35, "VP")
+pcell("ntap1", {"w": "1u", "l": "1u"}, SX - 3.0, SY - 0.35)
 vwire("Metal3", X_VP, TRACK_Y["VP"], SY + 0.3, 0.3, "VP")
 via(X_VP, TRACK_Y["VP"], 2, 3, "VP")
 track_x["VP"].append(X_VP)
@@ -322,12 +340,12 @@ xd = SX + 100.53
 rect("Metal1", xd - 0.2, SY - 0.05, xd + 0.2, SY + 0.35, "VC")
 via(xd, SY + 0.15, 1, 3, "VC")
 drop("VC", xd, SY + 0.15)
-for xt in (40.0, 70.0, 100.0):    # n-well ties along the leg (LU.a: 20 um)
+for xt in (SX + 26.0, SX + 56.0, SX + 86.0):    # n-well ties along the leg (LU.a: 20 um)
     pcell("ntap1", {"w": "1u", "l": "1u"}, xt, SY - 2.2)
-hwire("Metal1", 11.1, 101.0, SY - 1.7, 0.4, "VP")
-rect("Metal1", 11.1, SY - 1.7, 11.9, SY + 0.35, "VP")
-rect("NWell", 10.2, SY - 2.9, SX + 101.3, SY + 1.3)
-rect("ThickGateOx", 10.2, SY - 2.9, SX + 101.3, SY + 1.3)
+hwire("Metal1", SX - 2.9, SX + 87.0, SY - 1.7, 0.4, "VP")
+rect("Metal1", SX - 2.9, SY - 1.7, SX - 2.1, SY + 0.35, "VP")
+rect("NWell", SX - 3.8, SY - 2.9, SX + 101.3, SY + 1.3)
+rect("ThickGateOx", SX - 3.8, SY - 2.9, SX + 101.3, SY + 1.3)
 
 # ---- channel tracks; VP, VSS and VN run to the left edge for their pins
 for net in TRACKS:

@@ -156,3 +156,37 @@ cut to a few microseconds; they are not committed.
 15. **The cell filter broke `ota1_settle`'s step check** (CI): its 5 pF gives part of DAC1's
    charge back over ~100 ns, so V1's step in phase 2 reads 7 % short and V1 still moves at the
    end of the phase. Not fixed yet (pending: ota1_settle_*).
+
+## Drawn erita_ptat (layout/erita_ptat.py)
+Runs named "core" are `signoff run signoff/erita_ptat.toml --only drc,lvs` on the script's GDS
+while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.toml`.
+
+1. **The first DRC run found 10 rule groups** (core):
+   - NW.e1: the n-well ties sat 0.5 µm inside the well edge, where 0.62 µm is needed.
+   - pSD.b: a tie strip sat 0.15 µm from the summing diode's pSD ring.
+   - CntB.a/b/h1 and M1.c1: a 37 µm ptap1 PCell makes contact bars that the deck refuses.
+   - LU.a: the 100 µm start-up leg had one n-well tie, at one end.
+   - M2.b: a notch between a cascode-gate stub and a via pad.
+
+   Fix: wells grown, the strip moved, the project's own tie strips (square contacts every
+   0.5 µm), three n-well ties along the leg, and the stub moved. DRC then found nothing.
+2. **The first LVS run did not match** (core): the cascode gates' Metal2 bus had been left
+   out, and each column's SA/SB strap was joined to nothing across the quad. Fix: the bus, and
+   SA and SB tracks in the channel.
+3. **The extraction drops the schematic's `selft=0`** (extracted, first run): with the npn13G2
+   self-heating network on, the DC point failed at fast, 125 C (after gmin and source stepping
+   and the transient fallback). The 3.0–3.6 V sweep also jumped at −40 C (line_pct 8.4 % at
+   slow and 229 % at typical, where the operating point itself was right). With `selft=0` put
+   back, the same netlist ran at every corner. A slow transient ramp of VP on the self-heating
+   netlist (typical, −40 C) gave a 0.0005 % change and a current within 0.01 % of the
+   `selft=0` one, so the jump is the DC solver's. Fix: `layout/extracted.py` restores `selft=0`
+   (`extracted` key; doc/layout.md).
+4. **A planted layout fault whose build runs the extraction is no catch**: `signoff extract`
+   refuses a layout that does not match, so the fault's build failed before lvs could judge it.
+   Fix: the layout fault rebuilds only the GDS (`make gds`). The start-up fault, which the
+   benches must now see on the drawn cell, patches the schematic and the layout alike and
+   rebuilds with `make layout`.
+5. **The review of the first drawing** (design review LV-1, LV-2): the quad's A halves sat 1.5
+   and 6.8 µm from the well edge, with MF beside one of them, and two Q8 units had Metal3 over
+   them that the others lacked. Fix: dummy columns at both ends of the quad, MF moved past the
+   right one, and Q1's lines moved to the gap between columns.
