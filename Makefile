@@ -16,7 +16,7 @@ help:
 	@echo "make tables                            gm/ID and delay tables of sg13_hv (ngspice sweeps)"
 	@echo "make sizes                             OTA and bias sizes from the tables (spice/sizes/)"
 	@echo "make curvature                         the fixed curvature term of the trim, fitted at typical"
-	@echo "make core                              erita_ptat drawn (layout/erita_ptat.py), extracted, then signed off alone"
+	@echo "make core                              erita_ptat drawn (layout/erita_ptat.py), extracted, signed off alone; temp_error on it"
 	@echo "make swings                            V1 and V2 ranges of the loop model, mu = 0.25..0.85"
 
 check-tools:
@@ -50,7 +50,8 @@ swings: check-python
 # The drawn PTAT cell: the layout script through KLayout with the kit's PCells, signoff's
 # extraction with the schematic's npn13G2 selft=0 restored (the netlist both configurations
 # simulate), the project's own LU.b and wide-metal measures, then the cell's own sign-off
-# (KLayout DRC, Magic/netgen LVS, extraction, ptat_line on the extracted cell).
+# (KLayout DRC, Magic/netgen LVS, extraction, ptat_line on the extracted cell), and temp_error
+# on the extracted cell at every corner.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -66,6 +67,7 @@ layout: gds
 
 core: layout
 	signoff run signoff/erita_ptat.toml
+	signoff sim $(CONFIG) temp_error --corner typical,slow,fast
 
 model testmode:
 	@echo "error: 'make $@' is not built yet (signoff/pending lists it)"; exit 1

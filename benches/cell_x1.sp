@@ -41,7 +41,7 @@ VPX  xa x1 0
 
 * replica of the cell's R (same w, l) with 0.5 uA
 IRR 0 rr dc 0.5u
-XRR rr 0 0 rppd w=2u l=836u b=0
+XRR rr 0 0 rppd w=2u l=41.775u b=18
 
 * Initial guess for the cell (as ptat_line, with V- near 0.4 V)
 .nodeset v(xptat.vb)=1.1 v(xptat.vc)=2.0 v(xptat.c1)=1.1 v(xptat.c8)=1.1 v(xptat.e8)=0.5

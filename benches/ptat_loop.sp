@@ -20,7 +20,7 @@ IIZ 0 xdut.gf dc 0 ac 0
 
 * replica of the cell's R (same w, l), 0.5 uA test current (the cell's own ~54 mV drop)
 IRR 0 rr dc 0.5u
-XRR rr 0 0 rppd w=2u l=836u b=0
+XRR rr 0 0 rppd w=2u l=41.775u b=18
 * absolute temperature of the run, for the design value
 BTK tk 0 v=temper+273.15
 

@@ -256,9 +256,9 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - doc/layout.md counted 18 extra contact ends on R (there are 36), and its 0.01 % holds
        only at 27 C, typical.
      - low
-     - Text mended: 36 ends; within 0.01 % at 27 C, up to ±0.12 % over the corners and
-       temperature against one 836 um device. Sign-off simulates the drawn segments.
-     - doc/layout.md.
+     - R redrawn as one serpentine of the kit's PCell (19 stripes, 18 bends, no metal
+       joins), and the schematic's R is the same device (l = 41.775 um, b = 18: leff 836 um).
+     - lvs; ptat_line and temp_error on the extracted cell.
    * - LV-5
      - Putting selft=0 back on signoff's extraction rested on an unrecorded claim that the
        -40 C jump with self-heating on was the DC solver's.

@@ -175,30 +175,26 @@ for x in (0.5, 40.5):
 via(14.0, 37.8, 1, 3, "VSS")
 drop("VSS", 14.0, 37.8)
 
-# R: 109 kohm of rppd, w = 2 um, as 19 straight segments of the kit's serpentine in series
-# (each 43.745 um: 836 um in all, less the 18 extra contact ends' 0.135 um of equivalent length),
-# with a dummy segment at each side tied to VSS at both ends.
-RX, RY, RPITCH, RSEG = 46.0, 5.0, 4.0, 19
-RL = "43.745u"
-pcell("rppd", {"w": "2u", "l": RL, "b": "0", "NumberOfSegments": RSEG, "SegmentConnection": "Serial",
-               "SegmentSpacing": "4u"}, RX, RY)
-r_top = RY + 44.03
-# seg0's bottom end on VN, the last segment's top end on E8
+# R: 109 kohm of rppd, w = 2 um, as one serpentine of the kit's PCell: 19 stripes of 41.775 um,
+# 18 bends at 0.18 um poly space (the model's leff = 836 um, as the schematic's device), with a
+# dummy stripe at each side tied to VSS at both ends.
+RX, RY = 46.0, 5.0
+pcell("rppd", {"w": "2u", "l": "41.775u", "b": "18", "ps": "0.18u"}, RX, RY)
+# the first stripe's foot on VN, the last stripe's head on E8
 via(RX + 1.0, RY - 0.28, 1, 2, "VN")
 vwire("Metal2", RX + 1.0, VN_Y, RY - 0.28, 0.4, "VN")
 hwire("Metal2", 2.0, RX + 1.2, VN_Y, 0.4, "VN")
-xe = RX + RPITCH * (RSEG - 1) + 1.0
-via(xe, r_top, 1, 3, "E8")
-drop("E8", xe, r_top)
-for xd in (RX - RPITCH, RX + RPITCH * RSEG):
-    pcell("rppd", {"w": "2u", "l": RL, "b": "0"}, xd, RY)
+xe, ye = RX + 40.24, RY + 46.285
+via(xe, ye, 1, 3, "E8")
+drop("E8", xe, ye)
+r_top = RY + 45.995
+for xd in (RX - 4.0, RX + 43.44):
+    pcell("rppd", {"w": "2u", "l": "45.74u", "b": "0"}, xd, RY)
     via(xd + 1.0, RY - 0.28, 1, 2, "VSS")
     via(xd + 1.0, r_top, 1, 2, "VSS")
     vwire("Metal2", xd + 1.0, RY - 0.28, r_top, 0.4, "VSS")
-    pcell("ptap1", {"w": "1u", "l": "1u"}, xd + 0.5, 50.0)
-    rect("Metal1", xd + 0.8, r_top, xd + 1.2, 50.5, "VSS")
-    via(xd + 1.0, 50.5, 1, 3, "VSS")
-    drop("VSS", xd + 1.0, 50.5)
+    via(xd + 1.0, r_top, 2, 3, "VSS")
+    drop("VSS", xd + 1.0, r_top)
 
 # ================================================================================================
 # Upper region: PMOS quad (ABBA columns), MF, NMOS cascodes and ND, RG, CC, start-up leg
@@ -206,26 +202,29 @@ for xd in (RX - RPITCH, RX + RPITCH * RSEG):
 PY0 = 64.0                        # bottom of the devices above the channel
 GA_BUS = 62.3                     # Metal2 bus joining the cascode gates
 
-# ---- quad: each column is a cascode (12/0.5, two 6 um fingers) under its upper device (6/6);
+# ---- quad: each column is a cascode half (12/0.5, one finger) under its upper half (6/6);
 # ---- columns A B B A, so each side's two halves share a centroid
 QCOL = [(16.0, "D"), (25.0, "A"), (34.0, "B"), (43.0, "B"), (52.0, "A"), (61.0, "D")]
-UY = PY0 + 7.6
+LH = 12.0                         # cascode height: one 12 um finger a half, as the schematic's fingers
+UY = PY0 + LH + 1.6
 VP_STRAP = UY + 7.3               # Metal1 strap on VP above the upper devices
 for x0, side in QCOL:
-    pcell("pmosHV", {"w": "12u", "l": "0.5u", "ng": "2"}, x0, PY0)
+    pcell("pmosHV", {"w": "12u", "l": "0.5u", "ng": "1"}, x0, PY0)
     pcell("pmosHV", {"w": "6u", "l": "6u", "ng": "1"}, x0, UY)
+    # an n-well tie beside each cascode's foot (LU.a: 20 um), on a VP line in Metal2
+    pcell("ntap1", {"w": "1u", "l": "1u"}, x0 + 2.0, PY0 + 1.0)
+    via(x0 + 2.5, PY0 + 1.5, 1, 2, "VP")
     if side == "D":
         # dummy column (same devices, every terminal on VP): the A and B halves see the same
         # neighbours and well edge on both sides
-        rect("GatPoly", x0 + 0.34, PY0 - 0.9, x0 + 1.72, PY0 - 0.18)
+        rect("GatPoly", x0 + 0.34, PY0 - 0.9, x0 + 0.84, PY0 - 0.18)
         poly_contact(x0 + 0.49, PY0 - 0.65, "VP")
         rect("Metal1", x0 + 0.07, PY0 - 0.85, x0 + 0.69, PY0 + 0.3, "VP")
-        rect("Metal1", x0 + 0.07, PY0 + 2.8, x0 + 1.99, PY0 + 3.2, "VP")
-        rect("Metal1", x0 + 0.07, PY0 + 5.9, x0 + 0.23, PY0 + 6.75, "VP")
-        rect("Metal1", x0 + 1.83, PY0 + 5.9, x0 + 1.99, PY0 + 6.75, "VP")
-        rect("Metal1", x0 + 0.07, PY0 + 6.35, x0 + 7.4, PY0 + 6.75, "VP")
-        rect("Metal1", x0 + 6.45, PY0 + 6.35, x0 + 6.61, UY + 0.1, "VP")
-        rect("Metal1", x0 + 7.0, PY0 + 6.35, x0 + 7.4, VP_STRAP, "VP")
+        rect("Metal1", x0 + 0.07, PY0 + 5.8, x0 + 1.11, PY0 + 6.2, "VP")
+        rect("Metal1", x0 + 0.07, PY0 + LH - 0.1, x0 + 0.23, PY0 + LH + 0.75, "VP")
+        rect("Metal1", x0 + 0.07, PY0 + LH + 0.35, x0 + 7.4, PY0 + LH + 0.75, "VP")
+        rect("Metal1", x0 + 6.45, PY0 + LH + 0.35, x0 + 6.61, UY + 0.1, "VP")
+        rect("Metal1", x0 + 7.0, PY0 + LH + 0.35, x0 + 7.4, VP_STRAP, "VP")
         rect("GatPoly", x0 + 0.34, UY + 6.0, x0 + 6.34, UY + 6.9)
         poly_contact(x0 + 3.34, UY + 6.6, "VP")
         rect("Metal1", x0 + 3.14, UY + 6.6, x0 + 3.54, VP_STRAP, "VP")
@@ -233,23 +232,22 @@ for x0, side in QCOL:
         continue
     s_net = "SA" if side == "A" else "SB"
     d_net = "GA" if side == "A" else "OUTB"
-    # cascode gates: a poly bar under both fingers, contact, down to the GA bus on Metal2
-    rect("GatPoly", x0 + 0.34, PY0 - 0.9, x0 + 1.72, PY0 - 0.18)
+    # cascode gate: poly extended below, contact, down to the GA bus on Metal2
+    rect("GatPoly", x0 + 0.34, PY0 - 0.9, x0 + 0.84, PY0 - 0.18)
     poly_contact(x0 + 0.49, PY0 - 0.65, "GA")
     via(x0 + 0.49, PY0 - 0.65, 1, 2, "GA")
     vwire("Metal2", x0 + 0.49, GA_BUS, PY0 - 0.65, 0.3, "GA")
-    # cascode drain (middle strip): a stack at mid-height, Metal3 down to its track
-    rect("Metal1", x0 + 0.83, PY0 + 2.8, x0 + 1.23, PY0 + 3.2, d_net)
-    via(x0 + 1.03, PY0 + 3.0, 1, 3, d_net)
-    drop(d_net, x0 + 1.03, PY0 + 3.0)
+    # cascode drain (right strip): a stack at mid-height, Metal3 down to its track
+    rect("Metal1", x0 + 0.83, PY0 + LH / 2 - 0.2, x0 + 1.23, PY0 + LH / 2 + 0.2, d_net)
+    via(x0 + 1.03, PY0 + LH / 2, 1, 3, d_net)
+    drop(d_net, x0 + 1.03, PY0 + LH / 2)
     via(x0 + 3.34, GA_BUS, 2, 3, "GA")
-    # cascode sources (outer strips) and the upper device's drain: one Metal1 strap (SA or SB)
-    rect("Metal1", x0 + 0.07, PY0 + 5.9, x0 + 0.23, PY0 + 6.75, s_net)
-    rect("Metal1", x0 + 1.83, PY0 + 5.9, x0 + 1.99, PY0 + 6.75, s_net)
-    rect("Metal1", x0 + 0.07, PY0 + 6.35, x0 + 6.61, PY0 + 6.75, s_net)
-    rect("Metal1", x0 + 6.45, PY0 + 6.35, x0 + 6.61, UY + 0.1, s_net)
-    via(x0 + 5.0, PY0 + 6.55, 1, 3, s_net)
-    drop(s_net, x0 + 5.0, PY0 + 6.55)
+    # cascode source (left strip) and the upper device's drain: one Metal1 strap (SA or SB)
+    rect("Metal1", x0 + 0.07, PY0 + LH - 0.1, x0 + 0.23, PY0 + LH + 0.75, s_net)
+    rect("Metal1", x0 + 0.07, PY0 + LH + 0.35, x0 + 6.61, PY0 + LH + 0.75, s_net)
+    rect("Metal1", x0 + 6.45, PY0 + LH + 0.35, x0 + 6.61, UY + 0.1, s_net)
+    via(x0 + 5.0, PY0 + LH + 0.55, 1, 3, s_net)
+    drop(s_net, x0 + 5.0, PY0 + LH + 0.55)
     # upper gate: poly pad above, contact, Metal3 down to GA
     rect("GatPoly", x0 + 0.34, UY + 6.0, x0 + 6.34, UY + 6.9)
     poly_contact(x0 + 3.34, UY + 6.6, "GA")
@@ -261,6 +259,7 @@ for x0, side in QCOL:
     rect("Metal1", x0 + 2.1, VP_STRAP, x0 + 2.9, VP_STRAP + 1.1, "VP")
 
 hwire("Metal2", QCOL[1][0] + 0.3, QCOL[-2][0] + 3.6, GA_BUS, 0.3, "GA")
+hwire("Metal2", 12.8, QCOL[-1][0] + 2.7, PY0 + 1.5, 0.3, "VP")
 
 # ---- MF (gate GF, drain VC), in the quad's well
 MFX = 70.0
@@ -278,6 +277,7 @@ drop("VC", MFX + 2.53, PY0 - 1.0)
 X_VP = 13.0
 hwire("Metal1", X_VP - 0.2, MFX + 0.3, VP_STRAP, 0.4, "VP")
 via(X_VP, VP_STRAP, 1, 3, "VP")
+via(X_VP, PY0 + 1.5, 2, 3, "VP")
 rect("NWell", 14.5, PY0 - 1.2, MFX + 4.5, VP_STRAP + 2.6)
 rect("ThickGateOx", 14.5, PY0 - 1.2, MFX + 4.5, VP_STRAP + 2.6)
 

@@ -25,15 +25,16 @@ NODESET = (".nodeset v(xcell.vb)=1.1 v(xcell.vc)=2.0 v(xcell.c1)=1.1 v(xcell.c8)
 
 
 def cell_r_size(path=PTAT):
-    """(w, l) in um of the cell's PTAT resistor XR (rppd), read from erita_ptat."""
+    """(w, l, b) of the cell's PTAT resistor XR (rppd), read from erita_ptat: w and l in um, b bends."""
     m = re.search(r"^XR\s+\S+\s+\S+\s+\S+\s+rppd\b.*$", path.read_text(), re.M | re.I)
     if not m:
         raise spice.SimError(f"no rppd XR in {path}")
     w = re.search(r"\bw=([\d.]+)u\b", m.group(0))
     l = re.search(r"\bl=([\d.]+)u\b", m.group(0))
-    if not (w and l):
-        raise spice.SimError(f"XR has no w=..u l=..u: {m.group(0)}")
-    return float(w.group(1)), float(l.group(1))
+    b = re.search(r"\bb=(\d+)\b", m.group(0))
+    if not (w and l and b):
+        raise spice.SimError(f"XR has no w=..u l=..u b=..: {m.group(0)}")
+    return float(w.group(1)), float(l.group(1)), int(b.group(1))
 
 
 def dac1_size(top_path=TOP):
@@ -53,12 +54,12 @@ def dac1_size(top_path=TOP):
 def body(temps, vdd_expr="{vdd}", vn=design.VCM):
     """Deck body: I_T and C_ref at each temperature, printed as it_<k> and cref_<k>."""
     w, l = dac1_size()
-    rw, rl = cell_r_size()
+    rw, rl, rb = cell_r_size()
     lines = [
         f"XCELL vp vn 0 erita_ptat",
         # replica of the cell's R with its own ~0.5 uA, for the design value I_T(T)
         "IRR 0 rr dc 0.5u",
-        f"XRR rr 0 0 rppd w={rw:g}u l={rl:g}u b=0",
+        f"XRR rr 0 0 rppd w={rw:g}u l={rl:g}u b={rb}",
         NODESET,
         f"VP vp 0 {vdd_expr}",
         f"VN vn 0 {vn:g}",

@@ -14,8 +14,9 @@ XQ8F C8 VB E8 VSS npn13G2 Nx=1 selft=0
 XQ8G C8 VB E8 VSS npn13G2 Nx=1 selft=0
 XQ8H C8 VB E8 VSS npn13G2 Nx=1 selft=0
 * R: 54.4 mV / 0.5 uA = 109 kohm of rppd (TC1 170 ppm/K, partly cancelling nf's +150 ppm/K).
-* w = 2 um keeps its mismatch and edge error small; 418 squares.
-XR   E8 VN VSS rppd w=2u l=836u b=0
+* w = 2 um keeps its mismatch and edge error small; 418 squares, drawn as 19 stripes of 41.775 um
+* with 18 bends (the model's leff is 836 um).
+XR   E8 VN VSS rppd w=2u l=41.775u b=18
 
 * ---- Summing diode: a unit npn at Q1's Vbe carries I_b and every non-core current.
 XQS  VB VB VN VSS npn13G2 Nx=1 selft=0

@@ -212,8 +212,9 @@ def test_state_check_passes_the_design_value_and_fails_off_or_high():
 def test_sizes_read_from_the_netlists():
     w, l = corner_sims.dac1_size()
     assert 1.5e-15 * w * l == pytest.approx(0.96e-12, rel=0.01)     # C_ref of the architecture
-    rw, rl = corner_sims.cell_r_size()
-    assert 260.0 * rl / rw == pytest.approx(108e3, rel=0.05)        # ~109 kohm of rppd
+    rw, rl, rb = corner_sims.cell_r_size()
+    leff = (rb + 1) * rl + (2 / 1.85 * (rw + 0.006) + 0.18) * rb   # the kit's rppd model
+    assert 260.0 * leff / rw == pytest.approx(108e3, rel=0.05)      # ~109 kohm of rppd
     with pytest.raises(spice.SimError):
         corner_sims.dac1_size(CASES / "bs_garbled.txt")
 

@@ -190,3 +190,22 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    and 6.8 µm from the well edge, with MF beside one of them, and two Q8 units had Metal3 over
    them that the others lacked. Fix: dummy columns at both ends of the quad, MF moved past the
    right one, and Q1's lines moved to the gap between columns.
+6. **The OTA benches' DC point failed on the drawn cell** (CI of b8e71b6: `ota1_ac` 6 of 9
+   runs, `ota2_ac` 5 of 9, "trouble with" a Q8 npn after gmin and source stepping and the
+   transient fallback). Cause: the drawing split each cascode half into two 6 µm fingers, where
+   the schematic has 12 µm fingers. The schematic with that split failed the same way at
+   typical, −40 C; with 12 µm halves, or the upper devices split alone, it converged. Fix: one
+   12 µm finger per cascode half, with an n-well tie at each foot (LU.a).
+7. **Two whole-circuit runs stopped at fast, −40 C with the drawn cell** (same CI):
+   `hv_stress` and `modulator_temps` at 23.08 µs, "timestep too small" on Q1. Nothing moved at
+   that instant (the cell's nodes within 1 mV over the last 130 ns). The same run went through
+   with any one of several changes that do nothing to the circuit: one 14 fF wire capacitor
+   removed, the VN capacitors removed, or gmin at 2e-12 in place of 1e-12. So it is a
+   numerical event. The drawing was changed anyway for entry 6 and the resistor (below); the
+   run on the new drawing is recorded in the README.
+8. **The resistor as 19 segments joined in Metal1** left 36 contact ends and 18 metal joins in
+   the PTAT loop. Their temperature coefficients differ from the body's, up to ±0.12 % against
+   one 836 µm device over the corners (design review LV-4). The extraction also kept 18
+   internal nodes and 21 floating body nodes. Fix: one serpentine of the kit's PCell (19
+   stripes, 18 bends), with the schematic's R given as the same device (l = 41.775 µm, b = 18,
+   the model's leff 836 µm).

@@ -25,14 +25,13 @@ Lower half, left to right:
 - **Summing diode QS**: left of the array, on the middle row's base bus.
 - **Substrate-tie ring**: contacted p+ strips on VSS around the array. The kit's npn13G2 has
   an uncontacted p+ ring of its own, so that ring is not a tie.
-- **R**: 836 µm of 2 µm rppd as the kit's own serpentine, 19 straight segments of 43.745 µm
-  in series at a 4 µm pitch. The 19 segments have 36 more contact ends than one 836 µm
-  device, and each adds 0.135 µm of equivalent length (the kit's Rzspec against its sheet
-  resistance), so 19 × 43.745 + 36 × 0.135 = 836 µm. That matches one 836 µm device within
-  0.01 % at 27 C, typical. The ends' temperature coefficient differs from the body's, so over
-  the corners and −40 to 125 C the difference is up to ±0.12 %. Sign-off simulates the
-  segments as drawn. There is one dummy segment at each side, and both ends of each dummy go
-  to VSS. LVS merges the segments in series and drops the shorted dummies.
+- **R**: 109 kΩ of 2 µm rppd as one serpentine of the kit's PCell: 19 stripes of 41.775 µm,
+  18 bends at the kit's 0.18 µm poly space (41.6 × 47.2 µm). The rppd model's effective
+  length, (b + 1)·l + (2·w_eff/κ + ps)·b, is 836 µm, the resistance of the first straight
+  design, and the schematic gives the same device (l = 41.775 µm, b = 18). Drawn this way, R is
+  one device with no metal joins, so the extraction has no nodes inside it. There is one
+  straight dummy stripe at each side, 2 µm away, and both ends of each dummy go to VSS. LVS
+  drops the shorted dummies.
 
 A channel of Metal2 tracks runs across the middle, one track a net (VSS, E8, C8, C1, VB, VC,
 GA, OUTB, SA, SB, GF, VP). Every terminal reaches its net's track on its own Metal3 line, down
@@ -44,10 +43,11 @@ Upper half:
 
 - **PMOS quad**: six columns D A B B A D in one n-well on VP. The dummy columns D have the
   same devices with every terminal on VP, so each A and B half has the same neighbours and at
-  least 10 µm of well beyond it on both sides. Each column is a cascode
-  half-device (12/0.5 µm as two 6 µm fingers) under an upper half-device (6/6 µm). Each side's
+  least 10 µm of well beyond it on both sides. Each column is a cascode half-device
+  (12/0.5 µm, one 12 µm finger, as the schematic's fingers) under an upper half-device
+  (6/6 µm), with an n-well tie beside the cascode's foot on a VP line in Metal2. Each side's
   two halves sit symmetrically about the quad's centre (common centroid in x). The upper
-  gates have poly pads above and the cascode gates a poly bar below. A Metal2 bus joins the
+  gates have poly pads above and the cascode gates a pad below. A Metal2 bus joins the
   cascode gates. SA and SB join across the columns through the channel.
 - **MF**: 4/2 µm, in the same well, beyond the right dummy.
 - **NMOS cascodes NA, NB and the diode ND**: 4/2 µm each, in one thick-oxide region with a
