@@ -20,7 +20,7 @@ help:
 	@echo "make swings                            V1 and V2 ranges of the loop model, mu = 0.25..0.85"
 
 check-tools:
-	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "error: $$t not found on PATH (see README, Tools)"; exit 1; }; done
+	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "error: $$t not found on PATH (see README, Sign-off)"; exit 1; }; done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 
 check-python:
@@ -56,7 +56,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
 gds: check-tools
-	@command -v klayout >/dev/null || { echo "error: klayout not found on PATH (see README, Tools)"; exit 1; }
+	@command -v klayout >/dev/null || { echo "error: klayout not found on PATH (see README, Sign-off)"; exit 1; }
 	@mkdir -p build/layout
 	klayout -zz -r layout/erita_ptat.py -rd out=build/layout/erita_ptat.gds
 

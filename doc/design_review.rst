@@ -277,7 +277,9 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - The start-up fault now patches the schematic and the layout alike. There is no record
        yet of it on the extracted cell.
      - low
-     - Its build is ``make layout``; the extracted leg reads ``vc VP VP VP``.
+     - Its build is ``make layout``; the extracted leg reads ``vc VP VP VP``. The benches of
+       signoff/erita.toml simulate the schematic for now (pending: drawn_core_benches), so the
+       patch's schematic half is what they see.
      - Fault ptat_startup_leg_open in ``signoff run signoff/erita.toml`` (CI).
    * - LV-8
      - CC's bottom plate (Metal5) is OUTB: about 13 fF to VSS, 0.9 % of CC, at the dominant

@@ -10,9 +10,11 @@ ratio of PTAT charge to reference charge; a sinc2 decimator (N = 128) is to give
 
 Built: every analog block as hand-written transistor netlists, the control logic on
 transistors, the whole modulator on transistors at every corner, benches for every transistor
-row of the specification and for each switched block, and CI with `signoff`. Not built yet: the
-decimator and its flow, the drawn PTAT core, the model beyond its first equation, test mode.
-They are listed in `signoff/pending`.
+row of the specification and for each switched block, the drawn PTAT cell (`make core`: KLayout
+with the kit's PCells, DRC, LVS, extraction, its rows on the extracted cell; doc/layout.md),
+and CI with `signoff`. Not built yet: the decimator and its flow, the model beyond its first
+equation, test mode, and the whole-circuit benches on the extracted cell (their DC point fails
+at slow, −40 C). They are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -37,11 +39,20 @@ is in `doc/blocks.md`.
 
 ## Results
 
-Schematic figures (ngspice 45 on the kit's devices with estimated wire loads; nothing is drawn
-or extracted yet, so rows the specification judges on the extracted cell, temp_error and
-ptat_line, are shown on the schematic). "CI" is one `.ci/run` on a clean clone of commit
-564339e (`signoff run signoff/erita.toml`, every corner); "sim" is `signoff sim
-signoff/erita.toml BENCH --corner C` on a later commit where only that bench changed.
+Each figure says where it comes from: **schematic** (ngspice 45 on the kit's devices; the
+blocks other than erita_ptat with estimated wire loads), **extracted** (erita_ptat drawn and
+extracted by `signoff`, the rest schematic) or model. "CI" is one `.ci/run` on a clean clone of
+commit 564339e (schematic throughout); "CI-x" is the one of b8e71b6, where signoff/erita.toml
+simulated the first drawing's extraction; "CI-f" is the one of bb22d1c (the final drawing:
+signoff/erita_ptat.toml SIGNOFF PASS, signoff/erita.toml SIGNOFF OPEN with every miss pending,
+3813 s for `make test`), where signoff/erita.toml simulates the cell's schematic; "core" is
+`signoff run signoff/erita_ptat.toml` on bb22d1c; "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a
+later commit where only that bench changed.
+
+The drawn cell (core, extracted): 139.4 × 100.3 µm, 13,982 µm² (core_area); KLayout DRC with the
+kit's deck: no error; LVS: match; ptat_line_extracted ≤ 0.0032 % at every corner and −40/25/125
+C (limit 0.5 %); LU.b worst 15.9 µm (limit 20 µm); wide-line spaces under the kit's value: 0;
+the planted layout fault is caught by lvs.
 
 | row (limit) | figure | run |
 |---|---|---|
@@ -49,10 +60,10 @@ signoff/erita.toml BENCH --corner C` on a later commit where only that bench cha
 | density_rising (≥ 0.01) | smallest step 0.088 (slow), 0.107 (typical), 0.133 (fast) | CI, `modulator_temps` |
 | supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA (density 0.4912 over 256 counted clocks, X1 ≥ 0.327 V) | CI, `modulator` |
 | X1 within 0.15 V of VCM (own rows) | 0.302–0.419 V over every corner and −40/25/125 C | CI, `modulator_temps` |
-| temp_error (≤ 2.0 C after trim), 20 mismatch samples | at most 0.26 C | CI, `temp_error` (schematic cell current and C_ref) |
-| ptat_line (≤ 0.5 %) | ≤ 0.0032 % | CI, all corners, −40/25/125 C |
-| ptat_startup (≤ 1 %) | ≤ 0.014 % | CI |
-| ptat_loop_pm (≥ 55°) | 68.7–73.5° | CI |
+| temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | at most 0.26 C (schematic); at most 0.29 C (extracted, first drawing) | CI-f, CI-x, `temp_error` |
+| ptat_line (≤ 0.5 %) | ≤ 0.0032 % (schematic and extracted) | CI, core: all corners, −40/25/125 C |
+| ptat_startup (≤ 1 %) | ≤ 0.014 % (schematic), ≤ 0.013 % (extracted, first drawing) | CI, CI-x |
+| ptat_loop_pm (≥ 55°) | 69.0–73.7° (schematic), 67.5–72.5° (extracted, first drawing) | CI-f, CI-x |
 | bias_startup (≤ 1 %) | ≤ 3e-4 % | CI |
 | OTA1 gain / ugf / pm, worst switch state | ≥ 69.5 dB / ≥ 76 MHz / ≥ 76.6° | CI, `ota1_ac` |
 | OTA2 gain / ugf / pm, worst switch state | ≥ 69.0 dB / ≥ 87 MHz / ≥ 70.8° | CI, `ota2_ac` |
@@ -77,10 +88,12 @@ minutes, against a 15-minute target (pending: run_time; design notes, whole modu
 ## Sign-off
 
 The project's sign-off is the `signoff` command installed on this machine; Erita needs it, with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/erita.toml` runs every
+ngspice 45, KLayout (with its Python module) and the IHP SG13G2 kit under `$PDK_ROOT`; signoff
+itself runs Magic and Netgen for the drawn cell. `signoff run signoff/erita.toml` runs every
 bench at the typical, slow and fast corners of the locked limits (`signoff/erita.limits.toml`,
 an unchanged copy of the specification's limits; `signoff/erita_ptat.limits.toml`, the drawn
-core's, waits for its configuration) and prints a verdict as its last line. Only
+cell's, which `signoff/erita_ptat.toml` includes: DRC, LVS, extraction and the cell's rows on
+its extraction) and prints a verdict as its last line. Only
 **SIGNOFF PASS** is signed off. While rows or parts stand in `signoff/pending`, the verdict is at
 best SIGNOFF OPEN.
 
@@ -89,20 +102,24 @@ best SIGNOFF OPEN.
 ```
 make sim                          # whole modulator on transistors, typical, 25 C: density
 make sim TEMP=125 CORNER=slow     # at another temperature and corner
-make test                         # what CI runs: pytest, then signoff run on every configuration
+make core                         # the drawn PTAT cell: layout, extraction, its sign-off, temp_error
+make test                         # what CI runs: pytest, the layout, then signoff run on every configuration
 ```
 
 Other targets: `make tables` (gm/ID and delay tables of sg13_hv from ngspice sweeps),
 `make sizes` (OTA and bias sizes from the tables into `spice/sizes/`), `make curvature` (the
 trim's fixed curvature term at typical into `model/curvature.py`), `make swings` (V1 and V2
-ranges of the loop model). `make model`, `make testmode` and `make core` are not built yet and
-say so. `.ci/run` installs the Python packages (`requirements.txt`), checks the tools, runs
+ranges of the loop model). `make model` and `make testmode` are not built yet and say so.
+`make layout` draws and extracts the cell only (GDS and netlists under `build/`, never
+committed). `.ci/run` installs the Python packages (`requirements.txt`), checks the tools, runs
 `make test` and prints `signoff/pending`.
 
 ## Where things are
 
 - `spice/` blocks; `spice/sizes/` generated sizes (written by `sizing/*.py` from `tables/`)
 - `benches/` ngspice decks, one a bench; `model/` the model and the command benches' code
+- `layout/` the PTAT cell's layout script, its extraction step and picture script;
+  `tools/layout_rules.py` the project's own LU.b and wide-line measures
 - `signoff/` configuration, locked limits, pending list; `tests/` unit tests, cases, planted faults
 - `doc/` how the blocks work (`blocks.md`), design notes (failures met and their fixes), the
   design-review table (`design_review.rst`), the crossings of the corners, the datasheet

@@ -5,9 +5,8 @@ cell (AD590 principle) feeds a second-order charge-balance ΔΣ modulator; a sin
 (N = 128) gives a code every 64 µs.
 
 State of this sheet: every figure below names the run that made it and whether it comes from
-the schematic (ngspice on the kit's devices with estimated wire loads) or the model. Nothing
-here is from a drawn or extracted layout yet, and the decimator is not built: its lines are
-marked "not built".
+the schematic (ngspice on the kit's devices with estimated wire loads), the extracted PTAT cell
+or the model. The decimator is not built: its lines are marked "not built".
 
 ## Pins
 
@@ -78,8 +77,23 @@ own supply and temperature (typical: tt, 3.3 V, 25 C; slow: ss, 3.0 V, −40 C; 
 | supply current, typical 25 C | 0.633 mA | `modulator` (CI run of 564339e) |
 | density against the charge-balance model, typical 25 C | 0.00075 | `modulator_temps` (same run) |
 
+## The drawn PTAT cell
+
+![erita_ptat layout](erita_ptat_layout.png)
+
+139.4 × 100.3 µm (13,982 µm²), drawn by `layout/erita_ptat.py` with the kit's PCells (doc/layout.md).
+The run is `signoff run signoff/erita_ptat.toml` on commit bb22d1c:
+- KLayout DRC with the kit's deck: no error.
+- LVS: match.
+- PTAT current change from 3.0 to 3.6 V on the extracted cell: ≤ 0.0032 % at every corner and
+  at −40, 25 and 125 C (limit 0.5 %).
+- LU.b: worst 15.9 µm (limit 20 µm).
+
+The whole-circuit figures above still use the cell's schematic. An earlier run on the first
+drawing's extraction met temperature error after trim at ≤ 0.29 C (see the README).
+
 ## Not characterised yet
 
 Noise (model bench not built), test-mode gain (make testmode not built), the decimator and its
-timing, the drawn and extracted PTAT core (see the README's results and signoff/pending for what has
-been run).
+timing, and the whole-circuit benches on the extracted cell (see the README's results and
+signoff/pending for what has been run).

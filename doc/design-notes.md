@@ -195,14 +195,20 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    transient fallback). Cause: the drawing split each cascode half into two 6 µm fingers, where
    the schematic has 12 µm fingers. The schematic with that split failed the same way at
    typical, −40 C; with 12 µm halves, or the upper devices split alone, it converged. Fix: one
-   12 µm finger per cascode half, with an n-well tie at each foot (LU.a).
+   12 µm finger per cascode half, with an n-well tie at each foot (LU.a). Then `ota1_ac` met 8
+   of 9 runs and `ota2_ac` 6 of 9 (`signoff sim` on the drawn cell). At slow, −40 C the first
+   npn13G2's substrate node goes to NaN under gmin stepping, and the transient fallback settles
+   with X1 0.17 V off VCM. The schematic with its quad split into the drawn halves (12 µm
+   cascode fingers) fails the same way there. Nodesets on X1, X2 and VN did not help. Not fixed:
+   signoff/erita.toml simulates the cell's schematic until the benches' DC strategy is made
+   robust (pending: drawn_core_benches).
 7. **Two whole-circuit runs stopped at fast, −40 C with the drawn cell** (same CI):
    `hv_stress` and `modulator_temps` at 23.08 µs, "timestep too small" on Q1. Nothing moved at
    that instant (the cell's nodes within 1 mV over the last 130 ns). The same run went through
    with any one of several changes that do nothing to the circuit: one 14 fF wire capacitor
    removed, the VN capacitors removed, or gmin at 2e-12 in place of 1e-12. So it is a
-   numerical event. The drawing was changed anyway for entry 6 and the resistor (below); the
-   run on the new drawing is recorded in the README.
+   numerical event. On the final drawing (entries 6 and 8) the same `hv_stress` run at fast,
+   −40 C went through (a scratch copy of the CI run with the new extraction).
 8. **The resistor as 19 segments joined in Metal1** left 36 contact ends and 18 metal joins in
    the PTAT loop. Their temperature coefficients differ from the body's, up to ±0.12 % against
    one 836 µm device over the corners (design review LV-4). The extraction also kept 18

@@ -64,8 +64,8 @@ Ports: VP, VN and VSS are labelled as Metal2 pins at the left edge, in the top c
 ## What the drawn cell is signed off on
 
 Magic's extraction (signoff's pex) gives the flat netlist with the schematic's net names:
-wire capacitances and the devices as drawn (the quad halves and R's segments as separate
-devices). It extracts capacitance only, so wire resistance is not in the signed-off netlist.
+wire capacitances and the devices as drawn (the quad halves as separate devices, the dummies
+with every terminal on one net). It extracts capacitance only, so wire resistance is not in the signed-off netlist.
 The largest wire resistance that matters is in the emitter paths. An RC extraction of the
 first drawing gave 74 Ω from E8 to the top of R and 22 Ω from R's foot to VN. At 0.5 µA the
 difference is about 30–50 µV on the 54 mV across R, a gain error of at most 0.1 % that the
@@ -78,9 +78,11 @@ extracted run). A slow transient ramp of VP from 3.0 to 3.6 V on that same netli
 (typical, −40 C) gave 0.0005 % with self-heating on. It also gave a current within 0.01 % of
 the one with `selft=0`, so the jump is the DC solver's, not the circuit's. `layout/extracted.py`
 writes the extraction back with the schematic's
-`selft=0` on the ten npn13G2 and changes nothing else. Both configurations sign off on that
-netlist (`extracted = build/layout/erita_ptat.ext.spice`). signoff checks that it matches the
-schematic and holds Magic's capacitance.
+`selft=0` on the ten npn13G2 and changes nothing else. signoff/erita_ptat.toml signs off on
+that netlist (`extracted = build/layout/erita_ptat.ext.spice`). signoff checks that it matches
+the schematic and holds Magic's capacitance. signoff/erita.toml still simulates the cell's
+schematic. On the extraction, the OTA benches' DC point fails at slow, −40 C (design notes,
+drawn erita_ptat 6; signoff/pending: drawn_core_benches).
 
 `tools/layout_rules.py` measures two of the kit's rules on the drawn cell as well:
 
