@@ -137,14 +137,18 @@ def test_lu_b_no_nplus(tmp_path):
 
 
 # ---- wide-metal spacing ------------------------------------------------------
-@pytest.mark.parametrize("gap, viol", [(0.20, 1), (0.25, 0)])
-def test_m1_e_gap(tmp_path, gap, viol):
-    rc, f, _ = measure(tmp_path, lines(M1, 0.5, gap, 2.0))
+@pytest.mark.parametrize("rule, ld, width, run, gap, viol", [
+    ("m1_e", M1, 0.5, 2.0, 0.20, 1), ("m1_e", M1, 0.5, 2.0, 0.25, 0),
+    ("m3_e", M3, 0.5, 2.0, 0.23, 1), ("m3_e", M3, 0.5, 2.0, 0.25, 0),
+    ("m1_f", M1, 11.0, 12.0, 0.5, 1), ("m1_f", M1, 11.0, 12.0, 0.7, 0),
+    ("tm2_br", TM2, 6.0, 60.0, 4.5, 1), ("tm2_br", TM2, 6.0, 60.0, 5.5, 0)])
+def test_wide_rule_gap(tmp_path, rule, ld, width, run, gap, viol):
+    """Two wide lines gap apart: this rule alone counts them (the total equals its count)."""
+    rc, f, _ = measure(tmp_path, lines(ld, width, gap, run))
     assert rc == 0
-    assert f["m1_e_violations"] == viol
-    assert f["m1_e_space_min_um"] == pytest.approx(gap, abs=1e-6)
+    assert f[f"{rule}_violations"] == viol
+    assert f[f"{rule}_space_min_um"] == pytest.approx(gap, abs=1e-6)
     assert f["wide_space_violations"] == viol
-    assert f["m1_f_violations"] == 0
 
 
 def test_m1_e_one_wide_line_enough(tmp_path):
@@ -191,16 +195,6 @@ def test_wide_space_smallest_both_orders(tmp_path, pair_first):
     assert f["m1_e_space_min_um"] == pytest.approx(0.20, abs=1e-6)
 
 
-@pytest.mark.parametrize("gap, viol", [(0.23, 1), (0.25, 0)])
-def test_m3_e_gap(tmp_path, gap, viol):
-    rc, f, _ = measure(tmp_path, lines(M3, 0.5, gap, 2.0))
-    assert rc == 0
-    assert f["m3_e_violations"] == viol
-    assert f["m3_e_space_min_um"] == pytest.approx(gap, abs=1e-6)
-    assert f["m1_e_violations"] == 0 and f["m2_e_violations"] == 0
-    assert f["wide_space_violations"] == viol
-
-
 def test_m3_e_width_is_metaln(tmp_path):
     # 0.35 um is wide on Metal1 but not on Metal3 (0.39 um)
     rc, f, _ = measure(tmp_path, lines(M3, 0.35, 0.23, 2.0))
@@ -209,28 +203,11 @@ def test_m3_e_width_is_metaln(tmp_path):
     assert "m3_e_space_min_um" not in f
 
 
-@pytest.mark.parametrize("gap, viol", [(0.5, 1), (0.7, 0)])
-def test_m1_f_gap(tmp_path, gap, viol):
-    rc, f, _ = measure(tmp_path, lines(M1, 11.0, gap, 12.0))
-    assert rc == 0
-    assert f["m1_f_violations"] == viol
-    assert f["m1_f_space_min_um"] == pytest.approx(gap, abs=1e-6)
-    assert f["m1_e_violations"] == 0
-
-
 def test_m1_f_short_run_not_this_rule(tmp_path):
     # 11 um wide lines over a run of 9 um
     rc, f, _ = measure(tmp_path, lines(M1, 11.0, 0.5, 12.0, run2=9.0))
     assert rc == 0
     assert f["m1_f_violations"] == 0
-
-
-@pytest.mark.parametrize("gap, viol", [(4.5, 1), (5.5, 0)])
-def test_tm2_br_gap(tmp_path, gap, viol):
-    rc, f, _ = measure(tmp_path, lines(TM2, 6.0, gap, 60.0))
-    assert rc == 0
-    assert f["tm2_br_violations"] == viol
-    assert f["tm2_br_space_min_um"] == pytest.approx(gap, abs=1e-6)
 
 
 def test_tm2_br_not_in_ind(tmp_path):

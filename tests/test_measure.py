@@ -259,3 +259,15 @@ def test_shortened_deck_at_n32():
     short = modulator_temps.shortened(spice.bench_body(modulator_temps.DECK), 32)
     # 64 counted clocks from 34.5 us end at 66.5 us; the run stops one clock after the last sample
     assert ".tran 0.5n 66.755u 0 0.5n" in short and "to=66.5u" in short
+
+
+def test_cell_r_size_reads_bends(tmp_path):
+    """XR's w, l and bends from a netlist; a line without b (or no XR) fails."""
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt erita_ptat VP VN VSS\nXR E8 VN VSS rppd w=2u l=41.775u b=18\n.ends\n")
+    assert corner_sims.cell_r_size(good) == (2.0, 41.775, 18)
+    for text in ("XR E8 VN VSS rppd w=2u l=836u\n", "XRG E8 VN VSS rppd w=2u l=20u b=0\n"):
+        bad = tmp_path / "bad.spice"
+        bad.write_text(text)
+        with pytest.raises(spice.SimError):
+            corner_sims.cell_r_size(bad)
