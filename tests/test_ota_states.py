@@ -250,3 +250,80 @@ def test_generated_sizes_are_current(tmp_path):
     params = dict(kv.split("=") for line in out.read_text().splitlines()
                   if line.startswith(".param") for kv in line.split()[1:])
     assert params["ota_wcl"] == params["ota_lcl"] == f"{est['out_rc']['side']:g}u"
+
+
+# ---- the DC point's second start: one .nodeset per free node, in the order of nsn -------------
+def nodeset_problems(text):
+    """What is wrong between a bench's ns_k nodesets, their .param line and its nsn list."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    pairs = [(m.group(1).lower(), int(m.group(2))) for l in lines if l.lower().startswith(".nodeset")
+             for m in re.finditer(r"v\(([^)]+)\)=\{ns_(\d+)\}", l, re.I)]
+    params = [int(k) for l in lines if l.lower().startswith(".param")
+              for k in re.findall(r"\bns_(\d+)=", l)]
+    nsn = []
+    for l in lines:
+        m = re.match(r"\s*set nsn = \( (.*) \)\s*$", l)
+        if m:
+            nsn += [w.lower() for w in m.group(1).split() if w != "$nsn"]
+    problems = []
+    if not pairs:
+        problems.append("no ns_k nodesets")
+    if [k for _, k in pairs] != list(range(1, len(pairs) + 1)):
+        problems.append("ns_k not numbered 1..N in order")
+    if sorted(params) != list(range(1, len(pairs) + 1)):
+        problems.append(".param does not declare ns_1..ns_N once each")
+    if [n for n, _ in pairs] != nsn:
+        problems.append("nsn is not the nodesets' node list in their order")
+    return problems
+
+
+def defined_nodes(bench_text):
+    """{node} of the bench's own lines and {instance: {node}} of the cells they place (schematic)."""
+    top = set()
+    inner = {}
+    for name, tok in instances(bench_text, "XxLlVvRrIi").items():
+        nodes = [t.lower() for t in tok[1:] if "=" not in t]
+        if name.startswith("X"):
+            cell = nodes[-1]
+            path = ROOT / "spice" / f"{cell}.spice"
+            if path.exists():
+                sub = set()
+                for t in instances(path.read_text(), "Xx").values():
+                    sub |= {w.lower() for w in t[1:] if "=" not in w}
+                inner[name.lower()] = sub
+            nodes = nodes[:-1]
+        top |= set(nodes[:2] if name[0] in "VvRrIiLl" else nodes)
+    return top, inner
+
+
+@pytest.mark.parametrize("bench", sorted(NODES))
+def test_nodesets_follow_nsn(bench):
+    assert nodeset_problems((ROOT / "benches" / f"{bench}.sp").read_text()) == []
+
+
+@pytest.mark.parametrize("bench", sorted(NODES))
+def test_nsn_names_nodes_of_the_circuit(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    top, inner = defined_nodes(text)
+    nsn = re.findall(r"v\(([^)]+)\)=\{ns_\d+\}", text)
+    assert len(nsn) == 78
+    missing = [n for n in nsn if ("." in n and n.split(".")[1] not in inner.get(n.split(".")[0], set()))
+               or ("." not in n and n not in top)]
+    assert missing == []
+
+
+@pytest.mark.parametrize("change", ["swap", "drop_param", "extra_name"])
+def test_nodeset_problems_are_found(change):
+    text = (ROOT / "benches" / "ota1_ac.sp").read_text()
+    if change == "swap":
+        text = text.replace("v(dump)={ns_1} v(gd)={ns_2}", "v(gd)={ns_1} v(dump)={ns_2}")
+    elif change == "drop_param":
+        text = text.replace(" ns_40=0", "")
+    else:
+        text = text.replace("set nsn = ( dump gd", "set nsn = ( dump gd x9")
+    assert len(nodeset_problems(text)) == 1

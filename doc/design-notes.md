@@ -215,3 +215,22 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    internal nodes and 21 floating body nodes. Fix: one serpentine of the kit's PCell (19
    stripes, 18 bends), with the schematic's R given as the same device (l = 41.775 µm, b = 18,
    the model's leff 836 µm).
+9. **The OTA benches' DC point, made independent of the solver's homotopies** (`signoff sim`
+   of `ota1_ac` and `ota2_ac` on the drawn cell while it was built). At slow, −40 C the
+   solver's dynamic gmin steps stall near gmin = 1.5e-8 S. A run with `gshunt` = 2e-8 S shows
+   why: there the cell sits in its zero-current state (VB 0.39 V against 1.17 V) and the
+   comparator's latch in the other state. The cell's start-up leg (63 nA at that corner) cannot
+   lift the cell against the shunts, and that branch of solutions ends as gmin falls. Source
+   stepping stalls the same way at 15-20 % of the supplies with `rshunt`, and at 0 % without it.
+   Newton from every node's value (all 78 free nodes of a schematic solution as nodesets)
+   converged at once; subsets of them did not. Fix: the benches find their start themselves. A
+   20 µs power-up transient from zero (uic, every source ramped over 2 µs, the holds at 1 nH)
+   gives every free node's value. These go into the nodesets through parameters (`ns_k`,
+   alterparam, reset). Newton then starts from there, and each next switch state starts from
+   the point of the one before. Both benches then met their rows in all 18 runs on the drawn
+   cell. Two variants were tried first and failed: ngspice's own transient operating point
+   (`optran`, ramped) stopped with "timestep too small" at 25 C, and re-solving only the states
+   whose point was off leaves an ngspice error in the log, which voids the run. Left: on the
+   schematic cell (no wire capacitance) the power-up transient stops at its first step at some
+   hot runs (typical and fast, 125 C). Those are `--schematic` runs by hand, which no row uses.
+   `tests/test_ota_states.py` checks that the nodesets and the node list agree.

@@ -80,9 +80,10 @@ the one with `selft=0`, so the jump is the DC solver's, not the circuit's. `layo
 writes the extraction back with the schematic's
 `selft=0` on the ten npn13G2 and changes nothing else. signoff/erita_ptat.toml signs off on
 that netlist (`extracted = build/layout/erita_ptat.ext.spice`). signoff checks that it matches
-the schematic and holds Magic's capacitance. signoff/erita.toml still simulates the cell's
-schematic. On the extraction, the OTA benches' DC point fails at slow, −40 C (design notes,
-drawn erita_ptat 6; signoff/pending: drawn_core_benches).
+the schematic and holds Magic's capacitance. signoff/erita.toml takes the same netlist (the
+cell's `[[cell]]` entry), so every bench there that holds the cell simulates its extraction.
+The OTA benches first had to find their DC point without the solver's gmin and source steps
+(design notes, drawn erita_ptat 6 and 9).
 
 `tools/layout_rules.py` measures two of the kit's rules on the drawn cell as well:
 
