@@ -12,7 +12,8 @@ ptat_loop: erita_ptat feedback loop, broken for AC at MF's gate (Middlebrook), D
 * replica rppd, as ptat_line), when the loop is not negative feedback at low frequency, or when
 * the loop gain never crosses unity.
 
-VP  vp 0 dc {vdd}
+* VP: its DC value; in the power-up transient a ramp from zero over 2 us (VN held throughout)
+VP  vp 0 dc {vdd} pwl(0 0 2u {vdd})
 VN  vn 0 dc 0.45
 XDUT vp vn 0 erita_ptat
 IVZ xdut.outb xdut.gf dc 0 ac 0
@@ -24,13 +25,35 @@ XRR rr 0 0 rppd w=2u l=41.775u b=18
 * absolute temperature of the run, for the design value
 BTK tk 0 v=temper+273.15
 
-* Initial guess for the DC solver only (the wanted state, a few 0.1 V out at the corners); the
-* solution itself is checked against the design value.
+* Initial guess for the DC solver only; the solution itself is checked against the design value.
+* The DC points start from the end of a 40 us power-up transient from zero (uic): every node of
+* the cell as a .nodeset (ns_k by alterparam, use_ns = 1). The solver's gmin steps alone can
+* land the drawn cell in another state at slow, -40 C (design notes, drawn erita_ptat 9); the
+* fixed guess below (use_ns = 0, the wanted state a few 0.1 V out) stays for runs by hand.
+.param use_ns=0 ns_1=0 ns_2=0 ns_3=0 ns_4=0 ns_5=0 ns_6=0 ns_7=0 ns_8=0 ns_9=0 ns_10=0
+.if (use_ns == 0)
 .nodeset v(xdut.vb)=1.1 v(xdut.vc)=2.0 v(xdut.c1)=1.1 v(xdut.c8)=1.1 v(xdut.e8)=0.5
 + v(xdut.ga)={vdd-0.77} v(xdut.outb)={vdd-0.75} v(xdut.gf)={vdd-0.75} v(xdut.sa)={vdd-0.16}
 + v(xdut.sb)={vdd-0.16}
+.else
+.nodeset v(xdut.vb)={ns_1} v(xdut.vc)={ns_2} v(xdut.c1)={ns_3} v(xdut.c8)={ns_4}
++ v(xdut.e8)={ns_5} v(xdut.ga)={ns_6} v(xdut.outb)={ns_7} v(xdut.gf)={ns_8} v(xdut.sa)={ns_9}
++ v(xdut.sb)={ns_10}
+.endif
 
 .control
+* the DC points' start: a power-up transient
+tran 20n 40u uic
+let nt = length(time)
+set kn = 1
+foreach nd xdut.vb xdut.vc xdut.c1 xdut.c8 xdut.e8 xdut.ga xdut.outb xdut.gf xdut.sa xdut.sb
+  let nv = v($nd)[nt-1]
+  alterparam ns_$kn = $&nv
+  let kk = $kn + 1
+  set kn = "$&kk"
+end
+alterparam use_ns = 1
+reset
 * RG in place, from two DC points
 op
 set p_op0 = $curplot

@@ -234,3 +234,12 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    schematic cell (no wire capacitance) the power-up transient stops at its first step at some
    hot runs (typical and fast, 125 C). Those are `--schematic` runs by hand, which no row uses.
    `tests/test_ota_states.py` checks that the nodesets and the node list agree.
+10. **`ptat_loop` at slow, −40 C on the drawn cell read another operating point** (the CI of
+   e20d223). There the DC point for RG fell back to ngspice's transient operating point (signoff
+   noted it), RG read 5686 Ω against 5672 Ω on the schematic, and the loop gain at 0.01 Hz was
+   52 dB against 87 dB. The phase margin (72.2°) was close to the schematic's. Fix: the same
+   start as entry 9, on the cell's ten named nodes: a 40 µs power-up transient (uic, VP ramped
+   over 2 µs, VN held at 0.45 V; with VN ramped as well, the first time step failed at slow and
+   fast, 125 C), then Newton. On the drawn cell all nine runs then used Newton, with 87.2 dB and
+   5672.4 Ω at slow, −40 C, as on the schematic. On the schematic cell the transient's first
+   step still fails at fast, 125 C (runs by hand only).
