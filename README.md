@@ -12,9 +12,9 @@ Built: every analog block as hand-written transistor netlists, the control logic
 transistors, the whole modulator on transistors at every corner, benches for every transistor
 row of the specification and for each switched block, the drawn PTAT cell (`make core`: KLayout
 with the kit's PCells, DRC, LVS, extraction, its rows on the extracted cell; doc/layout.md),
-and CI with `signoff`. Not built yet: the decimator and its flow, the model beyond its first
-equation, test mode, and the whole-circuit benches on the extracted cell (their DC point fails
-at slow, −40 C). They are listed in `signoff/pending`.
+and CI with `signoff`; every bench that holds the PTAT cell simulates its extraction. Not built
+yet: the decimator and its flow, the model beyond its first equation, and test mode. They are
+listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -41,49 +41,49 @@ is in `doc/blocks.md`.
 
 Each figure says where it comes from: **schematic** (ngspice 45 on the kit's devices; the
 blocks other than erita_ptat with estimated wire loads), **extracted** (erita_ptat drawn and
-extracted by `signoff`, the rest schematic) or model. "CI" is one `.ci/run` on a clean clone of
-commit 564339e (schematic throughout); "CI-x" is the one of b8e71b6, where signoff/erita.toml
-simulated the first drawing's extraction; "CI-f" is the one of bb22d1c (the final drawing:
-signoff/erita_ptat.toml SIGNOFF PASS, signoff/erita.toml SIGNOFF OPEN with every miss pending,
-3813 s for `make test`), where signoff/erita.toml simulates the cell's schematic; "core" is
-`signoff run signoff/erita_ptat.toml` on bb22d1c; "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a
+extracted by `signoff`, the rest schematic) or model. "CI-d" is one `.ci/run` on a clean clone of
+commit ffbb450 with ../shared beside it and an empty HOME: every bench of signoff/erita.toml that
+holds the PTAT cell simulates its extraction; signoff/erita.toml gave SIGNOFF OPEN with every miss
+pending, signoff/erita_ptat.toml SIGNOFF PASS, and `make test` took 4889 s. "CI-f" is the one of
+bb22d1c, where signoff/erita.toml still simulated the cell's schematic; "CI" is the one of
+564339e (schematic throughout); "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a
 later commit where only that bench changed.
 
-The drawn cell (core, extracted): 139.4 × 100.3 µm, 13,982 µm² (core_area); KLayout DRC with the
+The drawn cell (CI-d, extracted): 139.4 × 100.3 µm, 13,982 µm² (core_area); KLayout DRC with the
 kit's deck: no error; LVS: match; ptat_line_extracted ≤ 0.0032 % at every corner and −40/25/125
 C (limit 0.5 %); LU.b worst 15.9 µm (limit 20 µm); wide-line spaces under the kit's value: 0;
 the planted layout fault is caught by lvs.
 
 | row (limit) | figure | run |
 |---|---|---|
-| model_agreement (≤ 0.005, typical 25 C) | 0.00075 (density 0.4908 against the model's charge balance; sinc2 N = 64) | CI, `modulator_temps` |
-| density_rising (≥ 0.01) | smallest step 0.088 (slow), 0.107 (typical), 0.133 (fast) | CI, `modulator_temps` |
-| supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA (density 0.4912 over 256 counted clocks, X1 ≥ 0.327 V) | CI, `modulator` |
-| X1 within 0.15 V of VCM (own rows) | 0.302–0.419 V over every corner and −40/25/125 C | CI, `modulator_temps` |
-| temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | at most 0.26 C (schematic); at most 0.29 C (extracted, first drawing) | CI-f, CI-x, `temp_error` |
-| ptat_line (≤ 0.5 %) | ≤ 0.0032 % (schematic and extracted) | CI, core: all corners, −40/25/125 C |
-| ptat_startup (≤ 1 %) | ≤ 0.014 % (schematic), ≤ 0.013 % (extracted, first drawing) | CI, CI-x |
-| ptat_loop_pm (≥ 55°) | 69.0–73.7° (schematic), 67.5–72.5° (extracted, first drawing) | CI-f, CI-x |
-| bias_startup (≤ 1 %) | ≤ 3e-4 % | CI |
-| OTA1 gain / ugf / pm, worst switch state | ≥ 69.5 dB / ≥ 76 MHz / ≥ 76.6° | CI, `ota1_ac` |
-| OTA2 gain / ugf / pm, worst switch state | ≥ 69.0 dB / ≥ 87 MHz / ≥ 70.8° | CI, `ota2_ac` |
-| DAC1 charge against a replica cmim (±0.1 %) | +0.131 % typical: **unmet** (pending), +0.03 % slow, +0.076 % fast | sim, `dac_tran` (0.5 ns ceiling) |
-| comparator decision (≤ 50 ns), offset (±20 mV) | 1.9–2.1 ns, +5.4 to +8.1 mV | sim, `cmp_tran` (0.5 ns ceiling) |
-| non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.36 ns | CI, `ctrl_tran` |
-| VDDL (2.0–3.0 V) | 2.18–2.95 V | CI, `io_tran` |
-| TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA | sim, `tm_leak` |
-| HV \|Vgs\| (≤ 3.3 V, fast) | 3.61 V: **unmet** (pending) | CI, `hv_stress` |
-| npn Vce (≤ 1.2 V, fast) | ≤ 0.74 V | CI, `hv_stress` |
-| cell charge with X1's waveform on V− (±0.1 %) | +0.31 % typical: **unmet** (pending) | CI, `cell_x1` |
-| OTA1 settling to 1e-4 (≤ 150 ns, own target) | not measured since the cell filter (pending) | CI, `ota1_settle` |
+| model_agreement (≤ 0.005, typical 25 C) | 0.001 (density against the model's charge balance; sinc2 N = 64), extracted | CI-d, `modulator_temps` |
+| density_rising (≥ 0.01) | smallest step 0.0898 (slow) to 0.132 (fast), extracted | CI-d, `modulator_temps` |
+| supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA (X1 ≥ 0.326 V over 256 counted clocks), extracted | CI-d, `modulator` |
+| X1 within 0.15 V of VCM (own rows) | 0.301–0.419 V over every corner and −40/25/125 C, extracted | CI-d, `modulator_temps` |
+| temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | at most 0.27 C (extracted, 60 samples); at most 0.26 C (schematic) | CI-d, CI-f, `temp_error` |
+| ptat_line (≤ 0.5 %) | ≤ 0.0032 % (extracted and schematic) | CI-d, CI: all corners, −40/25/125 C |
+| ptat_startup (≤ 1 %) | ≤ 0.004 % (extracted), ≤ 0.014 % (schematic) | CI-d, CI |
+| ptat_loop_pm (≥ 55°) | 67.2–72.3° (extracted), 69.0–73.7° (schematic) | CI-d, CI-f |
+| bias_startup (≤ 1 %) | ≤ 3e-4 % | CI-d |
+| OTA1 gain / ugf / pm, worst switch state | ≥ 69.45 dB / ≥ 76.3 MHz / ≥ 76.6°, with the extracted cell | CI-d, `ota1_ac` |
+| OTA2 gain / ugf / pm, worst switch state | ≥ 68.99 dB / ≥ 87.2 MHz / ≥ 70.8°, with the extracted cell | CI-d, `ota2_ac` |
+| DAC1 charge against a replica cmim (±0.1 %) | +0.127 % typical, +0.107 % slow: **unmet** (pending), +0.084 % fast | CI-d, `dac_tran` (0.5 ns ceiling) |
+| comparator decision (≤ 50 ns), offset (±20 mV) | 1.9–2.1 ns, +5.4 to +8.1 mV | CI-d, `cmp_tran` |
+| non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.358 ns | CI-d, `ctrl_tran` |
+| VDDL (2.0–3.0 V) | 2.18–2.95 V | CI-d, `io_tran` |
+| TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA, extracted | CI-d, `tm_leak` |
+| HV \|Vgs\| (≤ 3.3 V, fast) | 3.61 V: **unmet** (pending) | CI-d, `hv_stress` |
+| npn Vce (≤ 1.2 V, fast) | ≤ 0.74 V, extracted | CI-d, `hv_stress` |
+| cell charge with X1's waveform on V− (±0.1 %) | +0.318 % typical: **unmet** (pending), extracted | CI-d, `cell_x1` |
+| OTA1 settling to 1e-4 (≤ 150 ns, own target) | not measured since the cell filter (pending) | CI-d, `ota1_settle` |
 | temp_noise, decimator rows | not built (pending) | — |
 
 Wall time (DR-11, R-6): one `modulator_temps` run at 25 C (16 µs ramp, 4 + 32 + 128 clocks,
 0.5 ns step ceiling) took about 290,000 time points; a whole `modulator` run (256 counted
 clocks) about 1,700 points a clock; at 5–10 ms a point on a loaded machine that is 40 to 90
-minutes, against a 15-minute target (pending: run_time; design notes, whole modulator 3). CI:
-3669 s for `make test` in that `.ci/run` on this machine's 8 cores (the whole `modulator` run,
-532,007 time points, was the longest bench), past the 30-minute aim.
+minutes, against a 15-minute target (pending: run_time; design notes, whole modulator 3). CI-d:
+4889 s for `make test` on this machine's 8 cores (the whole `modulator` run was the longest
+bench), past the 30-minute aim.
 
 ## Sign-off
 

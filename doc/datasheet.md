@@ -1,4 +1,4 @@
-# Erita datasheet (first cut, schematic)
+# Erita datasheet (first cut: schematic blocks, drawn and extracted PTAT cell)
 
 Temperature-to-digital IP for accelerator hotspots, IHP SG13G2. A two-terminal PTAT current
 cell (AD590 principle) feeds a second-order charge-balance ΔΣ modulator; a sinc2 decimator
@@ -60,22 +60,24 @@ Not built: the check of the first valid code after a supply ramp and after a clo
 
 ## Characteristics
 
-Schematic figures, from `signoff sim signoff/erita.toml BENCH --corner C` runs at the corner's
-own supply and temperature (typical: tt, 3.3 V, 25 C; slow: ss, 3.0 V, −40 C; fast: ff, 3.6 V,
-125 C) unless said; "all corners" means the three, with the bench's own temperature sweep.
+Figures from the `.ci/run` of commit ffbb450 ("CI-d"): the PTAT cell extracted, every other
+block schematic with estimated wire loads. The corners are the specification's (typical: tt,
+3.3 V, 25 C; slow: ss, 3.0 V, −40 C; fast: ff, 3.6 V, 125 C); "all corners" means the three,
+with the bench's own temperature sweep. Schematic figures of the cell are from earlier runs and
+say so.
 
 | parameter | value | source |
 |---|---|---|
-| temperature error after trim, 20 mismatch samples | 0.14–0.21 C typical, 0.17–0.26 C slow, 0.10–0.17 C fast (limit 2.0 C) | schematic cell current and C_ref, ideal sinc2 (`temp_error`) |
-| untrimmed spread (typical conversion, no trim), 20 samples | up to 64 C typical, 107 C slow, 177 C fast | as above |
-| PTAT current change, VDD 3.0 → 3.6 V | ≤ 0.0033 % all corners (limit 0.5 %) | `ptat_line` |
-| cell start-up, 20 µs after a 1 µs ramp | ≤ 0.018 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup` |
-| cell loop phase margin | 68.8–73.6°, all corners | `ptat_loop` |
-| cell current at 25 C, typical | 1.518 µA | `temp_error` (it_25_ua) |
-| OTA1 DC gain / unity gain / phase margin into its load, worst switch state | ≥ 69.5 dB / ≥ 76 MHz / ≥ 76.6°, all corners | `ota1_ac` (CI run of 564339e) |
+| temperature error after trim, 20 mismatch samples a corner | 0.11–0.27 C over the 60 samples (limit 2.0 C); schematic cell at most 0.26 C | extracted cell current and C_ref, ideal sinc2 (`temp_error`, CI-d; schematic: CI of bb22d1c) |
+| untrimmed spread (typical conversion, no trim), 60 samples | 2.7–221 C | as above |
+| PTAT current change, VDD 3.0 → 3.6 V | ≤ 0.0032 % all corners (limit 0.5 %) | `ptat_line`, extracted |
+| cell start-up, 20 µs after a 1 µs ramp | ≤ 0.004 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup`, extracted |
+| cell loop phase margin | 67.2–72.3°, all corners (schematic 69.0–73.7°) | `ptat_loop`, extracted |
+| cell current at 25 C, typical | 1.518 µA | `ptat_line` (iop_ua), extracted |
+| OTA1 DC gain / unity gain / phase margin into its load, worst switch state | ≥ 69.45 dB / ≥ 76.3 MHz / ≥ 76.6°, all corners | `ota1_ac`, with the extracted cell |
 | OTA1 settling of a DAC1 step to 1e-4 | not measured with the cell filter (pending); 170–183 ns before it | `ota1_settle` |
-| supply current, typical 25 C | 0.633 mA | `modulator` (CI run of 564339e) |
-| density against the charge-balance model, typical 25 C | 0.00075 | `modulator_temps` (same run) |
+| supply current, typical 25 C | 0.633 mA | `modulator`, with the extracted cell |
+| density against the charge-balance model, typical 25 C | 0.001 | `modulator_temps`, with the extracted cell |
 
 ## The drawn PTAT cell
 
@@ -89,11 +91,10 @@ The run is `signoff run signoff/erita_ptat.toml` on commit bb22d1c:
   at −40, 25 and 125 C (limit 0.5 %).
 - LU.b: worst 15.9 µm (limit 20 µm).
 
-The whole-circuit figures above still use the cell's schematic. An earlier run on the first
-drawing's extraction met temperature error after trim at ≤ 0.29 C (see the README).
+The figures above take this extraction (CI-d); how the extraction moved them is in the design
+notes (drawn erita_ptat 11).
 
 ## Not characterised yet
 
-Noise (model bench not built), test-mode gain (make testmode not built), the decimator and its
-timing, and the whole-circuit benches on the extracted cell (see the README's results and
-signoff/pending for what has been run).
+Noise (model bench not built), test-mode gain (make testmode not built), and the decimator and
+its timing (see the README's results and signoff/pending for what has been run).

@@ -219,11 +219,12 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    of `ota1_ac` and `ota2_ac` on the drawn cell while it was built). At slow, −40 C the
    solver's dynamic gmin steps stall near gmin = 1.5e-8 S. A run with `gshunt` = 2e-8 S shows
    why: there the cell sits in its zero-current state (VB 0.39 V against 1.17 V) and the
-   comparator's latch in the other state. The cell's start-up leg (63 nA at that corner) cannot
-   lift the cell against the shunts, and that branch of solutions ends as gmin falls. Source
-   stepping stalls the same way at 15-20 % of the supplies with `rshunt`, and at 0 % without it.
-   Newton from every node's value (all 78 free nodes of a schematic solution as nodesets)
-   converged at once; subsets of them did not. Fix: the benches find their start themselves. A
+   comparator's latch in the other state. The cell's start-up leg (63 nA at its lowest, by the
+   cell's comments) cannot lift the cell against the shunts, and that branch of solutions ends
+   as gmin falls. Source stepping stalls the same way at 15-20 % of the supplies with `rshunt`,
+   and at 0 % without it. Newton from a schematic solution's value at every named node (150
+   nodesets) converged at once; the subsets tried (the cell's, the OTAs', the bias's and the
+   DACs' nodes, alone or in groups) did not. Fix: the benches find their start themselves. A
    20 µs power-up transient from zero (uic, every source ramped over 2 µs, the holds at 1 nH)
    gives every free node's value. These go into the nodesets through parameters (`ns_k`,
    alterparam, reset). Newton then starts from there, and each next switch state starts from
@@ -231,8 +232,9 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    cell. Two variants were tried first and failed: ngspice's own transient operating point
    (`optran`, ramped) stopped with "timestep too small" at 25 C, and re-solving only the states
    whose point was off leaves an ngspice error in the log, which voids the run. Left: on the
-   schematic cell (no wire capacitance) the power-up transient stops at its first step at some
-   hot runs (typical and fast, 125 C). Those are `--schematic` runs by hand, which no row uses.
+   schematic cell the power-up transient stops at its first step ("timestep too small" on Q1)
+   at some hot runs (typical and fast, 125 C); the cause was not found. Those are
+   `--schematic` runs by hand, which no row uses.
    `tests/test_ota_states.py` checks that the nodesets and the node list agree.
 10. **`ptat_loop` at slow, −40 C on the drawn cell read another operating point** (the CI of
    e20d223). There the DC point for RG fell back to ngspice's transient operating point (signoff
@@ -243,3 +245,16 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    fast, 125 C), then Newton. On the drawn cell all nine runs then used Newton, with 87.2 dB and
    5672.4 Ω at slow, −40 C, as on the schematic. On the schematic cell the transient's first
    step still fails at fast, 125 C (runs by hand only).
+11. **What the extraction moved** (CI-d, the `.ci/run` of ffbb450, against the CI of bb22d1c on
+   the schematic cell). The cell's loop phase margin fell from 69.0–73.7° to 67.2–72.3° (lowest
+   at fast, 125 C). The extraction adds about 50 fF on GA (32 fF of it to VP: the quad's gate
+   bus and the cascode-gate lines in Metal2) and about 30 fF on OUTB. Against the quad's gate
+   capacitance of 0.45 pF, which sets the loop's second pole, that is about 10 % more. By
+   estimate that pole moves down about as much, which is worth 1.5–2° at a 0.3–0.4 MHz
+   crossing. This is a reading of the extracted capacitances; no run isolated it. The
+   temperature error after trim went from at most 0.256 C to at most 0.269 C (60 samples
+   each), which is within the sample spread. `cell_x1_charge` at typical, 125 C barely moved
+   (+0.31 % to +0.318 %). The start-up residual fell from ≤ 0.014 % (schematic, CI of 564339e) to
+   ≤ 0.004 %; that change was not looked into, and both are far inside 1 %. The OTA rows and
+   the supply current read the same to the digits printed. Model agreement went from 0.00075
+   to 0.001, a fifth of its limit; that change was not looked into either.
