@@ -53,14 +53,19 @@ def run_control(bench, circuit, folder):
     return Run(proc)
 
 
-def instances(text, kinds="Xx"):
-    """{NAME: tokens} of a netlist's element lines whose name starts with one of kinds
-    (continuations joined, upper case)."""
+def joined_lines(text):
+    """A netlist's lines with each '+' continuation joined to the line before."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    return {l.split()[0].upper(): l.upper().split() for l in lines
+    return lines
+
+
+def instances(text, kinds="Xx"):
+    """{NAME: tokens} of a netlist's element lines whose name starts with one of kinds
+    (continuations joined, upper case)."""
+    return {l.split()[0].upper(): l.upper().split() for l in joined_lines(text)
             if re.match(rf"[{kinds}]\w*\s", l)}

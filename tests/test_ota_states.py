@@ -13,7 +13,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, edit, instances, run_control
+from conftest import ROOT, edit, instances, joined_lines, run_control
 
 sys.path.insert(0, str(ROOT / "sizing"))
 import erita_ota  # noqa: E402
@@ -255,12 +255,7 @@ def test_generated_sizes_are_current(tmp_path):
 # ---- the DC point's second start: one .nodeset per free node, in the order of nsn -------------
 def nodeset_problems(text):
     """What is wrong between a bench's ns_k nodesets, their .param line and its nsn list."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     pairs = [(m.group(1).lower(), int(m.group(2))) for l in lines if l.lower().startswith(".nodeset")
              for m in re.finditer(r"v\(([^)]+)\)=\{ns_(\d+)\}", l, re.I)]
     params = [int(k) for l in lines if l.lower().startswith(".param")
