@@ -49,7 +49,7 @@ CL @VL@ 0 {cl}
 CF @VL@ @XL@ 3.2p
 CX @XL@ 0 0.3p
 CIN inn 0 0.3p
-LQ @VL@ q 1e12
+LQ @VL@ q {lhold}
 VQ q @XL@ dc 1.0
 VINJ inn @XL@ dc 0 ac 0
 IINJ 0 inn dc 0 ac 0
@@ -59,6 +59,7 @@ VVO @VO@ 0 1.4
 .subckt sbr in x fb=0 ft=0
 BBP bp 0 v = {fb}*v(x)
 BTP tp 0 v = {ft}*v(in)
+RNI ni 0 1meg
 .ends
 XDAC1 vref x1 sbr fb={s_p2*s_d} ft=0
 XCS2  v1 x2 sbr fb={s_p2} ft={s_p2}
@@ -70,10 +71,34 @@ NODES = {"ota1_ac": ("x1", "v1", "x2", "v2"), "ota2_ac": ("x2", "v2", "x1", "v1"
 STATES = ("p1", "p2d0", "p2d1", "p2d1f")
 
 
+def dc_start(bench):
+    """The bench's own DC-start block (lhold, use_ns, ns_k and their nodesets), and 1 Mohm
+    holders for the nodes it names that the stand-in lacks, so that the bench's power-up
+    transient and nodeset passes run on the stand-in without an ngspice error."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    block = deck[deck.index("* the second solve's starting point"):deck.index(".endif") + 6]
+    nodes = re.findall(r"v\(([^)]+)\)=\{ns_\d+\}", block)
+    have = {"inn", "vcm", "vref", "x1", "x2", "v1", "v2", "q"}
+    inner = {}
+    lines = [".param vdd=3.3", block]
+    for k, n in enumerate(nodes):
+        if "." in n:
+            inst, net = n.split(".", 1)
+            if not inst.startswith(("xdac", "xcs2")):
+                inner.setdefault(inst, []).append(net)
+        elif n not in have:
+            lines.append(f"RH{k} {n} 0 1meg")
+    for inst, nets in inner.items():
+        lines.append(f".subckt hold_{inst}")
+        lines += [f"R{j} {net} 0 1meg" for j, net in enumerate(nets)]
+        lines += [".ends", f"{inst} hold_{inst}"]
+    return "\n".join(lines) + "\n"
+
+
 def stand_in(bench, **params):
     xl, vl, xo, vo = NODES[bench]
     text = (TEMPLATE.replace("@XL@", xl).replace("@VL@", vl)
-            .replace("@XO@", xo).replace("@VO@", vo))
+            .replace("@XO@", xo).replace("@VO@", vo)) + dc_start(bench)
     if params:
         for line in [l for l in text.splitlines() if l.startswith((".param ro1=", ".param g2v1="))]:
             values = dict(kv.split("=") for kv in line.split()[1:])
@@ -118,6 +143,8 @@ def test_known_states_and_worst(tmp_path, bench, order):
         assert want["p1"][2] == pytest.approx(58.05, abs=0.05)
     r = run_control(bench, stand_in(bench, **params), tmp_path)
     assert r.errors == []
+    # the DC start (power-up transient, nodesets by alterparam) ran without an ngspice error
+    assert [l for l in (r.out + r.err).splitlines() if "rror" in l] == []
     assert r.figures["idd_ota_ua"] == pytest.approx(330.0, rel=1e-6)
     for s, (gain, fu, pm) in want.items():
         assert r.figures[f"gain_{s}_db"] == pytest.approx(gain, abs=0.05)
