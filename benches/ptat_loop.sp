@@ -28,7 +28,7 @@ BTK tk 0 v=temper+273.15
 * Initial guess for the DC solver only; the solution itself is checked against the design value.
 * The DC points start from the end of a 40 us power-up transient from zero (uic): every node of
 * the cell as a .nodeset (ns_k by alterparam, use_ns = 1). The solver's gmin steps alone can
-* land the drawn cell in another state at slow, -40 C (design notes, drawn erita_ptat 9); the
+* land the drawn cell in another state at slow, -40 C (design notes, drawn erita_ptat 10); the
 * fixed guess below (use_ns = 0, the wanted state a few 0.1 V out) stays for runs by hand.
 .param use_ns=0 ns_1=0 ns_2=0 ns_3=0 ns_4=0 ns_5=0 ns_6=0 ns_7=0 ns_8=0 ns_9=0 ns_10=0
 .if (use_ns == 0)

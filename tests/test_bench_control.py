@@ -59,6 +59,8 @@ def test_ptat_loop_known_margin_and_unity_gain(tmp_path, case):
         circuit = edit(circuit, old, new)
     r = run_control("ptat_loop", circuit, tmp_path)
     assert r.errors == []
+    # the DC start (power-up transient, nodesets by alterparam) ran without an ngspice error
+    assert [l for l in (r.out + r.err).splitlines() if "rror" in l] == []
     assert r.figures["rg"] == pytest.approx(values.get("rg", 5e3), rel=1e-6)
     assert r.figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.05)
     assert r.figures["ugf_khz"] == pytest.approx(fu / 1e3, rel=0.005)

@@ -12,7 +12,18 @@ C2 outb vss 159p
 RG outb gf 5k
 CG gf vss 0.1p
 ICELL vp vn dc 1.5u
+* the cell's other named nodes, which the bench's DC start reads (1 Mohm holders)
+RH1 vb vss 1meg
+RH2 vc vss 1meg
+RH3 c1 vss 1meg
+RH4 c8 vss 1meg
+RH5 e8 vss 1meg
+RH6 ga vss 1meg
+RH7 sa vss 1meg
+RH8 sb vss 1meg
 .ends
+* the bench's DC-start parameters
+.param use_ns=0 ns_1=0 ns_2=0 ns_3=0 ns_4=0 ns_5=0 ns_6=0 ns_7=0 ns_8=0 ns_9=0 ns_10=0
 VP  vp 0 dc 3.3
 VN  vn 0 dc 0.45
 XDUT vp vn 0 twopole
