@@ -11,7 +11,7 @@ I ?= 1.5u
 .PHONY: help check-tools check-python tables sizes sim curvature model testmode core gds layout test pytest signoff swings
 
 help:
-	@echo "make sim [TEMP=25] [CORNER=typical]   whole modulator on transistors, 256 clocks at 2 MHz: sinc2 density"
+	@echo "make sim [TEMP=25] [CORNER=typical]   whole modulator on transistors, 256 counted clocks at 2 MHz: sinc2 density (about 45 min)"
 	@echo "make test                              unit tests, then signoff run on every configuration in signoff/"
 	@echo "make tables                            gm/ID and delay tables of sg13_hv (ngspice sweeps)"
 	@echo "make sizes                             OTA and bias sizes from the tables (spice/sizes/)"
@@ -33,9 +33,10 @@ sizes: check-python
 	$(PYTHON) sizing/erita_ota.py
 	$(PYTHON) sizing/erita_bias.py
 
-# One bench at one corner and temperature: signoff sim prints the density from the post script.
-sim: check-tools check-python
-	signoff sim $(CONFIG) modulator --corner $(CORNER) --at temp=$(TEMP)
+# One bench at one corner and temperature: the modulator bench with the 2N = 256 counted clocks
+# of the specification (CI's run of the same deck counts fewer: model/modulator.py).
+sim: check-tools check-python layout
+	signoff sim $(CONFIG) modulator --corner $(CORNER) --at temp=$(TEMP) --at counted=256
 
 # The curvature term q and the nominal conversion, fitted once at typical without mismatch.
 # signoff sim exits 1 on a failed run and on a missed row alike: write_curvature.py fails the
@@ -75,8 +76,13 @@ model testmode:
 pytest: check-python
 	$(PYTHON) -m pytest -q tests
 
+# One signoff job a core, less three: modulator_temps runs two ngspice at once, which signoff
+# counts as one job, at up to three corners at a time; so no more ngspice run than cores.
+NPROC := $(shell nproc)
+SIGNOFF_JOBS := $(shell n=$$(( $(NPROC) - 3 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+
 signoff: check-tools layout
 	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	  echo "== signoff run -j $(SIGNOFF_JOBS) $$c"; signoff run -j $(SIGNOFF_JOBS) $$c || rc=1; done; exit $$rc
 
 test: pytest layout signoff

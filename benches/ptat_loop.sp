@@ -1,4 +1,4 @@
-ptat_loop: erita_ptat feedback loop, broken for AC at MF's gate (Middlebrook), DC loop closed
+ptat_loop: erita_ptat feedback loop with its V- loaded as in erita_top, broken for AC at MF's gate (Middlebrook), DC loop closed
 * The loop is cut at the cell's series gate resistor RG (OUTB -> GF). Both of Middlebrook's
 * injections are made with current sources on the cell's own nets, so no element of the cell
 * changes and the DC loop stays closed:
@@ -12,10 +12,27 @@ ptat_loop: erita_ptat feedback loop, broken for AC at MF's gate (Middlebrook), D
 * replica rppd, as ptat_line), when the loop is not negative feedback at low frequency, or when
 * the loop gain never crosses unity.
 
-* VP: its DC value; in the power-up transient a ramp from zero over 2 us (VN held throughout)
+* VP, VDDL: their DC values; in the power-up transient ramps from zero over 2 us (X1 held)
 VP  vp 0 dc {vdd} pwl(0 0 2u {vdd})
-VN  vn 0 dc 0.45
-XDUT vp vn 0 erita_ptat
+XDUT vp vnc 0 erita_ptat
+* The cell's V- loaded as erita_top has it at TM = 0 (instance lines equal to its lines): the
+* T-switch (TMXB at VDDL = 1.25 VDD - 1.6 V, io_tran's nominal rail), the dump switch held off at
+* VCM, the filter (20 kohm rppd, 5 pF cmim) and the wire load. X1 is an ideal source at VCM: OTA1
+* holds X1 as its integrator's virtual ground with an open-loop gain of some hundreds at this
+* loop's 0.3-0.5 MHz crossing, so X1's impedance (~0.5 kohm) is small beside the filter's 20 kohm.
+VX1 X1 0 dc 0.4
+VCM VCM 0 dc 0.4
+VTMX TMX 0 0
+VTMXB TMXB 0 dc {1.25*vdd - 1.6} pwl(0 0 2u {1.25*vdd - 1.6})
+XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
+XSA2 MA   TMXB XF   VSS sg13_hv_nmos w=1.5u l=0.6u
+XRF  XF   X1   VSS  rppd w=0.5u l=38.5u b=0
+XCF  VNC  VSS  cap_cmim w=57.7u l=57.7u
+XSA3 MA   TMX  VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
+XSD  VNC  TMX  DUMP VSS sg13_hv_nmos w=1.5u l=0.6u
+XSDV DUMP TMXB VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
+XW5 VNC  VSS cparasitic c=10f
+VSS VSS 0 0
 IVZ xdut.outb xdut.gf dc 0 ac 0
 IIZ 0 xdut.gf dc 0 ac 0
 
@@ -59,7 +76,7 @@ op
 set p_op0 = $curplot
 let va0 = v(xdut.gf) - v(xdut.outb)
 let i_design = 3*1.018*8.617333e-5*v(tk)*ln(8)/(v(rr)/0.5e-6)
-let state_err = abs(i(vn)/i_design - 1)
+let state_err = abs(i(vx1)/i_design - 1)
 alter @iiz[dc] = 100e-9
 op
 set p_op1 = $curplot

@@ -2,7 +2,9 @@ Design review table
 ===================
 
 Every fault found in Erita's reviews: the plan's (DR-1 to DR-15), the cases on the start-up
-checks and the reset (SU-1, RS-1), the review of the first landed circuit (R-1 to R-10), and the
+checks and the reset (SU-1, RS-1), the review of the first landed circuit (R-1 to R-10), the
+second review of the whole circuit and the drawn cell (R-11 to R-21; the rows below hold those
+repaired so far, R-14 to R-16, and the rest stand in ``signoff/pending``), and the
 review of the shared DAC gating, rate limits and dump switch (RV-1 to RV-9, read against the
 specification by a reviewer with no part in the change, with a few runs of its own), and the
 review of the drawn PTAT cell (LV-1 to LV-9, the same way: the layout script, the extraction
@@ -181,6 +183,44 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - Known-answer cases (a two-pole loop of 59.9 deg in ngspice, lags, stand-in cells),
        both orders, garbled input; the two tests now able to fail.
      - ``tests/`` (pytest).
+   * - R-14
+     - ``cell_x1`` probed on X1's side of the 20 kohm / 5 pF cell filter over 10 clocks, so its
+       +0.318 % held C_F times V_NC's change over the window (1 mV is 0.05 %).
+     - medium
+     - The probe at the cell's own VN pin; X1's waveform over the 64 counted clocks of the
+       whole-circuit runs that give the densities (``modulator_temps`` at -40 and 125 C), the
+       PWL within 0.1 mV of it. The ``cell_x1`` bench is gone; its deck stays.
+     - Row cell_x1_charge (``modulator_temps.cell_q_err_pct``) at every corner, met: at most
+       0.029 % (typical, -40 C), extracted. ``tests/test_review_runs.py`` (window, PWL
+       simplification, the start's node map).
+   * - R-15
+     - ``dac1_charge`` integrated a spiky Gear current: 0.05 % of step dependence against a
+       ±0.1 % limit; the charge's drift over temperature, which the trim cannot remove, was
+       not judged.
+     - medium
+     - The charge from X1's and V1's node voltages on C_int1 (replica-measured), less the
+       cell's charge through the filter; the ammeter's integral kept as a cross-check within
+       1 %. ``dac_tran`` runs at -40 C, 125 C and the corner's own temperature. A project row,
+       dac1_charge_drift (±0.05 %, half the budget). The model's use of the measured charge is
+       the model's (pending: model).
+     - ``dac_tran`` at typical with 0.5 and 0.25 ns ceilings: +0.1265 / +0.1189 % against
+       +0.1278 / +0.1197 % (-40 / 125 C); rows dac1_charge (unmet, pending, +0.11 to +0.14 %)
+       and dac1_charge_drift at every corner; ``tests/test_dac_charge.py``.
+   * - R-16
+     - CI took 85.5 minutes and 454 CPU-minutes: every whole-circuit run spent a 16 µs ramp at
+       the 0.5 ns ceiling, ``modulator`` counted 256 clocks for supply_current, ``cell_x1``
+       repeated six whole-circuit runs, and ``modulator_temps`` ran three ngspice as one
+       scheduler job.
+     - high
+     - A power-up run at a 20 ns ceiling, then Newton from its state (``model/whole.py``) in
+       ``modulator``, ``modulator_temps``, ``dac_tran`` and ``ota1_settle``; ``modulator``
+       counts 32 clocks in CI and 256 in ``make sim`` (one deck, ``--at counted=256``); the
+       cell check takes the density runs' X1; ``modulator_temps`` runs two ngspice at once
+       and ``make test`` gives signoff one job a core less three. The two starts compared once
+       (design notes, whole modulator 16). Transient-fallback starts removed from ``dac_tran``
+       and ``ptat_startup`` (R-5).
+     - ``.ci/run`` prints the wall and CPU minutes of ``make test``; the README records them.
+       ``tests/test_whole.py``.
    * - RV-1
      - After the gating change ``cmp_tran``, ``ctrl_tran`` and ``dac_tran`` used old ports.
      - high

@@ -1,39 +1,36 @@
-"""Command bench cell_x1: the PTAT cell's charge per clock with its V- driven by X1's waveform (DR-3).
+"""The PTAT cell's charge per clock with its V- driven by X1's waveform (DR-3, R-14).
 
-At each of -40 and 125 C, at the corner of $SIGNOFF_HEADER:
-1. the modulator deck (benches/modulator.sp, its supply ramp under RST and clocks) runs to
-   the end of the window: CLOCKS clocks from the first counted clock, which follows the
-   first rising CLK edge after RST by design.SETTLE_CLOCKS (the clocks the decimator
-   counts; in the first clocks after RST X1 rose to 0.97 V at fast, 125 C, while OTA1 left
-   its output range after the reset, and no code sees that charge); it writes X1 and VCM;
-2. X1's waveform over those clocks, with T_LEAD before them, becomes the PWL of a source
-   that drives X1 in benches/cell_x1.sp (the cell and its T-switch, as in erita_top);
+Used by modulator_temps at -40 and 125 C, at the corner of $SIGNOFF_HEADER:
+1. the whole-circuit run at that temperature writes X1 and VCM (its x1.txt);
+2. X1's waveform over the run's counted clocks, with T_LEAD before them, becomes the PWL of a
+   source that drives X1 in benches/cell_x1.sp (the cell, its T-switch and its 20 kohm / 5 pF
+   filter, as in erita_top);
 3. the same deck runs again with X1 held still at VCM's mean over the window.
-The charge delivered into X1 per clock in the driven run is compared with I_T*T_clk from the
-held run. Prints, for each temperature (suffix m40, 125):
+The charge is probed at the cell's own VN pin, on the cell's side of the filter: the filter's
+own charge sharing (C_F times V_NC's change over the window) is not the cell's. The charge per
+clock in the driven run is compared with I_T*T_clk from the held run. run_temperature gives,
+for one temperature (suffix m40 or 125):
   q_err_pct_<t>   100*(charge per clock driven / I_T*T_clk held - 1), signed
   it_ua_<t>       I_T with X1 held (uA)
   x1_min_v_<t>, x1_max_v_<t>   X1's extremes in the window
-and q_err_pct, the larger magnitude of the two. A failed simulation, a missing figure or a
-cell not in its design state is an error with no figure.
+A failed simulation, a missing figure or a cell not in its design state is an error.
 """
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import corner_sims, design, spice
+import re
 
-TEMPS = (-40.0, 125.0)
-NAMES = ("m40", "125")
-MODULATOR = spice.ROOT / "benches" / "modulator.sp"
+from . import corner_sims, design, spice, whole
+from .hv_stress import devices_of
+
 CELL = spice.ROOT / "benches" / "cell_x1.sp"
-CLOCKS = 10                     # clocks of X1's waveform, from the first counted clock
 T_LEAD = 1e-6                   # s of the waveform before the window (the cell settles on it)
-T_TAIL = 20e-9                  # s the modulator runs past the window's end
 I_REPLICA = 0.5e-6              # A in the deck's replica of the cell's R
-TIMEOUT_MOD_S = 5400            # s, one whole-circuit run to the window's end (32 to 40 us)
 TIMEOUT_CELL_S = 1200
+# X1's waveform as PWL points within 0.1 mV of the run's own: the simulator's 0.5 ns points
+# (about 1,700 a clock) as breakpoints cost minutes; 0.1 mV on C_F is 0.5 fC, 1e-5 of the charge
+PWL_TOL_V = 1e-4
 
 
 def first_edge(t_rst=design.T_RST, t_clk=design.T_CLK):
@@ -41,35 +38,11 @@ def first_edge(t_rst=design.T_RST, t_clk=design.T_CLK):
     return (np.floor(t_rst / t_clk + 1e-9) + 1) * t_clk
 
 
-def window(clocks=CLOCKS, settle=design.SETTLE_CLOCKS):
+def window(clocks, settle=design.SETTLE_CLOCKS):
     """(start, end) of the window in the modulator run's time, in s: from the first counted
     clock (the first rising edge after RST plus the settling clocks), clocks long."""
     t0 = float(first_edge() + settle * design.T_CLK)
     return t0, t0 + clocks * design.T_CLK
-
-
-def _swap_once(text, pattern_start, new, what):
-    """text with its one line starting with pattern_start replaced by new."""
-    lines = text.splitlines()
-    hits = [i for i, l in enumerate(lines) if l.strip().lower().startswith(pattern_start)]
-    if len(hits) != 1:
-        raise spice.SimError(f"the modulator deck has {len(hits)} {what} lines, expected one")
-    lines[hits[0]] = new
-    return "\n".join(lines)
-
-
-def modulator_body(body, t_stop):
-    """The modulator deck's body cut to end at t_stop, saving and writing X1 and VCM only."""
-    body = _swap_once(body, ".save", ".save v(xdut.x1) v(xdut.vcm)", ".save")
-    # the whole-circuit deck's 0.5 ns ceiling (design notes: 1 ns stopped at -40 C)
-    body = _swap_once(body, ".tran", f".tran 0.5n {t_stop * 1e6:.4f}u 0 0.5n", ".tran")
-    lines = body.splitlines()
-    starts = [i for i, l in enumerate(lines) if l.strip().lower() == ".control"]
-    ends = [i for i, l in enumerate(lines) if l.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise spice.SimError("the modulator deck has no single .control section")
-    lines[starts[0]:ends[0] + 1] = [".control", "run", "wrdata x1.txt v(xdut.x1) v(xdut.vcm)", ".endc"]
-    return "\n".join(lines)
 
 
 def read_x1(path):
@@ -98,6 +71,31 @@ def cut(t, v, t_from, t_to):
     return tt[keep], vv[keep]
 
 
+def simplify(t, v, tol=PWL_TOL_V):
+    """The fewest of the waveform's own points whose straight lines stay within tol of every
+    point (Ramer-Douglas-Peucker, vertical distance); the ends are always kept."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise spice.SimError("the waveform's time does not increase")
+    if not tol > 0:
+        raise ValueError("the tolerance must be positive")
+    keep = np.zeros(t.size, dtype=bool)
+    keep[0] = keep[-1] = True
+    stack = [(0, t.size - 1)]
+    while stack:
+        a, b = stack.pop()
+        if b - a < 2:
+            continue
+        line = v[a] + (v[b] - v[a]) * (t[a + 1:b] - t[a]) / (t[b] - t[a])
+        err = np.abs(v[a + 1:b] - line)
+        k = int(np.argmax(err))
+        if err[k] > tol:
+            m = a + 1 + k
+            keep[m] = True
+            stack += [(a, m), (m, b)]
+    return t[keep], v[keep]
+
+
 def mean_over(t, v, t_from, t_to):
     """Time average of v over t_from..t_to (trapezoids on the cut waveform)."""
     tt, vv = cut(t, v, t_from, t_to)
@@ -116,6 +114,26 @@ def source_text(tw0, tw1, pwl=None, hold=None):
     pairs = [f"{a:.9e} {b:.6f}" for a, b in zip(t, v)]
     body = ["VX1 x1 0 PWL("] + ["+ " + " ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
     return "\n".join(head + body + ["+ )"]) + "\n"
+
+
+def cell_state(ic_text, deck_nodes, prefix="xdut.", skip=("xio.",)):
+    """Nodesets for this deck from the whole-circuit power-up's state (wrnodev): each node of
+    the top's instance (prefix) that is a transistor node of this deck, under its name here.
+    erita_io's inner nodes (skip) are left out: the power-up holds RST high, this deck RST low,
+    and their nodesets against its own inputs sent the DC point into the solver's fallback
+    (slow, -40 C)."""
+    out = []
+    for line in whole.nodesets(ic_text).splitlines():
+        m = re.fullmatch(r"\.nodeset v\(([^()\s]+)\)=(\S+)", line)
+        if not m:
+            raise spice.SimError(f"unexpected nodeset line: {line}")
+        node = m.group(1)
+        here = node[len(prefix):]
+        if node.startswith(prefix) and here in deck_nodes and not here.startswith(skip):
+            out.append(f".nodeset v({here})={m.group(2)}")
+    if not any(l.startswith(".nodeset v(xptat.") for l in out):
+        raise spice.SimError("the power-up state holds none of the cell's nodes")
+    return "* the whole-circuit power-up's state (model/cell_x1.py)\n" + "\n".join(out) + "\n"
 
 
 def q_err_pct(q_driven, clocks, q_held, t_window, t_clk=design.T_CLK):
@@ -137,89 +155,37 @@ def worst(values):
     return max(vals)
 
 
-def run_temperature(t, n, wave, header, netlist, folder, cell_body):
-    """The driven and held cell runs at one temperature (two ngspice at once); its figures."""
-    w0, w1 = window()
+def run_temperature(t, n, wave, win, state_ic, header, netlist, folder, cell_body):
+    """The driven and held cell runs at one temperature, one after the other, on X1's waveform
+    (t, x1, vcm) and the counted window win = (start, end) of the run it came from, starting
+    from that run's power-up state (its wrnodev file state_ic)."""
+    w0, w1 = win
+    clocks = int(round((w1 - w0) / design.T_CLK))
+    if clocks < 1 or abs(clocks * design.T_CLK - (w1 - w0)) > 1e-12:
+        raise ValueError(f"the window {w0:.4e} to {w1:.4e} s is not a whole number of clocks")
     tw0, tw1 = T_LEAD, T_LEAD + (w1 - w0)
     tm, x1, vcm = wave
-    pwl = cut(tm, x1, w0 - T_LEAD, w1)
+    pwl = simplify(*cut(tm, x1, w0 - T_LEAD, w1))
     hold = mean_over(tm, vcm, w0, w1)
-    runs = {}
-    try:
-        for kind, text in (("driven", source_text(tw0, tw1, pwl=pwl)),
-                           ("held", source_text(tw0, tw1, hold=hold))):
-            d = folder / f"cell_{n}_{kind}"
-            d.mkdir(parents=True, exist_ok=True)
-            (d / "x1_source.inc").write_text(text)
-            deck = spice.build_deck(f"* Erita cell with X1 {kind} at {t:g} C", header, netlist,
-                                    cell_body, temp_c=t)
-            runs[kind] = spice.start(deck, d, "cell")
-        figs = {k: spice.figures(spice.finish(p, TIMEOUT_CELL_S)) for k, p in runs.items()}
-    finally:
-        stop(runs.values())
+    figs = {}
+    for kind, text in (("driven", source_text(tw0, tw1, pwl=pwl)),
+                       ("held", source_text(tw0, tw1, hold=hold))):
+        d = Path(folder) / f"cell_{n}_{kind}"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "x1_source.inc").write_text(text)
+        deck = spice.build_deck(f"* Erita cell with X1 {kind} at {t:g} C", header, netlist,
+                                cell_body, temp_c=t)
+        (d / "cell_nodes.sp").write_text(deck)
+        nodes = {p for _, _, pins in devices_of(d / "cell_nodes.sp", follow=False)
+                 for p in pins.values()}
+        (d / "cell_state.inc").write_text(cell_state(Path(state_ic).read_text(), nodes))
+        out = spice.run(deck, d, "cell", timeout_s=TIMEOUT_CELL_S)
+        whole.check_start(out + (d / "cell.err").read_text(errors="replace"),
+                          where=f"the cell run ({kind}, {t:g} C)")
+        figs[kind] = spice.figures(out)
     q_d, x1_lo, x1_hi = spice.need(figs["driven"], "q_c", "x1_min_v", "x1_max_v")
     q_h, rr_v = spice.need(figs["held"], "q_c", "rr_v")
     it = q_h / (tw1 - tw0)
     corner_sims.check_state([t], [it], [rr_v / I_REPLICA])
     return {f"it_ua_{n}": it * 1e6, f"x1_min_v_{n}": x1_lo, f"x1_max_v_{n}": x1_hi,
-            f"q_err_pct_{n}": q_err_pct(q_d, CLOCKS, q_h, tw1 - tw0)}
-
-
-def stop(procs):
-    """End the ngspice runs this bench started that are still running (after a failure)."""
-    for p in procs:
-        if p.poll() is None:
-            p.kill()
-            p.wait()
-
-
-def main():
-    env = spice.signoff_env()
-    folder = Path(env["SIGNOFF_DIR"])
-    header = Path(env["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    w0, w1 = window()
-    mod = modulator_body(spice.bench_body(MODULATOR), w1 + T_TAIL)
-    cell_body = spice.bench_body(CELL)
-    procs, waves, failed = [], {}, {}
-    try:
-        for t, n in zip(TEMPS, NAMES):
-            sub = folder / f"mod_{n}"
-            deck = spice.build_deck(f"* Erita modulator to {CLOCKS} counted clocks at {t:g} C",
-                                    header, netlist, mod, temp_c=t)
-            procs.append((n, sub, spice.start(deck, sub, "modulator")))
-        for n, sub, p in procs:
-            try:
-                spice.finish(p, TIMEOUT_MOD_S)
-                waves[n] = read_x1(sub / "x1.txt")
-            except spice.SimError as e:
-                failed[n] = f"the whole-circuit run: {e}"
-    finally:
-        stop(p for _, _, p in procs)
-    out = {}
-    for t, n in zip(TEMPS, NAMES):
-        if n not in waves:
-            continue
-        try:
-            figs = run_temperature(t, n, waves[n], header, netlist, folder, cell_body)
-        except (spice.SimError, ValueError) as e:
-            failed[n] = f"the cell runs: {e}"
-            continue
-        for k, v in figs.items():
-            print(f"{k} = {v:.5f}")
-        out[n] = figs[f"q_err_pct_{n}"]
-    if failed:
-        # each temperature that ran is printed above; the worst of the two needs both
-        for n, why in failed.items():
-            print(f"error: cell_x1 at {n}: {why}")
-        return 1
-    print(f"q_err_pct = {worst(out.values()):.5f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, ValueError, OSError) as e:
-        print(f"error: {e}")
-        sys.exit(1)
+            f"q_err_pct_{n}": q_err_pct(q_d, clocks, q_h, tw1 - tw0)}

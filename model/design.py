@@ -15,8 +15,8 @@ OSR = 128               # sinc2 decimation N: a code every 64 us, 2N = 256 bits
 SETTLE_CLOCKS = 32      # clocks after RST before counting: at fast, 125 C the loop first turns
                         # ~25 clocks after RST, V1 climbing from VCM (ota1_settle runs)
 COUNTED_CLOCKS = 2 * OSR
-T_CLK_START = 16e-6     # s, CLK starts (the supplies ramp under RST from 0 to 1 us, R-5)
-T_RST = 18e-6           # s, RST falls; 4 clocks run under RST first
+T_CLK_START = 0.5e-6    # s, CLK starts (the clocked decks start from the power-up state, R-16)
+T_RST = 1.5e-6          # s, RST falls on CLK's third rising edge
 NF = 1.018              # npn13G2 ideality at 25 C (architecture)
 LN8 = 2.0794415416798357
 K_B = 1.380649e-23

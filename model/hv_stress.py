@@ -56,10 +56,11 @@ def logical_lines(path, seen=None, follow=True):
                 raise SimError(f"{path}: continuation line with nothing before it")
             out[-1] += " " + s[1:].strip()
             continue
-        out.append(s.lower())
+        # an include's file name keeps its case (a checkout's path may hold capitals)
+        out.append(s if s.lower().startswith((".include", ".inc ")) else s.lower())
     lines = []
     for s in out:
-        if s.startswith(".include") or s.startswith(".inc "):
+        if s.lower().startswith((".include", ".inc ")):
             if not follow:
                 continue
             name = s.split(None, 1)[1].strip().strip("'\"")
@@ -163,8 +164,8 @@ def flatten(defs, top):
     return devices
 
 
-def devices_of(deck):
-    return flatten(*parse(logical_lines(deck)))
+def devices_of(deck, follow=True):
+    return flatten(*parse(logical_lines(deck, follow=follow)))
 
 
 def tran_stop(deck):

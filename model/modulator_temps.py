@@ -1,52 +1,47 @@
-"""Command bench modulator_temps: the whole modulator at -40, 25 and 125 C at once.
+"""Command bench modulator_temps: the whole modulator at -40, 25 and 125 C, and the cell check.
 
-It runs the modulator deck (benches/modulator.sp) on $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-at three temperatures in parallel (DR-11), takes the sinc2-weighted density of each, and
-compares the 25 C one with the model, mu = I_T*T_clk/Q_ref, whose I_T and Q_ref are
-simulated at the same corner (corner_sims). Its rows allow fewer counted clocks than the
-modulator bench's 256: in the loop model (model/loop.py, mu = 0.3..0.8) sinc2 with N = 64
-(128 counted clocks after the same 32 settling clocks) weighs the bits within 6e-4 of the
-density, against the 0.005 of model_agreement at 25 C; at -40 and 125 C, where only
-density_rising's 0.01 steps count, N = 32 (within 2.5e-3).
+Each temperature is a power-up run and the clocked deck from its state (model/whole.py) on
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. The sinc2-weighted density of each is compared with the
+model, mu = I_T*T_clk/Q_ref, whose I_T and Q_ref are simulated at the same corner
+(corner_sims). Sinc2 lengths: in the loop model (model/loop.py, mu = 0.3..0.8) N = 64 (128
+counted clocks after the settling clocks) weighs the bits within 6e-4 of the density, against
+the 0.005 of model_agreement (typical, 25 C); elsewhere, where only density_rising's 0.01 steps
+and X1's range count, N = 32 (within 2.5e-3).
+
+At -40 and 125 C X1's waveform over the counted clocks also drives the PTAT cell's V- in
+benches/cell_x1.sp (model/cell_x1.py): the cell's charge per clock at its own VN pin against
+I_T*T_clk with V- held (R-14).
+
+At most two ngspice run at once: 25 C and the model's block runs in one slot; -40 C, its cell
+runs, 125 C and its cell runs in the other.
 Prints:
   density_m40, density_25, density_125   transistor densities
   rise_min                               the smaller step, -40 -> 25 and 25 -> 125 C
   density_err                            |transistor - model| at 25 C
   modulator_share_c                      (transistor - model) at 25 C in C, signed (DR-12)
   model_m40, model_25, model_125         the model's densities
+  x1_min_v, x1_max_v                     X1's extremes over the three runs' counted clocks
+  cell_q_err_pct                         the cell check's larger magnitude of -40 and 125 C
 """
 import os
-import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, charge_balance, corner_sims, design, spice
+from . import bitstream, cell_x1, charge_balance, corner_sims, design, spice, whole
 
 TEMPS = (-40.0, 25.0, 125.0)
-DECK = spice.ROOT / "benches" / "modulator.sp"
-TIMEOUT_S = 6000                # s, as the bench's minutes in signoff/erita.toml
-N = {-40.0: 32, 25.0: 64, 125.0: 32}   # sinc2 length at each temperature (the modulator bench: OSR)
+NAMES = ("m40", "25", "125")
+N_AGREEMENT = 64                # sinc2 length at typical, 25 C (model_agreement)
+N_OTHER = 32                    # at every other corner and temperature
+TIMEOUT_S = 3600                # s, one clocked run
 RUN_FIGURES = ("idd_ma", "x1_min_v", "x1_max_v", "v1_min_v", "v1_max_v")
 
 
-def shortened(body, n):
-    """The modulator deck's body with its run and measure windows cut to 2n counted clocks.
-
-    The deck's own numbers (the end of the run and of the measure windows, for 2*OSR
-    counted clocks) are replaced; each must be there, or the deck changed and this fails."""
-    full_stop = bitstream.t_stop(2 * design.OSR)
-    k0 = bitstream.first_counted_clock()
-    full_last = (k0 + 2 * design.OSR) * design.T_CLK     # the end of the last counted clock
-    new_stop = bitstream.t_stop(2 * n)
-    new_last = (k0 + 2 * n) * design.T_CLK
-    swaps = [(f"{full_stop * 1e6:.3f}u", f"{new_stop * 1e6:.3f}u"),
-             (f"to={full_last * 1e6:.1f}u", f"to={new_last * 1e6:.1f}u")]
-    for old, new in swaps:
-        if old not in body:
-            raise spice.SimError(f"the modulator deck has no '{old}': its run length changed")
-        body = body.replace(old, new)
-    return body
+def sinc2_length(corner, temp_c):
+    """The sinc2 length N of the run at the corner and temperature (2N counted clocks)."""
+    return N_AGREEMENT if corner == "typical" and temp_c == 25.0 else N_OTHER
 
 
 def rise_min(dens):
@@ -77,48 +72,78 @@ def share_c(mu_tran, mu_model, mu_model_lo, mu_model_hi, t_lo, t_hi):
     return (mu_tran - mu_model) / slope
 
 
+class Runs:
+    """The runs of one corner, in folder, on one header and netlist."""
+
+    def __init__(self, env, folder, vddd):
+        self.env, self.folder, self.vddd = env, Path(folder), vddd
+        self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        self.cell_body = spice.bench_body(cell_x1.CELL)
+        self.corner = env.get("SIGNOFF_CORNER", "")
+
+    def modulator(self, t, name):
+        """One whole-circuit run: (its figures, density, X1's waveform, the counted window)."""
+        n = sinc2_length(self.corner, t)
+        sub = self.folder / f"t{name}"
+        out = whole.run(self.header, self.netlist, sub, t, 2 * n, design.SETTLE_CLOCKS, TIMEOUT_S)
+        figs = run_figures(out)
+        dens, _ = bitstream.density_from_file(sub / "bs.txt", self.vddd, n)
+        return figs, dens, cell_x1.read_x1(sub / "x1.txt"), cell_x1.window(2 * n)
+
+    def cell(self, t, name, wave, window):
+        """The cell check at one temperature on X1's waveform (cell_x1.run_temperature),
+        started from the same run's power-up state."""
+        return cell_x1.run_temperature(t, name, wave, window, self.folder / f"t{name}" / "powerup.ic",
+                                       self.header, self.netlist, self.folder, self.cell_body)
+
+    def slot_25(self):
+        figs = self.modulator(25.0, "25")
+        it, cref = corner_sims.run(self.env, self.folder, TEMPS)
+        return figs, (it, cref)
+
+    def slot_hot_cold(self):
+        out = {}
+        for t, name in ((-40.0, "m40"), (125.0, "125")):
+            figs, dens, wave, window = self.modulator(t, name)
+            out[name] = (figs, dens, self.cell(t, name, wave, window))
+        return out
+
+
 def main():
     env = spice.signoff_env()
-    folder = Path(env["SIGNOFF_DIR"])
-    header = Path(env["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    body = spice.bench_body(DECK)
     vddd = float(os.environ.get("SIGNOFF_VDDD", "nan"))
     if not vddd > 0:
         raise spice.SimError("SIGNOFF_VDDD is not set")
-    procs = []
-    for t in TEMPS:
-        sub = folder / f"t{t:+.0f}"
-        deck = spice.build_deck(f"* Erita modulator at {t:g} C", header, netlist,
-                                shortened(body, N[t]), temp_c=t)
-        procs.append((t, sub, spice.start(deck, sub, "modulator")))
-    it, cref = corner_sims.run(env, folder, TEMPS)
+    runs = Runs(env, env["SIGNOFF_DIR"], vddd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        a = pool.submit(runs.slot_25)
+        b = pool.submit(runs.slot_hot_cold)
+        (figs_25, dens_25, _, _), (it, cref) = a.result()
+        hot_cold = b.result()
+    figs = {"m40": hot_cold["m40"][0], "25": figs_25, "125": hot_cold["125"][0]}
+    dens = [hot_cold["m40"][1], dens_25, hot_cold["125"][1]]
     mu_model = [charge_balance.density(i, charge_balance.q_ref(c)) for i, c in zip(it, cref)]
-    dens, runs = [], []
-    names = ["m40", "25", "125"]
-    for (t, sub, p), n in zip(procs, names):
-        log = spice.finish(p, TIMEOUT_S)
-        d, _ = bitstream.density_from_file(sub / "bs.txt", vddd, N[t])
-        dens.append(d)
-        figs = run_figures(log)
-        runs.append(figs)
-        for k, v in figs.items():
-            print(f"{k}_{n} = {v:.6g}")
-    lo, hi = x1_range(runs)
+    for name in NAMES:
+        for k, v in figs[name].items():
+            print(f"{k}_{name} = {v:.6g}")
+    lo, hi = x1_range(list(figs.values()))
     print(f"x1_min_v = {lo:.6g}")
     print(f"x1_max_v = {hi:.6g}")
-    for n, d, m in zip(names, dens, mu_model):
-        print(f"density_{n} = {d:.6f}")
-        print(f"model_{n} = {m:.6f}")
+    for name, d, m in zip(NAMES, dens, mu_model):
+        print(f"density_{name} = {d:.6f}")
+        print(f"model_{name} = {m:.6f}")
     print(f"rise_min = {rise_min(dens):.6f}")
     print(f"density_err = {abs(dens[1] - mu_model[1]):.6f}")
     print(f"modulator_share_c = {share_c(dens[1], mu_model[1], mu_model[0], mu_model[2], TEMPS[0], TEMPS[2]):.4f}")
+    cell = {}
+    for name in ("m40", "125"):
+        for k, v in hot_cold[name][2].items():
+            print(f"cell_{k} = {v:.5f}")
+        cell[name] = hot_cold[name][2][f"q_err_pct_{name}"]
+    print(f"cell_q_err_pct = {cell_x1.worst(cell.values()):.5f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, ValueError, OSError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        sys.exit(1)
+    spice.command_main(main)

@@ -8,6 +8,7 @@ garbled, raises, so the command exits non-zero.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,3 +158,13 @@ def read_wrdata(path):
     if any(len(r) != n for r in rows):
         raise SimError(f"{path}: rows of unequal length")
     return rows
+
+
+def command_main(main):
+    """Run a command bench's main(): its return code, or on a failed simulation, a missing or
+    garbled figure or file an "error:" line and exit status 1 (signoff reports no figure)."""
+    try:
+        sys.exit(main())
+    except (SimError, ValueError, OSError) as e:
+        print(f"error: {e}")
+        sys.exit(1)

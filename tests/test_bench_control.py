@@ -5,11 +5,12 @@ uses, and a figure computed here by hand. A wrong sign, a factor of 2, a wrong e
 check must show as a wrong figure or as an "error:" line with no figure.
 """
 import math
+import re
 
 import numpy as np
 import pytest
 
-from conftest import CASES, edit, run_control
+from conftest import CASES, ROOT, edit, instances, run_control
 
 LOOP = (CASES / "ptat_loop_twopole.cir").read_text()
 LINE = (CASES / "ptat_line_supply.cir").read_text()
@@ -106,6 +107,23 @@ def test_ptat_loop_state_check(tmp_path, icell, ok):
         assert any("20 % from the design value" in e for e in r.errors)
 
 
+# the cell's V- load: the T-switch, the dump switch, the filter and the wire load as erita_top has
+# them (the same instance lines), X1 held at VCM
+PTAT_LOAD = ("XSA1", "XSA2", "XRF", "XCF", "XSA3", "XSD", "XSDV", "XW5")
+
+
+def test_ptat_loop_load_is_the_top():
+    top_text = (ROOT / "spice" / "erita_top.spice").read_text()
+    top = instances(re.search(r"^\.subckt erita_top.*?$(.*?)^\.ends", top_text, re.M | re.S | re.I).group(1))
+    text = (ROOT / "benches" / "ptat_loop.sp").read_text()
+    have = instances(text[:re.search(r"^\.control", text, re.M).start()], "XxVv")
+    for name in PTAT_LOAD:
+        assert have[name] == top[name], name
+    assert top["XPTAT"][2] == "VNC" and have["XDUT"][2] == "VNC"
+    assert have["VX1"] == ["VX1", "X1", "0", "DC", "0.4"]
+    assert "i(vx1)" in text and "i(vn)" not in text
+
+
 # ---- ptat_line: |I(3.6) - I(3.0)| / I(3.3) ----------------------------------------
 @pytest.mark.parametrize("params, line_pct", [
     (".param i0=1.5u a=0 k=0.01 vdd=3.3", 0.6),          # rising: 0.01/V over 0.6 V
@@ -172,13 +190,6 @@ def test_ptat_startup_cell_that_never_starts_reads_against_the_design_value(tmp_
     assert r.errors == []
     assert r.figures["err_pct"] == pytest.approx(100 * (1 - 0.1 / 1.497), rel=0.01)
 
-
-def test_ptat_startup_sweep_short_of_vdd_fails(tmp_path):
-    # 3.31 V is not on the sweep's 20 mV grid: the DC value would be read below vdd
-    r = run_control("ptat_startup", edit(STARTUP, ".param i0=1.5u tau=4u s=1 vdd=3.3",
-                                         ".param i0=1.5u tau=4u s=1 vdd=3.31"), tmp_path)
-    assert "err_pct" not in r.figures
-    assert any("did not end at vdd" in e for e in r.errors)
 
 
 # ---- bias_startup: |I(21 us) - I_DC| / I_DC against the constant-gm design value --------

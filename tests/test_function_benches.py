@@ -1,9 +1,9 @@
-"""ota1_settle and dac_tran: their .control code, verbatim, on stand-in circuits with known answers,
-and dac_tran's netlist against erita_top's.
+"""dac_tran: its .control code, verbatim, on a stand-in circuit with known answers, and its netlist
+against erita_top's (ota1_settle's tests are in tests/test_settle.py).
 
-The stand-ins (tests/cases/settle_loop.cir, dac_loop.cir) carry the benches' node, source and
-.csparam names: a clock whose D turns from 1 to 0 in clock 4, so the benches measure clocks 3
-(D = 1) and 4 (D = 0), with waveforms whose figures are worked out here. A wrong sign, a factor
+The stand-in (tests/cases/dac_loop.cir) carries the bench's node, source and .csparam names: a
+clock whose D turns from 1 to 0 in clock 4, so the bench measures clocks 3 (D = 1) and 4 (D = 0),
+with waveforms whose figures are worked out here. A wrong sign, a factor
 of 2, a wrong edge or clock, a wrong pick of the worst, or a failed check must show as a wrong
 figure or as an "error:" line with no figure.
 """
@@ -15,14 +15,10 @@ import pytest
 from conftest import CASES, ROOT, edit, run_control
 from conftest import instances as netlist_instances
 
-SETTLE = (CASES / "settle_loop.cir").read_text()
 DAC = (CASES / "dac_loop.cir").read_text()
 
-SETTLE_PARAMS = ".param a1=0.48 tau1=8n b0=20m tau0=6n s=-0.2e6 c1=60m c0=40m e0=5m x2off=2m"
 DAC_PARAMS = (".param q1=1.61p q0=3f q2a=0.65p q2b=0.6p crep1=1p crep2=0.5p dp1=0.16m tpr=0.2m "
               "dbp=0.1m x1v=0.402")
-SETTLE_FIGURES = {"t_settle_ns", "t_settle_d1_ns", "t_settle_d0_ns", "v1_step_v", "x1_min_v",
-                  "x1_max_v", "x1_dev_mv", "turn_clock"}
 DAC_FIGURES = {"q_pc", "q_ideal_pc", "q_err_pct", "q_idle_fc", "q2_err_pct", "q2_err_d1_pct",
                "q2_err_d0_pct", "tp_fall_ns", "settle_ppm", "cref_pf", "cs2_pf", "turn_clock"}
 
@@ -40,97 +36,8 @@ def ngspice_errors(r):
     return [l for l in (r.out + r.err).splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
 
 
-def settle(**values):
-    return with_params(SETTLE, SETTLE_PARAMS, **values)
-
-
 def dac(**values):
     return with_params(DAC, DAC_PARAMS, **values)
-
-
-# ---- ota1_settle -----------------------------------------------------------------------
-# the band is 1e-4 of the D = 1 step (0.48 V); an error a*exp(-t/tau) leaves it at tau*ln(a/band)
-BAND = 1e-4 * 0.48
-
-
-@pytest.mark.parametrize("order", ["d1_slower", "d0_slower"])
-def test_settle_known_answer(tmp_path, order):
-    if order == "d1_slower":
-        values = dict(tau1="8n", tau0="6n", c1="60m", c0="40m")
-        d1, d0 = 8 * math.log(1e4), 6 * math.log(20e-3 / BAND)
-        x1_min = 0.402 - 0.060
-    else:
-        values = dict(tau1="5n", tau0="12n", c1="40m", c0="70m")
-        d1, d0 = 5 * math.log(1e4), 12 * math.log(20e-3 / BAND)
-        x1_min = 0.402 - 0.070
-    # the hand figures: 73.68 ns and 36.19 ns, then 46.05 ns and 72.39 ns
-    assert (d1, d0) == pytest.approx((73.68, 36.19) if order == "d1_slower" else (46.05, 72.39),
-                                     abs=0.01)
-    r = run_control("ota1_settle", settle(**values), tmp_path)
-    assert r.rc == 0 and ngspice_errors(r) == []
-    assert r.errors == []
-    f = r.figures
-    assert f["turn_clock"] == 4
-    assert f["v1_step_v"] == pytest.approx(0.48, abs=1e-5)
-    assert f["t_settle_d1_ns"] == pytest.approx(d1, abs=0.1)
-    assert f["t_settle_d0_ns"] == pytest.approx(d0, abs=0.1)
-    assert f["t_settle_ns"] == pytest.approx(max(d1, d0), abs=0.1)
-    # X1: the deeper dip of the two clocks; the 0.2 V dip of clock 1 lies outside them
-    assert f["x1_min_v"] == pytest.approx(x1_min, abs=2e-5)
-    assert f["x1_max_v"] == pytest.approx(0.407, abs=2e-5)
-    assert f["x1_dev_mv"] == pytest.approx((0.4 - x1_min) * 1e3, abs=0.02)
-
-
-def no_settle_figure(r):
-    return not SETTLE_FIGURES & set(r.figures)
-
-
-def test_settle_loop_that_never_turns_fails(tmp_path):
-    # D stays 1 from clock 2 on
-    r = run_control("ota1_settle", edit(settle(), "VD d 0 PWL(0 0 2.1u 0 2.102u 2.5 3.1u 2.5 3.102u 0)",
-                                        "VD d 0 PWL(0 0 2.1u 0 2.102u 2.5)"), tmp_path)
-    assert r.rc == 0 and ngspice_errors(r) == []
-    assert no_settle_figure(r)
-    assert any("did not turn" in e for e in r.errors)
-
-
-def test_settle_missing_phase_edges_fail(tmp_path):
-    r = run_control("ota1_settle", edit(settle(), "VP2E p2e 0 PULSE(0 2.5 1.255u 2n 2n 223n 500n)",
-                                        "VP2E p2e 0 0"), tmp_path)
-    assert r.rc == 0 and ngspice_errors(r) == []
-    assert no_settle_figure(r)
-    assert any("no P2E edges" in e for e in r.errors)
-
-
-@pytest.mark.parametrize("a1", ["0.24", "-0.48"])      # half the charge, or the wrong sign
-def test_settle_wrong_step_fails(tmp_path, a1):
-    r = run_control("ota1_settle", settle(a1=a1), tmp_path)
-    assert r.rc == 0 and ngspice_errors(r) == []
-    assert no_settle_figure(r)
-    assert any("D = 1 clock" in e and "DAC1's charge" in e for e in r.errors)
-
-
-def test_settle_step_on_the_zero_clock_fails(tmp_path):
-    # the dip of clock 4 never recovers: V1 steps by -20 mV there
-    r = run_control("ota1_settle", settle(tau0="1"), tmp_path)
-    assert r.rc == 0 and ngspice_errors(r) == []
-    assert no_settle_figure(r)
-    assert any("D = 0 clock" in e for e in r.errors)
-
-
-def test_settle_ota_out_of_range_fails(tmp_path):
-    r = run_control("ota1_settle", settle(x2off="20m"), tmp_path)
-    assert r.rc == 0 and ngspice_errors(r) == []
-    assert no_settle_figure(r)
-    assert any("not in its range" in e for e in r.errors)
-
-
-def test_settle_still_moving_at_the_end_fails(tmp_path):
-    # a 60 ns tail: V1 still curves in the last 30 ns of phase 2
-    r = run_control("ota1_settle", settle(tau1="60n"), tmp_path)
-    assert r.rc == 0 and ngspice_errors(r) == []
-    assert no_settle_figure(r)
-    assert any("still moving" in e for e in r.errors)
 
 
 # ---- dac_tran ------------------------------------------------------------------------
@@ -283,11 +190,3 @@ def test_replicas_have_the_branch_sizes():
                                               "L": size(top["XDAC1"], ("CL",))["CL"]}
     assert size(have["XCR2"], ("W", "L")) == {"W": size(top["XCS2"], ("CW",))["CW"],
                                               "L": size(top["XCS2"], ("CL",))["CL"]}
-
-
-def test_ota1_settle_runs_the_top():
-    text = netlist("ota1_settle")
-    assert re.search(r"^\.include \$ROOT/spice/erita_top\.spice$", text, re.M)
-    have = instances(text)
-    assert have["XDUT"][-1] == "ERITA_TOP"
-    assert [n for n in have if n.startswith("X")] == ["XDUT", "XLN", "XLP"]

@@ -55,8 +55,8 @@ def test_sample_edges_are_the_falling_clock_edges():
     t = bitstream.sample_times()
     assert t.size == 256
     assert np.allclose(np.diff(t), 500e-9)
-    # first counted clock: RST ends at 18 us, first rising edge after it at 18.5 us, plus 32
-    assert t[0] == pytest.approx(69 * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
+    # first counted clock: RST falls at 1.5 us on a rising edge, the next one is at 2.0 us, plus 32
+    assert t[0] == pytest.approx(36 * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
 
 
 def test_mid_rail_sample_fails():
@@ -219,22 +219,11 @@ def test_sizes_read_from_the_netlists():
         corner_sims.dac1_size(CASES / "bs_garbled.txt")
 
 
-# ---- modulator_temps: its shorter run, the figures each run must print, X1's range ----------
-def test_shortened_deck_known_answer():
-    body = spice.bench_body(modulator_temps.DECK)
-    short = modulator_temps.shortened(body, 64)
-    # 18 us RST, 32 settling clocks, then 128 counted clocks of 500 ns: the last ends at 98.5 us
-    assert ".tran 0.5n 98.755u 0 0.5n" in short
-    assert "from=34.5u to=98.5u" in short
-    assert "162.5u" not in short and "162.755u" not in short
-    # N = 128 leaves the deck as it is
-    assert modulator_temps.shortened(body, 128) == body
-
-
-def test_shortened_fails_on_a_changed_deck():
-    body = spice.bench_body(modulator_temps.DECK).replace("162.755u", "150u")
-    with pytest.raises(spice.SimError):
-        modulator_temps.shortened(body, 64)
+# ---- modulator_temps: the figures each run must print, X1's range, the sinc2 lengths ----------
+def test_sinc2_lengths():
+    assert modulator_temps.sinc2_length("typical", 25.0) == 64
+    for corner, t in (("typical", -40.0), ("typical", 125.0), ("slow", 25.0), ("fast", 25.0)):
+        assert modulator_temps.sinc2_length(corner, t) == 32
 
 
 def test_run_figures_missing_or_garbled_fail():
@@ -253,12 +242,6 @@ def test_x1_range_in_both_orders():
     assert modulator_temps.x1_range(runs[::-1]) == (0.27, 0.52)
     with pytest.raises(ValueError):
         modulator_temps.x1_range([])
-
-
-def test_shortened_deck_at_n32():
-    short = modulator_temps.shortened(spice.bench_body(modulator_temps.DECK), 32)
-    # 64 counted clocks from 34.5 us end at 66.5 us; the run stops one clock after the last sample
-    assert ".tran 0.5n 66.755u 0 0.5n" in short and "to=66.5u" in short
 
 
 def test_cell_r_size_reads_bends(tmp_path):

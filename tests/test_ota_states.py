@@ -71,16 +71,20 @@ NODES = {"ota1_ac": ("x1", "v1", "x2", "v2"), "ota2_ac": ("x2", "v2", "x1", "v1"
 STATES = ("p1", "p2d0", "p2d1", "p2d1f")
 
 
-def dc_start(bench):
-    """The bench's own DC-start block (lhold, use_ns, ns_k and their nodesets), and 1 Mohm
-    holders for the nodes it names that the stand-in lacks, so that the bench's power-up
-    transient and nodeset passes run on the stand-in without an ngspice error."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    block = deck[deck.index("* the second solve's starting point"):deck.index(".endif") + 6]
+DC_START = ROOT / "benches" / "ota_dc_start.inc"
+INCLUDE = ".include $ROOT/benches/ota_dc_start.inc"
+
+
+def dc_start():
+    """The benches' DC-start include (lhold, use_ns, ns_k, their nodesets, and the .control part
+    that runs the power-up transient), and 1 Mohm holders for the nodes it names that the
+    stand-in lacks, so that the power-up transient and nodeset passes run on the stand-in
+    without an ngspice error."""
+    block = DC_START.read_text()
     nodes = re.findall(r"v\(([^)]+)\)=\{ns_\d+\}", block)
     have = {"inn", "vcm", "vref", "x1", "x2", "v1", "v2", "q"}
     inner = {}
-    lines = [".param vdd=3.3", block]
+    lines = [".param vdd=3.3"]
     for k, n in enumerate(nodes):
         if "." in n:
             inst, net = n.split(".", 1)
@@ -92,13 +96,14 @@ def dc_start(bench):
         lines.append(f".subckt hold_{inst}")
         lines += [f"R{j} {net} 0 1meg" for j, net in enumerate(nets)]
         lines += [".ends", f"{inst} hold_{inst}"]
-    return "\n".join(lines) + "\n"
+    # the include last: its .control part must run before the bench's
+    return "\n".join(lines) + "\n" + block
 
 
 def stand_in(bench, **params):
     xl, vl, xo, vo = NODES[bench]
     text = (TEMPLATE.replace("@XL@", xl).replace("@VL@", vl)
-            .replace("@XO@", xo).replace("@VO@", vo)) + dc_start(bench)
+            .replace("@XO@", xo).replace("@VO@", vo)) + dc_start()
     if params:
         for line in [l for l in text.splitlines() if l.startswith((".param ro1=", ".param g2v1="))]:
             values = dict(kv.split("=") for kv in line.split()[1:])
@@ -323,16 +328,31 @@ def defined_nodes(bench_text):
     return top, inner
 
 
+def test_nodesets_follow_nsn():
+    assert nodeset_problems(DC_START.read_text()) == []
+
+
 @pytest.mark.parametrize("bench", sorted(NODES))
-def test_nodesets_follow_nsn(bench):
-    assert nodeset_problems((ROOT / "benches" / f"{bench}.sp").read_text()) == []
+def test_bench_includes_the_dc_start_once(bench):
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert [l for l in text.splitlines() if "ota_dc_start" in l and not l.startswith("*")] == [INCLUDE]
+    # ahead of the bench's own .control section, and no DC-start copy of its own
+    assert text.index(INCLUDE) < re.search(r"^\.control", text, re.M).start()
+    assert not re.search(r"\bns_\d+|set nsn =|use_ns = 1", text)
+
+
+def test_dc_start_has_one_control_part():
+    text = DC_START.read_text()
+    assert len(re.findall(r"^\.control\s*$", text, re.M)) == 1
+    assert len(re.findall(r"^\.endc\s*$", text, re.M)) == 1
+    assert text.rstrip().endswith("\n.endc")
 
 
 @pytest.mark.parametrize("bench", sorted(NODES))
 def test_nsn_names_nodes_of_the_circuit(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     top, inner = defined_nodes(text)
-    nsn = re.findall(r"v\(([^)]+)\)=\{ns_\d+\}", text)
+    nsn = re.findall(r"v\(([^)]+)\)=\{ns_\d+\}", DC_START.read_text())
     assert len(nsn) == 78
     missing = [n for n in nsn if ("." in n and n.split(".")[1] not in inner.get(n.split(".")[0], set()))
                or ("." not in n and n not in top)]
@@ -341,7 +361,7 @@ def test_nsn_names_nodes_of_the_circuit(bench):
 
 @pytest.mark.parametrize("change", ["swap", "drop_param", "extra_name"])
 def test_nodeset_problems_are_found(change):
-    text = (ROOT / "benches" / "ota1_ac.sp").read_text()
+    text = DC_START.read_text()
     if change == "swap":
         text = text.replace("v(dump)={ns_1} v(gd)={ns_2}", "v(gd)={ns_1} v(dump)={ns_2}")
     elif change == "drop_param":

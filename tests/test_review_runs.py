@@ -225,26 +225,13 @@ def test_bench_devices_are_erita_tops(bench, names):
 
 # ---- cell_x1 ---------------------------------------------------------------------------------
 def test_window_after_rst():
-    # RST falls at 18 us, CLK rises every 500 ns: the first edge after RST is at 18.5 us
-    assert cell_x1.window(settle=0)[0] == pytest.approx(18.5e-6)
-    assert cell_x1.window(settle=16)[0] == pytest.approx(26.5e-6)
-    w0, w1 = cell_x1.window()
-    assert w0 == pytest.approx(18.5e-6 + design.SETTLE_CLOCKS * 500e-9)
+    # RST falls at 1.5 us, with CLK's rising edge there: the first edge after RST is at 2.0 us
+    assert cell_x1.window(10, settle=0)[0] == pytest.approx(2.0e-6)
+    assert cell_x1.window(10, settle=16)[0] == pytest.approx(10.0e-6)
+    w0, w1 = cell_x1.window(64)
+    assert w0 == pytest.approx(2.0e-6 + design.SETTLE_CLOCKS * 500e-9)
     assert w0 == pytest.approx(bitstream.first_counted_clock() * design.T_CLK)
-    assert w1 - w0 == pytest.approx(10 * 500e-9)
-
-
-def test_modulator_body():
-    body = cell_x1.modulator_body(spice.bench_body(ROOT / "benches" / "modulator.sp"), 31.52e-6)
-    assert ".tran 0.5n 31.5200u 0 0.5n" in body.splitlines()
-    assert ".save v(xdut.x1) v(xdut.vcm)" in body.splitlines()
-    assert "wrdata x1.txt v(xdut.x1) v(xdut.vcm)" in body
-    assert "meas" not in body and "bs.txt" not in body
-    assert "XDUT vdd 0 vddd vref clk tm rst tpad bs erita_top" in body
-    with pytest.raises(spice.SimError):
-        cell_x1.modulator_body(body.replace(".control", "* control"), 31.52e-6)
-    with pytest.raises(spice.SimError):
-        cell_x1.modulator_body(body + "\n.tran 1n 2u", 31.52e-6)
+    assert w1 - w0 == pytest.approx(64 * 500e-9)
 
 
 def test_read_x1_case():
@@ -320,3 +307,54 @@ def test_hv_post_main(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.sp").write_text((CASES / "hv_top.cir").read_text().replace(".tran 1n 3n", ".tran 1n 5n"))
     with pytest.raises(spice.SimError):
         hv_stress.main()
+
+
+def test_simplify_known_answers():
+    t = np.linspace(0.0, 1.0, 101)
+    tt, vv = cell_x1.simplify(t, 2.0 * t)                      # a straight line: its two ends
+    assert np.allclose(tt, [0.0, 1.0]) and np.allclose(vv, [0.0, 2.0])
+    tri = np.minimum(t, 1.0 - t)                                # a peak of 0.5 at 0.5 stays
+    tt, vv = cell_x1.simplify(t, tri, tol=1e-3)
+    assert np.allclose(tt, [0.0, 0.5, 1.0]) and np.allclose(vv, [0.0, 0.5, 0.0])
+    # a 5 mV step between two points is kept at 1 mV and dropped at 10 mV
+    step = np.where(t < 0.5, 0.0, 5e-3)
+    assert np.max(np.abs(np.interp(t, *cell_x1.simplify(t, step, tol=1e-3)) - step)) <= 1e-3
+    assert cell_x1.simplify(t, step, tol=1e-2)[0].size == 2
+
+
+def test_simplify_stays_within_its_tolerance():
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(0.1, 1.0, 2000))
+    v = np.cumsum(rng.normal(0.0, 1e-3, 2000))
+    tt, vv = cell_x1.simplify(t, v, tol=2e-3)
+    assert tt.size < t.size / 4
+    assert np.max(np.abs(np.interp(t, tt, vv) - v)) <= 2e-3 + 1e-12
+
+
+def test_simplify_garbled_fails():
+    t = np.array([0.0, 1.0, 1.0, 2.0])
+    with pytest.raises(spice.SimError):
+        cell_x1.simplify(t, np.zeros(4))                       # time does not increase
+    with pytest.raises(spice.SimError):
+        cell_x1.simplify(np.array([0.0, 1.0]), np.zeros(3))   # lengths differ
+    with pytest.raises(ValueError):
+        cell_x1.simplify(np.array([0.0, 1.0]), np.zeros(2), tol=0.0)
+
+
+def test_cell_state_maps_the_tops_nodes():
+    ic = (".ic v(vdd) = 3.3\n.ic v(xdut.xptat.vb) = 1.1\n.ic v(xdut.vnc) = 0.43\n"
+          ".ic v(xdut.x1) = 0.4\n.ic v(xdut.xptat.xq1.t) = 0\n")
+    text = cell_x1.cell_state(ic, {"xptat.vb", "vnc", "vdd"})
+    lines = [l for l in text.splitlines() if not l.startswith("*")]
+    # vdd is the bench's own source node, not the top instance's: left out; x1 is not a node here
+    assert lines == [".nodeset v(xptat.vb)=1.1", ".nodeset v(vnc)=0.43"]
+    with pytest.raises(spice.SimError):
+        cell_x1.cell_state(".ic v(xdut.vnc) = 0.43\n", {"vnc"})          # none of the cell's
+    with pytest.raises(spice.SimError):
+        cell_x1.cell_state(".ic v(xdut.xptat.vb) 1.1\n", {"xptat.vb"})   # garbled
+
+
+def test_cell_state_leaves_out_the_io():
+    ic = ".ic v(xdut.xptat.vb) = 1.1\n.ic v(xdut.xio.cl1) = 1.4\n.ic v(xdut.vddl) = 2.4\n"
+    text = cell_x1.cell_state(ic, {"xptat.vb", "xio.cl1", "vddl"})
+    assert "xio.cl1" not in text and ".nodeset v(vddl)=2.4" in text

@@ -1,7 +1,7 @@
 ptat_loop stand-in: a two-pole loop broken at RG (OUTB -> GF), with the bench's sources
 * GF -> N1 -> OUTB inverts (G1, R1, C1 then G2, R2, C2); RG closes the loop and CG loads GF.
 * Return ratio of G1: T(s) = g1*R1/(1 + s*R1*C1) * g2*(R2 || C2 || (RG + CG)) / (1 + s*RG*CG):
-* 60 dB, unity gain at 578.8 kHz, 59.91 deg of margin. The cell's current is ICELL.
+* 60 dB, unity gain at 578.8 kHz, 59.91 deg of margin. The cell's current is ICELL, into X1.
 .subckt twopole vp vn vss
 G1 n1 vss gf vss 1m
 R1 n1 vss 1meg
@@ -25,8 +25,10 @@ RH8 sb vss 1meg
 * the bench's DC-start parameters
 .param use_ns=0 ns_1=0 ns_2=0 ns_3=0 ns_4=0 ns_5=0 ns_6=0 ns_7=0 ns_8=0 ns_9=0 ns_10=0
 VP  vp 0 dc 3.3
-VN  vn 0 dc 0.45
-XDUT vp vn 0 twopole
+XDUT vp vnc 0 twopole
+* the cell's V- through the filter's 20 kohm to X1, held at VCM
+RF vnc x1 20k
+VX1 x1 0 dc 0.4
 IVZ xdut.outb xdut.gf dc 0 ac 0
 IIZ 0 xdut.gf dc 0 ac 0
 * 109 kohm with 0.5 uA: the design current at 25 C is 1.497 uA

@@ -1,0 +1,126 @@
+"""Whole-circuit runs: a coarse power-up, then the clocked deck from its state (R-16).
+
+A transient's step ceiling holds for its whole run, so a supply ramp simulated at the clocked
+0.5 ns ceiling costs as many points as clocked time. The power-up (benches/powerup.sp: supplies
+from zero under RST, CLK low, 20 ns ceiling) ends in the circuit's held state; its last node
+voltages become nodesets (state.inc) from which the clocked deck's operating point is solved by
+Newton, with the supplies up, RST high and CLK low. A clocked run whose operating point needed
+ngspice's transient fallback, or a power-up that wrote no state, is an error.
+"""
+import re
+from pathlib import Path
+
+from . import spice
+from .hv_stress import devices_of
+
+POWERUP = spice.ROOT / "benches" / "powerup.sp"
+MODULATOR = spice.ROOT / "benches" / "modulator.sp"
+TIMEOUT_POWERUP_S = 900
+_IC = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+# ngspice's words when the operating point fell back to a transient from zero (tool notes)
+_FALLBACK = re.compile(r"transient op started|source stepping failed", re.I)
+
+
+def nodesets(ic_text, keep=None):
+    """ngspice's wrnodev file (.ic v(node) = value lines) as .nodeset lines, one a node; with
+    keep, only the nodes in it.
+
+    Comment lines are passed over; any other line that is not an .ic of one node, a value that
+    is not a finite number, a node given twice or no node at all raises."""
+    out, seen = [], set()
+    for line in ic_text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        m = _IC.match(s)
+        if not m:
+            raise spice.SimError(f"power-up state: garbled line: {s[:60]}")
+        node, value = m.group(1).lower(), m.group(2)
+        if not spice._NUMBER.fullmatch(value):
+            raise spice.SimError(f"power-up state: {node} has no number: {value}")
+        v = float(value)
+        if not abs(v) < 100:
+            raise spice.SimError(f"power-up state: {node} at {v} V")
+        if node in seen:
+            raise spice.SimError(f"power-up state: {node} given twice")
+        seen.add(node)
+        if keep is not None and node not in keep:
+            continue
+        out.append(f".nodeset v({node})={v:.9g}")
+    if not out:
+        raise spice.SimError("power-up state: no node voltages")
+    return "\n".join(out) + "\n"
+
+
+def transistor_nodes(deck):
+    """The nodes that a transistor of the deck touches, named as ngspice names them.
+
+    The nodesets go on these alone: a node between passives only is fixed by the linear network
+    around it, and KLU refuses a nodeset on some of them (between two r3_cmc resistors, such as
+    the bias divider's tap) with "the needed element doesn't exist in the matrix"."""
+    nodes = {n for _, _, pins in devices_of(deck) for n in pins.values()}
+    if not nodes:
+        raise spice.SimError(f"{deck}: no transistor")
+    return nodes
+
+
+def start_powerup(header, netlist, folder, temp_c, deck=POWERUP):
+    """Start a power-up deck (its run writes powerup.ic by wrnodev) in folder at temp_c;
+    finish it with end_powerup."""
+    deck = spice.build_deck(f"* Erita power-up at {temp_c:g} C", header, netlist,
+                            spice.bench_body(deck), temp_c=temp_c)
+    return spice.start(deck, folder, "powerup")
+
+
+def end_powerup(proc, folder):
+    """Wait for the power-up run and write its state as nodesets into folder/state.inc."""
+    spice.finish(proc, TIMEOUT_POWERUP_S)
+    ic = Path(folder) / "powerup.ic"
+    if not ic.is_file():
+        raise spice.SimError(f"the power-up run wrote no state ({ic})")
+    text = nodesets(ic.read_text(errors="replace"), transistor_nodes(Path(folder) / "powerup.sp"))
+    (Path(folder) / "state.inc").write_text("* the power-up run's last state (model/whole.py)\n" + text)
+
+
+def clocked_body(body, counted, settle):
+    """The clocked deck's body with its clock counts set (its one .param counted= line)."""
+    lines = body.splitlines()
+    hits = [i for i, l in enumerate(lines) if re.match(r"^\.param\s+counted=\d+\s+settle=\d+\s*$", l.strip(), re.I)]
+    if len(hits) != 1:
+        raise spice.SimError(f"the clocked deck has {len(hits)} '.param counted= settle=' lines, expected one")
+    if int(counted) != counted or counted < 1 or int(settle) != settle or settle < 0:
+        raise ValueError("counted must be a positive and settle a non-negative whole number")
+    lines[hits[0]] = f".param counted={int(counted)} settle={int(settle)}"
+    return "\n".join(lines)
+
+
+def check_start(log_text, where="the clocked run"):
+    """A clocked run whose operating point fell back to a transient is an error (R-5)."""
+    bad = [l.strip() for l in log_text.splitlines() if _FALLBACK.search(l)]
+    if bad:
+        raise spice.SimError(f"{where}: its operating point was not found from the power-up "
+                             f"state ({bad[0]})")
+
+
+def start_clocked(header, netlist, folder, temp_c, counted, settle, deck=MODULATOR):
+    """Start the clocked deck in folder (where state.inc is) at temp_c."""
+    body = clocked_body(spice.bench_body(deck), counted, settle)
+    text = spice.build_deck(f"* Erita modulator at {temp_c:g} C, {counted} counted clocks", header,
+                            netlist, body, temp_c=temp_c)
+    return spice.start(text, folder, "modulator")
+
+
+def end_clocked(proc, folder, timeout_s):
+    """Wait for the clocked run; its standard output, with the start checked."""
+    out = spice.finish(proc, timeout_s)
+    err = Path(folder) / "modulator.err"
+    check_start(out + "\n" + (err.read_text(errors="replace") if err.is_file() else ""))
+    return out
+
+
+def run(header, netlist, folder, temp_c, counted, settle, timeout_s):
+    """Power-up, then the clocked deck, one after the other in folder: the clocked output."""
+    folder = Path(folder)
+    end_powerup(start_powerup(header, netlist, folder, temp_c), folder)
+    return end_clocked(start_clocked(header, netlist, folder, temp_c, counted, settle), folder,
+                       timeout_s)

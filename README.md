@@ -50,8 +50,9 @@ bb22d1c, where signoff/erita.toml still simulated the cell's schematic; "CI" is 
 later commit where only that bench changed.
 
 The drawn cell (CI-d, extracted): 139.4 × 100.3 µm, 13,982 µm² (core_area); KLayout DRC with the
-kit's deck: no error; LVS: match; ptat_line_extracted ≤ 0.0032 % at every corner and −40/25/125
-C (limit 0.5 %); LU.b worst 15.9 µm (limit 20 µm); wide-line spaces under the kit's value: 0;
+kit's deck: no error; LVS: match; ptat_line_extracted below about 0.006 % at every corner and
+−40/25/125 C (limit 0.5 %; the runs read ≤ 0.0032 %, under the 0.005 % that reltol 1e-4 resolves, so
+the figure is a bound); LU.b worst 15.9 µm (limit 20 µm); wide-line spaces under the kit's value: 0;
 the planted layout fault is caught by lvs.
 
 | row (limit) | figure | run |
@@ -61,7 +62,7 @@ the planted layout fault is caught by lvs.
 | supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA (X1 ≥ 0.326 V over 256 counted clocks), extracted | CI-d, `modulator` |
 | X1 within 0.15 V of VCM (own rows) | 0.301–0.419 V over every corner and −40/25/125 C, extracted | CI-d, `modulator_temps` |
 | temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | at most 0.27 C (extracted, 60 samples); at most 0.26 C (schematic) | CI-d, CI-f, `temp_error` |
-| ptat_line (≤ 0.5 %) | ≤ 0.0032 % (extracted and schematic) | CI-d, CI: all corners, −40/25/125 C |
+| ptat_line (≤ 0.5 %) | below about 0.006 %, a bound: the runs read ≤ 0.0032 %, under what reltol 1e-4 resolves (about 0.005 %; `signoff sim signoff/erita.toml ptat_line --corner typical --at temp=95,100,105`, extracted, read 0.0054 % at 100 C between 0.0026 and 0.0025 % at 95 and 105 C) (extracted and schematic) | CI-d, CI: all corners, −40/25/125 C |
 | ptat_startup (≤ 1 %) | ≤ 0.004 % (extracted), ≤ 0.014 % (schematic) | CI-d, CI |
 | ptat_loop_pm (≥ 55°) | 67.2–72.3° (extracted), 69.0–73.7° (schematic) | CI-d, CI-f |
 | bias_startup (≤ 1 %) | ≤ 3e-4 % | CI-d |
@@ -96,6 +97,22 @@ cell's, which `signoff/erita_ptat.toml` includes: DRC, LVS, extraction and the c
 its extraction) and prints a verdict as its last line. Only
 **SIGNOFF PASS** is signed off. While rows or parts stand in `signoff/pending`, the verdict is at
 best SIGNOFF OPEN.
+
+## Set-up
+
+The EDA tools come with this machine's image: ngspice 45, KLayout, Magic, Netgen, `signoff`, and
+the IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine of that image, two commands do all the
+set-up, each with what follows it:
+
+```
+python3 -m pip install -r requirements.txt && make sim   # the Python packages, then the main job
+.ci/run                                                   # installs the same, then passes the tests
+```
+
+`make sim` draws and extracts the PTAT cell first (`make layout`, under a minute), then runs the
+whole modulator on transistors at typical, 25 C: a power-up run and 4 + 32 + 256 clocks at the
+0.5 ns step ceiling, about 45 minutes on one thread (8.8 CPU-seconds a clock in the
+`signoff sim signoff/erita.toml modulator --corner typical` run of 68 clocks, extracted cell).
 
 ## Using it
 

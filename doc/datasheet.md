@@ -53,7 +53,10 @@ first code after reset, which would then read cold while flagged valid (at µ = 
 make the first code about 13 C cold). Likewise a stopped clock lets the cell current rail the
 first integrator. The first valid code comes 2N = 256 clocks (128 µs) after RST falls.
 
-The benches start from a supply ramp under RST held 18 µs, then 32 settling clocks.
+The whole-circuit benches start from the circuit's DC point under RST, which Newton finds from
+the last state of a power-up run (supplies from zero under RST, 16 µs); CLK starts 0.5 µs later,
+RST falls 1 µs after that, then 32 settling clocks. This tests the loop after RST, not the
+25 µs reset after a supply ramp that the paragraph above asks of users.
 
 Not built: the check of the first valid code after a supply ramp and after a clock gap
 (signoff/pending: reset_first_code).
@@ -70,7 +73,7 @@ say so.
 |---|---|---|
 | temperature error after trim, 20 mismatch samples a corner | 0.11–0.27 C over the 60 samples (limit 2.0 C); schematic cell at most 0.26 C | extracted cell current and C_ref, ideal sinc2 (`temp_error`, CI-d; schematic: CI of bb22d1c) |
 | untrimmed spread (typical conversion, no trim), 60 samples | 2.7–221 C | as above |
-| PTAT current change, VDD 3.0 → 3.6 V | ≤ 0.0032 % all corners (limit 0.5 %) | `ptat_line`, extracted |
+| PTAT current change, VDD 3.0 → 3.6 V | below about 0.006 %, all corners (limit 0.5 %): the runs read ≤ 0.0032 %, under what reltol 1e-4 resolves (about 0.005 %), so this is a bound | `ptat_line`, extracted |
 | cell start-up, 20 µs after a 1 µs ramp | ≤ 0.004 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup`, extracted |
 | cell loop phase margin | 67.2–72.3°, all corners (schematic 69.0–73.7°) | `ptat_loop`, extracted |
 | cell current at 25 C, typical | 1.518 µA | `ptat_line` (iop_ua), extracted |
@@ -87,8 +90,10 @@ say so.
 The run is `signoff run signoff/erita_ptat.toml` on commit bb22d1c:
 - KLayout DRC with the kit's deck: no error.
 - LVS: match.
-- PTAT current change from 3.0 to 3.6 V on the extracted cell: ≤ 0.0032 % at every corner and
-  at −40, 25 and 125 C (limit 0.5 %).
+- PTAT current change from 3.0 to 3.6 V on the extracted cell: the runs read ≤ 0.0032 % at every
+  corner and at −40, 25 and 125 C (limit 0.5 %). That is below what the simulator's reltol of
+  1e-4 resolves (`signoff sim signoff/erita.toml ptat_line --corner typical --at temp=95,100,105`, extracted, read 0.0054 % at 100 C between 0.0026 and 0.0025 % at 95 and 105 C), so
+  it stands as a bound: below about 0.006 %.
 - LU.b: worst 15.9 µm (limit 20 µm).
 
 The figures above take this extraction (CI-d); how the extraction moved them is in the design

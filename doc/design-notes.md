@@ -141,7 +141,17 @@ cut to a few microseconds; they are not committed.
    -0.37 % at slow, 125 C, -0.26 % at typical, 125 C; the cell's own VDD charge drops by the same
    amount, so it delivers less rather than leaking. Fix: 20 kohm rppd between the T-switch and
    X1 and 5 pF on VNC (scratch runs: slow, -40 C -0.06 %; typical, 125 C -0.04 % with the cap
-   alone).
+   alone). Then CI read +0.318 % at typical, 125 C: the bench probed on X1's side of the filter
+   over 10 clocks, so it counted C_F times V_NC's change over the window (1 mV is 0.05 %) (R-14).
+   Fix: the probe at the cell's own VN pin, over the 64 counted clocks of `modulator_temps`'
+   runs at -40 and 125 C, whose X1 waveform it takes: -0.029 / -0.003 % (typical, -40 / 125 C),
+   -0.015 / -0.002 % (slow), -0.023 / -0.009 % (fast). The cell deck's DC point at slow, 125 C
+   failed from ptat_line's fixed guesses (the solver's fallback, then "timestep too small" on
+   GA), and at slow, -40 C it took the fallback: it now starts from the whole-circuit run's
+   power-up state on its own transistor nodes, erita_io's inner nodes left out (the power-up
+   holds RST high, the cell deck RST low; with them the point still fell back). Figures from
+   the cell runs of model/cell_x1.py on the X1 waveforms of `modulator_temps`' runs at each
+   corner, extracted cell.
 12. **The comparator has +5.4 to +8.1 mV of systematic offset on its real inputs** (`cmp_tran`),
    and VREF falls to about 0.90 V some 1.5 ns after the decision when DAC1 starts charging (the
    25 ns RC on VREFC does not hold through that). Left: the offset only moves V2's mean, and the
@@ -155,7 +165,70 @@ cut to a few microseconds; they are not committed.
    err_pct against the design value (the faulted copy: 100 % in all six runs).
 15. **The cell filter broke `ota1_settle`'s step check** (CI): its 5 pF gives part of DAC1's
    charge back over ~100 ns, so V1's step in phase 2 reads 7 % short and V1 still moves at the
-   end of the phase. Not fixed yet (pending: ota1_settle_*).
+   end of the phase. Fix: the check runs on W = V1 + Q_F/C_int1, where Q_F is the charge that
+   entered X1 through the filter's rppd, ∫(V(XF) − V(X1))/R_F, with R_F and C_int1 from
+   replicas in the same run: W's step is 0.479 V against DAC1's 0.480 V, and its final line fits
+   to 2 µV (`signoff sim signoff/erita.toml ota1_settle --corner typical`). Then measured:
+   165.6 / 174.9 / 156.2 ns (typical / slow / fast) against the 150 ns target (entry 19).
+16. **The clocked runs spent their supply ramp at the clocked step ceiling** (R-16): a
+   transient's step ceiling holds for the whole run, so each whole-circuit run spent its 16 µs
+   ramp under RST at 0.5 ns, about 32,000 points (the price of 19 clocks), and 2 µs more before
+   RST fell. Fix: a power-up run of the same circuit (`benches/powerup.sp`: supplies from zero
+   under RST, CLK low, 16 µs at a 20 ns ceiling, about 1,100 points, `wrnodev`), then the clocked
+   deck's DC point by Newton from its last node voltages as nodesets (`model/whole.py`), with CLK
+   from 0.5 µs and RST falling at 1.5 µs. The first try stopped at once: KLU refused a nodeset on
+   the bias divider's tap, between two r3_cmc resistors ("the needed element doesn't exist in
+   the matrix", then "doAnalyses: out of memory"). Nodesets now go on the nodes a transistor
+   touches only (193 of 275); a node between passives is fixed by the linear network round it.
+   Both starts once at typical, 25 C, 128 counted clocks (`modulator_temps`' 25 C run on the
+   extracted cell, and the deck of 2f35b30 with its ramp, run by hand on the same header and
+   cells): density 0.490967 both, idd
+   0.633365 against 0.633351 mA, X1 0.3267–0.4130 V against 0.3266–0.4132 V; 279,640 points
+   against 313,659. The power-up's VCM was 2.8 mV short of its DC value at 16 µs (the old start
+   counted its clocks on that); the DC start has it settled.
+17. **The cell check's waveform cost minutes** (`modulator_temps`, typical, −40 C): X1's waveform
+   over 64 clocks as a PWL of the run's own 115,000 points made each point a breakpoint, 7
+   minutes for a cell run. Fix: the points within 0.1 mV of the waveform (Ramer–Douglas–Peucker,
+   8,745 points; 0.1 mV on the 5 pF filter is 0.5 fC, 1e-5 of the window's charge): the same
+   charge to six digits (3.79127e-11 C) in 48 s.
+18. **`ptat_startup`'s transient began from its sources' DC values** (R-5): with `dc {vdd}
+   pwl(0 0 …)` ngspice solves a transient's first point with the dc value, so the "start from
+   zero" began at full supply, by gmin stepping. `uic` from zero instead stopped at its first
+   step on the npn ("timestep too small") at slow, −40 C and fast, 125 C. Fix: the sources' dc
+   values are set to 0 V for the transient (`alter`), where zero is the only solution, and back
+   to the supplies for the DC reference, which Newton now finds from the cell's intended state
+   (nodesets, as `ptat_line`) in place of a sweep from 0 V whose first point fell back to the
+   transient operating point at −40 C. The planted start-up fault still reads 100 % (slow,
+   −40 and 125 C, a patched copy).
+19. **OTA1 settles in 156–175 ns, not 150** (`ota1_settle`, entry 15): the tail is C_s2's
+   IN-side plate charging through its 77-square rppd (20 kΩ, about 18 ns, the R-3 rate limit),
+   whose current loads V1, so OTA1 holds an input error to supply it; at 150 ns the plate is
+   still 2.16 mV from its end (a scratch run at typical). OTA1's own loop crosses at 98–143 MHz
+   with 80° or more. Attempts, each run at the three corners in a scratch copy
+   (`signoff sim signoff/erita.toml ota1_settle --corner C`): (1) VBNC decoupling ×4: no
+   change; (2) C_s2's IN-side rppd 77 → 38 squares: the '0' clock fell to 62–75 ns, the '1'
+   clock only to 157.1 / 164.6 / 151.0 ns, and X1's floor to 0.29 V; (3) 69 of the 77 squares
+   bypassed by a transmission gate on TF1 (from about 65 ns into P2, '1' clocks): 155.4 ns
+   typical, 151.4 ns fast, and at slow the power-up stopped ("timestep too small" on the cell's
+   npn at 0.5 µs), no figure. So C_s2 is not the late tail: with its time constant halved or
+   bypassed the last 40 ns are unchanged (42 / 39, 24 / 22.5, 11.3 / 10.7 µV at 160 / 170 /
+   180 ns, typical). Splitting W's tail: it is X1's own drift times 1.33 (one plus X1's shunt
+   capacitance over C_int1), and X1's drift is the filter current's departure from its line
+   times OTA1's 1/gm (1.7 kohm typical, 1.5 kohm fast): the filter gives charge back into X1
+   through all of phase 2 and OTA1 holds an input error of I_F/gm to carry it; W removes the
+   charge, not that error. Not fixed (pending: ota1_settle_time, best 156.2–174.9 ns as
+   landed); next: OTA1's input-pair gm, or a smaller X1 kick on '1' clocks.
+20. **`ota1_settle` stopped at fast, 125 C with a 1 ns ceiling** ("timestep too small" 1.1 µs
+   after RST, as entry 1). Fix: 0.5 ns, as the other whole-circuit decks.
+21. **`dac_tran` judged its charge on a step-dependent integral** (R-15): `integ(i(vam1))` sums
+   nanosecond current spikes that Gear's steps resolve differently; it moved 0.010–0.017 %
+   between 0.5 and 0.25 ns ceilings (typical and fast), a sixth of the ±0.1 % limit. Fix: the
+   charge from X1's node, S = C_int1 (X1 − V1) + C_w1·X1, less the cell's charge through the
+   filter's rppd, C_int1 from the replica cmim's measured density: it moves at most 0.003 %
+   between the two ceilings. The miss of `dac1_charge` (+0.11 to +0.14 %) stays: it is the
+   circuit's, about 2 fC a '1' (the X side's parasitics and XBV's channel charge), a constant
+   that the 0/100 C trim removes; its drift from −40 to 125 C (`dac1_charge_drift`) is within
+   ±0.05 % (−0.048 % at fast).
 
 ## Drawn erita_ptat (layout/erita_ptat.py)
 Runs named "core" are `signoff run signoff/erita_ptat.toml --only drc,lvs` on the script's GDS
