@@ -38,10 +38,11 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - high
      - Every branch's IN side moves through rppd (DAC1 92 squares then a late 10-square path,
        C_s2 77, DAC2 80, DACB 300), its X side switching while the IN side floats.
-     - Own rows x1_floor, x1_ceiling (``modulator_temps``, every corner) and x1_floor_256
-       (``modulator``, typical); row cell_x1_charge (``cell_x1``: the cell with its V- driven
-       by X1's simulated waveform, -40 and 125 C), which found -0.96 % at slow, -40 C and led to
-       the cell filter (20 kohm, 5 pF) in erita_top.
+     - Own rows x1_floor, x1_ceiling (``modulator_temps``, every corner; x1_floor_256 of the
+       ``modulator`` run was dropped with its 256 counted clocks in CI, R-16); row
+       cell_x1_charge (the cell with its V- driven by X1's simulated waveform, -40 and 125 C,
+       now in ``modulator_temps``, R-14), which found -0.96 % at slow, -40 C and led to the
+       cell filter (20 kohm, 5 pF) in erita_top.
    * - DR-4
      - The test-mode dump switch leaked; V- jumped on a mode change.
      - medium

@@ -41,15 +41,17 @@ is in `doc/blocks.md`.
 
 Each figure says where it comes from: **schematic** (ngspice 45 on the kit's devices; the
 blocks other than erita_ptat with estimated wire loads), **extracted** (erita_ptat drawn and
-extracted by `signoff`, the rest schematic) or model. "CI-d" is one `.ci/run` on a clean clone of
-commit ffbb450 with ../shared beside it and an empty HOME: every bench of signoff/erita.toml that
-holds the PTAT cell simulates its extraction; signoff/erita.toml gave SIGNOFF OPEN with every miss
-pending, signoff/erita_ptat.toml SIGNOFF PASS, and `make test` took 4889 s. "CI-f" is the one of
-bb22d1c, where signoff/erita.toml still simulated the cell's schematic; "CI" is the one of
-564339e (schematic throughout); "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a
-later commit where only that bench changed.
+extracted by `signoff`, the rest schematic) or model. "CI-e" is one `.ci/run` on a clean clone of
+commit 0e03a11 with ../shared beside it and an empty HOME, on this machine's 8 cores: every bench
+of signoff/erita.toml that holds the PTAT cell simulates its extraction; signoff/erita.toml gave
+SIGNOFF OPEN (44 of 57 items, every miss pending), signoff/erita_ptat.toml SIGNOFF PASS, and
+`make test` took 2175 s wall (36.2 min) and 217.2 CPU-minutes (user + sys), as `.ci/run`
+printed. "CI-d" is the one of ffbb450 (4889 s wall, 454 CPU-minutes), "CI-f" the one of bb22d1c,
+where signoff/erita.toml still simulated the cell's schematic; "CI" is the one of 564339e
+(schematic throughout); "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a later
+commit where only that bench changed.
 
-The drawn cell (CI-d, extracted): 139.4 × 100.3 µm, 13,982 µm² (core_area); KLayout DRC with the
+The drawn cell (CI-e, extracted): 139.4 × 100.3 µm, 13,982 µm² (core_area); KLayout DRC with the
 kit's deck: no error; LVS: match; ptat_line_extracted below about 0.006 % at every corner and
 −40/25/125 C (limit 0.5 %; the runs read ≤ 0.0032 %, under the 0.005 % that reltol 1e-4 resolves, so
 the figure is a bound); LU.b worst 15.9 µm (limit 20 µm); wide-line spaces under the kit's value: 0;
@@ -57,34 +59,37 @@ the planted layout fault is caught by lvs.
 
 | row (limit) | figure | run |
 |---|---|---|
-| model_agreement (≤ 0.005, typical 25 C) | 0.001 (density against the model's charge balance; sinc2 N = 64), extracted | CI-d, `modulator_temps` |
-| density_rising (≥ 0.01) | smallest step 0.0898 (slow) to 0.132 (fast), extracted | CI-d, `modulator_temps` |
-| supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA (X1 ≥ 0.326 V over 256 counted clocks), extracted | CI-d, `modulator` |
-| X1 within 0.15 V of VCM (own rows) | 0.301–0.419 V over every corner and −40/25/125 C, extracted | CI-d, `modulator_temps` |
-| temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | at most 0.27 C (extracted, 60 samples); at most 0.26 C (schematic) | CI-d, CI-f, `temp_error` |
-| ptat_line (≤ 0.5 %) | below about 0.006 %, a bound: the runs read ≤ 0.0032 %, under what reltol 1e-4 resolves (about 0.005 %; `signoff sim signoff/erita.toml ptat_line --corner typical --at temp=95,100,105`, extracted, read 0.0054 % at 100 C between 0.0026 and 0.0025 % at 95 and 105 C) (extracted and schematic) | CI-d, CI: all corners, −40/25/125 C |
-| ptat_startup (≤ 1 %) | ≤ 0.004 % (extracted), ≤ 0.014 % (schematic) | CI-d, CI |
-| ptat_loop_pm (≥ 55°) | 67.2–72.3° (extracted), 69.0–73.7° (schematic) | CI-d, CI-f |
-| bias_startup (≤ 1 %) | ≤ 3e-4 % | CI-d |
-| OTA1 gain / ugf / pm, worst switch state | ≥ 69.45 dB / ≥ 76.3 MHz / ≥ 76.6°, with the extracted cell | CI-d, `ota1_ac` |
-| OTA2 gain / ugf / pm, worst switch state | ≥ 68.99 dB / ≥ 87.2 MHz / ≥ 70.8°, with the extracted cell | CI-d, `ota2_ac` |
-| DAC1 charge against a replica cmim (±0.1 %) | +0.127 % typical, +0.107 % slow: **unmet** (pending), +0.084 % fast | CI-d, `dac_tran` (0.5 ns ceiling) |
-| comparator decision (≤ 50 ns), offset (±20 mV) | 1.9–2.1 ns, +5.4 to +8.1 mV | CI-d, `cmp_tran` |
-| non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.358 ns | CI-d, `ctrl_tran` |
-| VDDL (2.0–3.0 V) | 2.18–2.95 V | CI-d, `io_tran` |
-| TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA, extracted | CI-d, `tm_leak` |
-| HV \|Vgs\| (≤ 3.3 V, fast) | 3.61 V: **unmet** (pending) | CI-d, `hv_stress` |
-| npn Vce (≤ 1.2 V, fast) | ≤ 0.74 V, extracted | CI-d, `hv_stress` |
-| cell charge with X1's waveform on V− (±0.1 %) | +0.318 % typical: **unmet** (pending), extracted | CI-d, `cell_x1` |
-| OTA1 settling to 1e-4 (≤ 150 ns, own target) | not measured since the cell filter (pending) | CI-d, `ota1_settle` |
+| model_agreement (≤ 0.005, typical 25 C) | 0.001 (density against the model's charge balance; sinc2 N = 64), extracted | CI-e, `modulator_temps` |
+| density_rising (≥ 0.01) | smallest step 0.0879 (slow) to 0.131 (fast), extracted | CI-e, `modulator_temps` |
+| supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA over 32 counted clocks (0.63337 mA over 128 in `modulator_temps`' 25 C run), extracted | CI-e, `modulator` |
+| X1 within 0.15 V of VCM (own rows) | 0.302–0.419 V over every corner and −40/25/125 C, extracted | CI-e, `modulator_temps` |
+| temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | at most 0.27 C (extracted, 60 samples); at most 0.26 C (schematic) | CI-e, CI-f, `temp_error` |
+| ptat_line (≤ 0.5 %) | below about 0.006 %, a bound: the runs read ≤ 0.0032 %, under what reltol 1e-4 resolves (about 0.005 %; `signoff sim signoff/erita.toml ptat_line --corner typical --at temp=95,100,105`, extracted, read 0.0054 % at 100 C between 0.0026 and 0.0025 % at 95 and 105 C) (extracted and schematic) | CI-e, CI: all corners, −40/25/125 C |
+| ptat_startup (≤ 1 %) | ≤ 3.6e-5 % (extracted, from the all-zero state), ≤ 0.014 % (schematic, earlier start) | CI-e, CI |
+| ptat_loop_pm (≥ 55°) | 65.3–71.2° with V− loaded by the T-switch, the cell filter and X1 (extracted); 67.2–72.3° on an ideal V− | CI-e, CI-d |
+| bias_startup (≤ 1 %) | ≤ 3e-4 % | CI-e |
+| OTA1 gain / ugf / pm, worst switch state | ≥ 69.46 dB / ≥ 76.3 MHz / ≥ 76.6°, with the extracted cell | CI-e, `ota1_ac` |
+| OTA2 gain / ugf / pm, worst switch state | ≥ 69.00 dB / ≥ 87.3 MHz / ≥ 70.8°, with the extracted cell | CI-e, `ota2_ac` |
+| DAC1 charge against a replica cmim (±0.1 %), from node voltages, worst of −40 C, 125 C and the corner's own | +0.139 % typical (25 C), +0.128 % slow, +0.111 % fast: **unmet** (pending) | CI-e, `dac_tran` |
+| DAC1 charge drift, −40 to 125 C (±0.05 %, own row) | −0.008 % typical, +0.005 % slow, −0.048 % fast | CI-e, `dac_tran` |
+| comparator decision (≤ 50 ns), offset (±20 mV) | 1.9–2.1 ns, +5.4 to +8.1 mV | CI-e, `cmp_tran` |
+| non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.358 ns | CI-e, `ctrl_tran` |
+| VDDL (2.0–3.0 V) | 2.18–2.95 V | CI-e, `io_tran` |
+| TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA, extracted | CI-e, `tm_leak` |
+| HV \|Vgs\| (≤ 3.3 V, fast) | 3.61 V: **unmet** (pending) | CI-e, `hv_stress` |
+| npn Vce (≤ 1.2 V, fast) | ≤ 0.74 V, extracted | CI-e, `hv_stress` |
+| cell charge at its VN pin with X1's waveform (±0.1 %, own row) | at most 0.029 % (typical, −40 C) over the 64 counted clocks, every corner, −40 and 125 C, extracted | CI-e, `modulator_temps` |
+| OTA1 settling to 1e-4 (≤ 150 ns, own target) | 165.6 / 174.9 / 156.2 ns, typical / slow / fast: **unmet** (pending) | CI-e, `ota1_settle` |
 | temp_noise, decimator rows | not built (pending) | — |
 
-Wall time (DR-11, R-6): one `modulator_temps` run at 25 C (16 µs ramp, 4 + 32 + 128 clocks,
-0.5 ns step ceiling) took about 290,000 time points; a whole `modulator` run (256 counted
-clocks) about 1,700 points a clock; at 5–10 ms a point on a loaded machine that is 40 to 90
-minutes, against a 15-minute target (pending: run_time; design notes, whole modulator 3). CI-d:
-4889 s for `make test` on this machine's 8 cores (the whole `modulator` run was the longest
-bench), past the 30-minute aim.
+CPU budget (R-16): CI-e's `make test` took 36.2 minutes wall and 217.2 CPU-minutes on 8 cores,
+against CI-d's 85.5 minutes and 454 CPU-minutes. Every whole-circuit run starts from a
+power-up run's state (design notes, whole modulator 16); a clocked run costs about 1,700 time
+points and 8.8 CPU-seconds a clock (the `modulator` run at typical: 115,778 points for 68.5
+clocks). The `modulator` bench counts 32 clocks in CI and 256 in `make sim` (about 45 minutes,
+pending: run_time); `modulator_temps` runs two ngspice at once and the Makefile gives signoff
+one job a core less three, so no more ngspice run than cores. The next step (pending:
+ci_budget) is 200 CPU-minutes and 40 minutes, with fewer settling clocks.
 
 ## Sign-off
 

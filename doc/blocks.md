@@ -127,8 +127,12 @@ comparator on V2 against VREFC. At TM = 1 the cell goes to DUMP, held near VCM b
 diode-connected NMOS, and TPAD to X1; at TM = 0 DUMP is held at VCM by its own switch and the
 dump device's gate is at VSS (R-4).
 
-`benches/modulator.sp` starts from a supply ramp under RST (R-5): VDD, VDDD and VREF rise from
-0 V in 1 us (so the first point of the run needs no DC solution), CLK starts at 16 us, RST falls
-at 18 us, then 32 settling clocks (at fast, 125 C the loop first turns about 25 clocks after
-RST, V1 climbing from VCM) and 256 counted clocks. `model/modulator_temps.py` runs the
-same deck at -40, 25 and 125 C at once, counting 128 clocks at 25 C and 64 at the ends.
+The whole-circuit runs start in two steps (R-5, R-16; `model/whole.py`). `benches/powerup.sp`
+ramps VDD, VDDD and VREF from 0 V in 1 us under RST with CLK low (its first point needs no DC
+solution) and runs 16 us at a 20 ns step ceiling; its last node voltages become nodesets, from
+which Newton finds the DC point of `benches/modulator.sp` with the supplies up, RST high and CLK
+low. There CLK starts at 0.5 us, RST falls at 1.5 us, then 32 settling clocks (at fast, 125 C the
+loop first turns about 25 clocks after RST, V1 climbing from VCM) and the counted clocks: 256 in
+`make sim`, 32 in CI's `modulator` run (supply_current). `model/modulator_temps.py` runs the same
+deck at -40, 25 and 125 C, two at a time, counting 128 clocks at typical, 25 C and 64 elsewhere,
+and drives the cell check (`benches/cell_x1.sp`) with X1's waveform at -40 and 125 C.

@@ -63,7 +63,7 @@ Not built: the check of the first valid code after a supply ramp and after a clo
 
 ## Characteristics
 
-Figures from the `.ci/run` of commit ffbb450 ("CI-d"): the PTAT cell extracted, every other
+Figures from the `.ci/run` of commit 0e03a11 ("CI-e"): the PTAT cell extracted, every other
 block schematic with estimated wire loads. The corners are the specification's (typical: tt,
 3.3 V, 25 C; slow: ss, 3.0 V, −40 C; fast: ff, 3.6 V, 125 C); "all corners" means the three,
 with the bench's own temperature sweep. Schematic figures of the cell are from earlier runs and
@@ -71,14 +71,14 @@ say so.
 
 | parameter | value | source |
 |---|---|---|
-| temperature error after trim, 20 mismatch samples a corner | 0.11–0.27 C over the 60 samples (limit 2.0 C); schematic cell at most 0.26 C | extracted cell current and C_ref, ideal sinc2 (`temp_error`, CI-d; schematic: CI of bb22d1c) |
+| temperature error after trim, 20 mismatch samples a corner | 0.11–0.27 C over the 60 samples (limit 2.0 C); schematic cell at most 0.26 C | extracted cell current and C_ref, ideal sinc2 (`temp_error`, CI-e; schematic: CI of bb22d1c) |
 | untrimmed spread (typical conversion, no trim), 60 samples | 2.7–221 C | as above |
 | PTAT current change, VDD 3.0 → 3.6 V | below about 0.006 %, all corners (limit 0.5 %): the runs read ≤ 0.0032 %, under what reltol 1e-4 resolves (about 0.005 %), so this is a bound | `ptat_line`, extracted |
-| cell start-up, 20 µs after a 1 µs ramp | ≤ 0.004 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup`, extracted |
-| cell loop phase margin | 67.2–72.3°, all corners (schematic 69.0–73.7°) | `ptat_loop`, extracted |
+| cell start-up, 20 µs after a 1 µs ramp | ≤ 3.6e-5 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup`, extracted (from the all-zero state) |
+| cell loop phase margin | 65.3–71.2°, all corners, V− loaded by the T-switch, the 20 kΩ / 5 pF filter and X1 (67.2–72.3° on an ideal V−) | `ptat_loop`, extracted |
 | cell current at 25 C, typical | 1.518 µA | `ptat_line` (iop_ua), extracted |
 | OTA1 DC gain / unity gain / phase margin into its load, worst switch state | ≥ 69.45 dB / ≥ 76.3 MHz / ≥ 76.6°, all corners | `ota1_ac`, with the extracted cell |
-| OTA1 settling of a DAC1 step to 1e-4 | not measured with the cell filter (pending); 170–183 ns before it | `ota1_settle` |
+| OTA1 settling of a DAC1 step to 1e-4 (own target 150 ns) | 165.6 / 174.9 / 156.2 ns, typical / slow / fast: **unmet** (pending), on V1 with the cell filter's charge taken out | `ota1_settle`, with the extracted cell |
 | supply current, typical 25 C | 0.633 mA | `modulator`, with the extracted cell |
 | density against the charge-balance model, typical 25 C | 0.001 | `modulator_temps`, with the extracted cell |
 
@@ -92,11 +92,12 @@ The run is `signoff run signoff/erita_ptat.toml` on commit bb22d1c:
 - LVS: match.
 - PTAT current change from 3.0 to 3.6 V on the extracted cell: the runs read ≤ 0.0032 % at every
   corner and at −40, 25 and 125 C (limit 0.5 %). That is below what the simulator's reltol of
-  1e-4 resolves (`signoff sim signoff/erita.toml ptat_line --corner typical --at temp=95,100,105`, extracted, read 0.0054 % at 100 C between 0.0026 and 0.0025 % at 95 and 105 C), so
-  it stands as a bound: below about 0.006 %.
+  1e-4 resolves (`signoff sim signoff/erita.toml ptat_line --corner typical --at
+  temp=95,100,105`, extracted, read 0.0054 % at 100 C between 0.0026 and 0.0025 % at 95 and
+  105 C), so it stands as a bound: below about 0.006 %.
 - LU.b: worst 15.9 µm (limit 20 µm).
 
-The figures above take this extraction (CI-d); how the extraction moved them is in the design
+The figures above take this extraction (CI-d, and the same in CI-e); how the extraction moved them is in the design
 notes (drawn erita_ptat 11).
 
 ## Not characterised yet
