@@ -86,8 +86,9 @@ CPU budget (R-16): CI-e's `make test` took 36.2 minutes wall and 217.2 CPU-minut
 against CI-d's 85.5 minutes and 454 CPU-minutes. Every whole-circuit run starts from a
 power-up run's state (design notes, whole modulator 16); a clocked run costs about 1,700 time
 points and 8.8 CPU-seconds a clock (the `modulator` run at typical: 115,778 points for 68.5
-clocks). The `modulator` bench counts 32 clocks in CI and 256 in `make sim` (about 45 minutes,
-pending: run_time); `modulator_temps` runs two ngspice at once and the Makefile gives signoff
+clocks). The `modulator` bench counts 32 clocks in CI and 256 in `make sim`, whose run is not
+in CI: on a clean clone of 0e03a11 it gave density 0.49121 (sinc2 N = 128), 0.63335 mA, X1
+0.3267–0.4130 V, extracted cell, in 37.0 minutes on one thread (pending: run_time); `modulator_temps` runs two ngspice at once and the Makefile gives signoff
 one job a core less three, so no more ngspice run than cores. The next step (pending:
 ci_budget) is 200 CPU-minutes and 40 minutes, with fewer settling clocks.
 
@@ -116,8 +117,8 @@ python3 -m pip install -r requirements.txt && make sim   # the Python packages, 
 
 `make sim` draws and extracts the PTAT cell first (`make layout`, under a minute), then runs the
 whole modulator on transistors at typical, 25 C: a power-up run and 4 + 32 + 256 clocks at the
-0.5 ns step ceiling, about 45 minutes on one thread (8.8 CPU-seconds a clock in the
-`signoff sim signoff/erita.toml modulator --corner typical` run of 68 clocks, extracted cell).
+0.5 ns step ceiling, 37 minutes on one thread (`make sim` on a clean clone of 0e03a11 with
+nothing else running: 37.0 min wall, 497,810 time points).
 
 ## Using it
 
