@@ -19,7 +19,8 @@ XDUT vp vnc 0 erita_ptat
 * T-switch (TMXB at VDDL = 1.25 VDD - 1.6 V, io_tran's nominal rail), the dump switch held off at
 * VCM, the filter (20 kohm rppd, 5 pF cmim) and the wire load. X1 is an ideal source at VCM: OTA1
 * holds X1 as its integrator's virtual ground with an open-loop gain of some hundreds at this
-* loop's 0.3-0.5 MHz crossing, so X1's impedance (~0.5 kohm) is small beside the filter's 20 kohm.
+* loop's 0.3-0.5 MHz crossing, so X1's impedance (~0.5 kohm) is small beside the filter's 20 kohm:
+* with 2 kohm behind X1 the margin fell 0.13 deg at most (fast and typical, a scratch run).
 VX1 X1 0 dc 0.4
 VCM VCM 0 dc 0.4
 VTMX TMX 0 0

@@ -3,8 +3,8 @@ Design review table
 
 Every fault found in Erita's reviews: the plan's (DR-1 to DR-15), the cases on the start-up
 checks and the reset (SU-1, RS-1), the review of the first landed circuit (R-1 to R-10), the
-second review of the whole circuit and the drawn cell (R-11 to R-21; the rows below hold those
-repaired so far, R-14 to R-16, and the rest stand in ``signoff/pending``), and the
+second review of the whole circuit and the drawn cell (R-11 to R-21: R-14 to R-16 repaired, the
+others open, each with its ``signoff/pending`` key), and the
 review of the shared DAC gating, rate limits and dump switch (RV-1 to RV-9, read against the
 specification by a reviewer with no part in the change, with a few runs of its own), and the
 review of the drawn PTAT cell (LV-1 to LV-9, the same way: the layout script, the extraction
@@ -184,6 +184,29 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - Known-answer cases (a two-pole loop of 59.9 deg in ngspice, lags, stand-in cells),
        both orders, garbled input; the two tests now able to fail.
      - ``tests/`` (pytest).
+   * - R-11
+     - The summing diode QS sits 20 µm left of the npn array's centre: with QS alone 0.1 K
+       warmer I_T moves +0.186 %, about 5 times the whole array's share, so a lateral
+       gradient reads several times over and no trim removes it.
+     - high
+     - Open: the array redrawn with Q1, QS and Q8 on one centroid, and a gradient bench on the
+       extracted cell with a row of the project's own.
+     - Pending: ``qs_centroid``, ``gradient_bench``.
+   * - R-12
+     - HV gates overstressed at fast: BX1's long-channel pull-up and the long-L delay
+       inverters before XF1/XF2 push gates 0.3-0.4 V past 3.3 V on every clock.
+     - high
+     - Open: slow edges from a current source and a minimum-size switch, delays from an
+       rppd-cmim RC and minimum-L inverters; stress figures over the loop's steady pattern.
+     - Rows hv_vgs, hv_vgd, hv_vgb (``hv_stress``, fast, -40 and 125 C): unmet, pending;
+       ``slow_edges``.
+   * - R-13
+     - The reset leaves V1 and X1 at VCM, below OTA1's output range: at fast, 125 C the loop
+       first turns about 25 clocks after RST, with X1 near 0.95 V meanwhile.
+     - high
+     - Open: a reset state inside the loop's range, X1 measured from RST's fall, few settling
+       clocks. Until then 32 settling clocks before every counted window.
+     - Pending: ``reset_range``.
    * - R-14
      - ``cell_x1`` probed on X1's side of the 20 kohm / 5 pF cell filter over 10 clocks, so its
        +0.318 % held C_F times V_NC's change over the window (1 mV is 0.05 %).
@@ -222,6 +245,41 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
        and ``ptat_startup`` (R-5).
      - ``.ci/run`` prints the wall and CPU minutes of ``make test``; the README records them.
        ``tests/test_whole.py``.
+   * - R-17
+     - Holding X1 and X2 at VCM under RST pushes the cell current and the branch charges into
+       VCM, a gates-only divider: it rises about 40 mV and takes 29-42 clocks to settle.
+     - high
+     - Open: no switch holds X1 or X2 at VCM; the loops stay closed under RST, with a charge
+       preset or a settling count sized by a run at the highest density.
+     - Pending: ``reset_range``.
+   * - R-18
+     - A preset switch on V1 or V2 would fight the OTA output (off at slow on VDDL, or drawing
+       about 1 mS times 15-20 mV from OTA1).
+     - medium
+     - Open: no preset through a switch on an OTA output (as R-17).
+     - Pending: ``reset_range``.
+   * - R-19
+     - Every DAC IN-side plate falls to about -0.4 V (-0.54 V with X at 0.55 V) for about 1 ns
+       at each P2 to P1, forward-biasing its switches' junctions into the substrate.
+     - medium
+     - Open: TV kept closed until TI takes over; the lowest node voltage against VSS printed
+       by ``hv_stress`` with a row of the project's own.
+     - Pending: ``vss_undershoot``.
+   * - R-20
+     - A slow-edge current source on VDDL gated from VBP (which refers to VDD) is off at slow
+       and strong at fast.
+     - medium
+     - Open: a bias of its own on VDDL (a PMOS diode on VDDL fed from a VBN sink); BX1's rise
+       time at slow and fast in ``ctrl_tran``.
+     - Pending: ``slow_edges``.
+   * - R-21
+     - The first-code runs on transistors do not fit a CI budget (about 48 CPU-minutes each,
+       three of them).
+     - medium
+     - Open: CI judges the behaviour after RST over about 20 clocks on transistors and the
+       first code from the RTL and the model; the full runs become make targets recorded in
+       doc/.
+     - Pending: ``reset_first_code``, ``reset_range``.
    * - RV-1
      - After the gating change ``cmp_tran``, ``ctrl_tran`` and ``dac_tran`` used old ports.
      - high

@@ -71,13 +71,10 @@ def with_ceiling(text, ceiling_ns):
 
 
 def ceiling_from(environ):
-    text = environ.get("SIGNOFF_CEILING_NS", str(CEILING_NS))
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_CEILING_NS is not a number: {text!r}") from None
+    """The step ceiling in ns: SIGNOFF_CEILING_NS where set, else the deck's; never coarser."""
+    value = spice.env_number(environ, "SIGNOFF_CEILING_NS", CEILING_NS)
     if not (0 < value <= CEILING_NS):
-        raise ValueError(f"SIGNOFF_CEILING_NS {text}: 0 < ceiling <= {CEILING_NS} ns")
+        raise ValueError(f"SIGNOFF_CEILING_NS {value:g}: 0 < ceiling <= {CEILING_NS} ns")
     return value
 
 

@@ -18,13 +18,9 @@ TIMEOUT_S = 5400
 
 def counted_clocks(environ):
     """The counted clocks: SIGNOFF_COUNTED where set, else COUNTED_CI; an even whole number."""
-    text = environ.get("SIGNOFF_COUNTED", str(COUNTED_CI))
-    try:
-        n = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_COUNTED is not a number: {text!r}") from None
+    n = spice.env_number(environ, "SIGNOFF_COUNTED", COUNTED_CI)
     if n != int(n) or n < 2 or int(n) % 2:
-        raise ValueError(f"counted clocks must be an even whole number >= 2, got {text}")
+        raise ValueError(f"counted clocks must be an even whole number >= 2, got {n:g}")
     return int(n)
 
 

@@ -5,6 +5,7 @@ corner, seed, .temp, .param vdd/vddd) and $SIGNOFF_NETLIST (the listed cells). T
 decks built here include both; a simulation that fails, or a figure that is missing or
 garbled, raises, so the command exits non-zero.
 """
+import math
 import os
 import re
 import subprocess
@@ -158,6 +159,18 @@ def read_wrdata(path):
     if any(len(r) != n for r in rows):
         raise SimError(f"{path}: rows of unequal length")
     return rows
+
+
+def env_number(environ, name, default):
+    """A finite number from environ[name] (a signoff --at parameter), default where unset."""
+    text = environ.get(name, str(default))
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {text!r}")
+    return value
 
 
 def command_main(main):

@@ -88,7 +88,7 @@ def test_counted_clocks():
     assert modulator.counted_clocks({}) == modulator.COUNTED_CI
     assert modulator.counted_clocks({"SIGNOFF_COUNTED": "256"}) == 256
     assert modulator.counted_clocks({"SIGNOFF_COUNTED": "256.0"}) == 256
-    for bad in ("255", "0", "12.5", "many", "-2"):
+    for bad in ("255", "0", "12.5", "many", "-2", "inf", "nan"):
         with pytest.raises(ValueError):
             modulator.counted_clocks({"SIGNOFF_COUNTED": bad})
 
