@@ -46,7 +46,8 @@ commit 0e03a11 with ../shared beside it and an empty HOME, on this machine's 8 c
 of signoff/erita.toml that holds the PTAT cell simulates its extraction; signoff/erita.toml gave
 SIGNOFF OPEN (44 of 57 items, every miss pending), signoff/erita_ptat.toml SIGNOFF PASS, and
 `make test` took 2175 s wall (36.2 min) and 217.2 CPU-minutes (user + sys), as `.ci/run`
-printed. "CI-d" is the one of ffbb450 (4889 s wall, 454 CPU-minutes), "CI-f" the one of bb22d1c,
+printed; the `.ci/run` of 9e016ce (same conditions) gave every figure of CI-e again, the same
+verdicts, and 2279 s wall (38.0 min) and 231.3 CPU-minutes. "CI-d" is the one of ffbb450 (4889 s wall, 454 CPU-minutes), "CI-f" the one of bb22d1c,
 where signoff/erita.toml still simulated the cell's schematic; "CI" is the one of 564339e
 (schematic throughout); "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a later
 commit where only that bench changed.
@@ -82,8 +83,9 @@ the planted layout fault is caught by lvs.
 | OTA1 settling to 1e-4 (≤ 150 ns, own target) | 165.6 / 174.9 / 156.2 ns, typical / slow / fast: **unmet** (pending) | CI-e, `ota1_settle` |
 | temp_noise, decimator rows | not built (pending) | — |
 
-CPU budget (R-16): CI-e's `make test` took 36.2 minutes wall and 217.2 CPU-minutes on 8 cores,
-against CI-d's 85.5 minutes and 454 CPU-minutes. Every whole-circuit run starts from a
+CPU budget (R-16): CI-e's `make test` took 36.2 minutes wall and 217.2 CPU-minutes on 8 cores
+(the run of 9e016ce 38.0 minutes and 231.3 CPU-minutes), against CI-d's 85.5 minutes and 454
+CPU-minutes. Every whole-circuit run starts from a
 power-up run's state (design notes, whole modulator 16); a clocked run costs about 1,700 time
 points and 8.8 CPU-seconds a clock (the `modulator` run at typical: 115,778 points for 68.5
 clocks). The `modulator` bench counts 32 clocks in CI and 256 in `make sim`, whose run is not
