@@ -62,7 +62,7 @@ XLP bsl BS VDDD VDDD sg13_lv_pmos w=1.12u l=0.13u
 * ---- erita_top's lines ----------------------------------------------------------------
 XIO   VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS erita_io
 XCTRL VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B erita_ctrl
++ S1 S1B S2 S2B BVP BXP TIP TIBP TVP TFP erita_ctrl
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 XPTAT VDD VNC VSS erita_ptat
 XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
@@ -90,6 +90,8 @@ VAM2  X2C X2 0
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB VDDL VSS VREF X2 P1E P2E S1 S1B S2 VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
+XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
+XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
 XRVC  VREF VREFC VSS rppd w=0.5u l=96u b=0
 XCVC  VREFC VSS cap_cmim w=18u l=18.5u
 XCMP  VDDL VSS V2 VREFC CKC RSTX Q QB erita_cmp

@@ -43,7 +43,7 @@ XGT   0 tmx  0 0 sg13_hv_nmos w=5.5u l=0.6u
 XGTB  0 tmxb 0 0 sg13_hv_nmos w=4.5u l=0.6u
 XGR   0 rstx 0 0 sg13_hv_nmos w=2u l=0.6u
 XCTRL vddl 0 ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b erita_ctrl
++ s1 s1b s2 s2b bvp bxp tip tibp tvp tfp erita_ctrl
 XW6   d  0 cparasitic c=10f
 XW7   db 0 cparasitic c=10f
 * the comparator: V2 by the pattern 1 0 1 1 0 1 0 0 1 (strobes 0-8)
@@ -66,6 +66,8 @@ XDAC1 vddl 0 vref x1 bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92
 XCS2  vddl 0 v1 x2 p1e p2e s2 s2b s1 0 erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 vddl 0 vref x2 bv2 bx2 ti2 tib2 tv2 0 erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB vddl 0 vref x2 p1e p2e s1 s1b s2 0 erita_dac cw=8u cl=10u ri=8 rv=300
+XPRE1 vddl 0 vref x1 bvp bxp tip tibp tvp tfp erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
+XPRE2 vddl 0 vref x2 bvp bxp tip tibp tvp tfp erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
 * KLU and a 0.5 ns step ceiling (ctrl_tran, the same logic, stopped at fast with 1 ns)
 .option klu
 .save v(vddl) v(vddd) v(clk) v(ck) v(tm) v(tmx) v(tmxb) v(rst) v(rstx) v(d) v(bs) i(VDD)

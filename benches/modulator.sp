@@ -56,5 +56,6 @@ let npoints = length(time)
 echo "time_points = $&npoints"
 wrdata bs.txt v(bs)
 wrdata x1.txt v(xdut.x1) v(xdut.vcm)
+wrdata v12.txt v(xdut.v1) v(xdut.v2)
 .endc
 .end

@@ -1,4 +1,4 @@
-* Erita TM = 0 leakage into X1: the test-mode switches, the reset switch and DAC1's X switch (R-4, DR-4)
+* Erita TM = 0 leakage into X1: the test-mode switches, the reset switch, DAC1's and the preset's X switches (R-4, DR-4)
 * The cell, its T-switches and the first integrator as erita_top draws them (the device lines are
 * erita_top's, checked by tests/test_review_runs.py), with a 0 V probe at each path's terminal.
 * X1 is held at VCM by OTA1 in its integrator; the cell's current integrates on C_int1, so V1
@@ -27,7 +27,7 @@ RPAD tpads tpad 10k
 
 XIO   vdd 0 vddd vddl clk tm rst d ck tmx tmxb rstx bs erita_io
 XCTRL vddl 0 ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b erita_ctrl
++ s1 s1b s2 s2b bvp bxp tip tibp tvp tfp erita_ctrl
 XBIAS vdd 0 vref vbp vbpc vbnc vbn vcm erita_bias
 * BS into a standard-cell input (sg13g2_inv_1 sizes) on VDDD
 XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
@@ -66,6 +66,8 @@ XCI1  x1 v1 cap_cmim w=40u l=53.3u
 XOTA1 vdd 0 vcm x1 v1 vbp vbpc vbnc vbn erita_ota mult={ota_mult1}
 XDAC1 vddl 0 vref xd bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
 VPDA  xd x1 0
+XPRE1 vddl 0 vref xp bvp bxp tip tibp tvp tfp erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
+VPPR  xp x1 0
 XRS1  xr rstx v1 0 sg13_hv_nmos w=1u l=0.6u
 VPRS  xr x1 0
 * estimated wire loads of erita_top on these nets
@@ -78,7 +80,7 @@ XW5 vnc  0 cparasitic c=10f
 .nodeset v(xptat.vb)=1.1 v(xptat.vc)=2.0 v(xptat.c1)=1.1 v(xptat.c8)=1.1 v(xptat.e8)=0.5
 + v(xptat.ga)={vdd-0.77} v(xptat.outb)={vdd-0.75} v(xptat.gf)={vdd-0.75} v(xptat.sa)={vdd-0.16}
 + v(xptat.sb)={vdd-0.16}
-.ic v(v1)={vdd-0.9} v(x1)=0.4 v(xctrl.qi)=0
+.ic v(v1)={vdd-0.9} v(x1)=0.4 v(xctrl.qi)=0 v(xctrl.pre)=0
 
 * pA currents: abstol below the default 1 pA
 .option abstol=1e-15
@@ -94,6 +96,7 @@ meas tran st1_a avg i(vpst1) from=0.6u to=1.4u
 meas tran st2_a avg i(vpst2) from=0.6u to=1.4u
 meas tran rs1_a avg i(vprs) from=0.6u to=1.4u
 meas tran dac1_a avg i(vpda) from=0.6u to=1.4u
+meas tran pre1_a avg i(vppr) from=0.6u to=1.4u
 meas tran xa_a avg i(vpxa) from=0.6u to=1.4u
 meas tran dv_a avg i(vpdv) from=0.6u to=1.4u
 meas tran x1_lo min v(x1) from=0.6u to=1.4u
@@ -103,6 +106,7 @@ meas tran v1_lo min v(v1) from=0.6u to=1.4u
 meas tran v1_hi max v(v1) from=0.6u to=1.4u
 meas tran d_hi max v(d) from=0.6u to=1.4u
 meas tran bx1_hi max v(bx1) from=0.6u to=1.4u
+meas tran bxp_hi max v(bxp) from=0.6u to=1.4u
 meas tran rstx_hi max v(rstx) from=0.6u to=1.4u
 meas tran vddl_v avg v(vddl) from=0.6u to=1.4u
 meas tran vdd_v avg v(vdd) from=0.6u to=1.4u
@@ -113,8 +117,9 @@ let i_sab = -sab_a
 let i_st2 = st2_a
 let i_rs1 = rs1_a
 let i_dac1 = dac1_a
-let lsum = i_sa3 + i_sd + i_sab + i_st2 + i_rs1 + i_dac1
-let labs = abs(i_sa3) + abs(i_sd) + abs(i_sab) + abs(i_st2) + abs(i_rs1) + abs(i_dac1)
+let i_pre1 = pre1_a
+let lsum = i_sa3 + i_sd + i_sab + i_st2 + i_rs1 + i_dac1 + i_pre1
+let labs = abs(i_sa3) + abs(i_sd) + abs(i_sab) + abs(i_st2) + abs(i_rs1) + abs(i_dac1) + abs(i_pre1)
 * what reaches X1 through the on switches against what the cell gives, less the diverted paths
 let kcl = xa_a - (it_a + i_sa3 + i_sd + i_sab)
 let dx1 = abs(x1_lo - vcm_v)
@@ -130,8 +135,8 @@ if (v1_lo < 0.8) | (v1_hi > vdd_v - 0.6)
   echo "error: tm_leak: V1 left OTA1's output range in the window ($&v1_lo to $&v1_hi V)"
   let ok = 0
 end
-if (d_hi > vddl_v/2) | (bx1_hi > vddl_v/2) | (rstx_hi > vddl_v/2)
-  echo "error: tm_leak: the register, DAC1's X switch or the reset switch is not off"
+if (d_hi > vddl_v/2) | (bx1_hi > vddl_v/2) | (bxp_hi > vddl_v/2) | (rstx_hi > vddl_v/2)
+  echo "error: tm_leak: the register, DAC1's or the preset's X switch or the reset switch is not off"
   let ok = 0
 end
 if (it_a < 0.5u) | (it_a > 4u)
@@ -152,6 +157,7 @@ if ok > 0
   let i_st2_na = i_st2*1e9
   let i_rs1_na = i_rs1*1e9
   let i_dac1_na = i_dac1*1e9
+  let i_pre1_na = i_pre1*1e9
   let leak_sum_na = lsum*1e9
   let leak_abs_na = labs*1e9
   let leak_ppm = 1e6*lsum/it_a
@@ -165,6 +171,7 @@ if ok > 0
   echo "i_st2_na = $&i_st2_na"
   echo "i_rs1_na = $&i_rs1_na"
   echo "i_dac1_na = $&i_dac1_na"
+  echo "i_pre1_na = $&i_pre1_na"
   echo "leak_sum_na = $&leak_sum_na"
   echo "leak_abs_na = $&leak_abs_na"
   echo "leak_ppm = $&leak_ppm"

@@ -20,7 +20,10 @@ Prints:
   density_err                            |transistor - model| at 25 C
   modulator_share_c                      (transistor - model) at 25 C in C, signed (DR-12)
   model_m40, model_25, model_125         the model's densities
-  x1_min_v, x1_max_v                     X1's extremes over the three runs' counted clocks
+  x1_min_v, x1_max_v                     X1's extremes over the three runs from RST's fall (R-13)
+  settle_clocks                          the clock after RST's fall from which V1 and V2 stay
+                                         within their counted clocks' range (model/after_reset.py)
+  vcm_dev_mv                             VCM's largest move from its value under RST (R-17)
   cell_q_err_pct                         the cell check's larger magnitude of -40 and 125 C
 """
 import os
@@ -29,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bitstream, cell_x1, charge_balance, corner_sims, design, spice, whole
+from . import after_reset, bitstream, cell_x1, charge_balance, corner_sims, design, spice, whole
 
 TEMPS = (-40.0, 25.0, 125.0)
 NAMES = ("m40", "25", "125")
@@ -88,6 +91,10 @@ class Runs:
         sub = self.folder / f"t{name}"
         out = whole.run(self.header, self.netlist, sub, t, 2 * n, design.SETTLE_CLOCKS, TIMEOUT_S)
         figs = run_figures(out)
+        # X1, V1 and V2 from RST's fall (R-13): clock 0 after RST, then the settling clocks,
+        # then the counted clocks
+        figs.update(after_reset.figures(*after_reset.read_run(sub), design.T_RST, design.T_CLK,
+                                        1 + design.SETTLE_CLOCKS, 1 + design.SETTLE_CLOCKS + 2 * n))
         dens, _ = bitstream.density_from_file(sub / "bs.txt", self.vddd, n)
         return figs, dens, cell_x1.read_x1(sub / "x1.txt"), cell_x1.window(2 * n)
 
@@ -130,6 +137,8 @@ def main():
     lo, hi = x1_range(list(figs.values()))
     print(f"x1_min_v = {lo:.6g}")
     print(f"x1_max_v = {hi:.6g}")
+    print(f"settle_clocks = {max(f['settle_clocks'] for f in figs.values())}")
+    print(f"vcm_dev_mv = {max(f['vcm_dev_mv'] for f in figs.values()):.4g}")
     for name, d, m in zip(NAMES, dens, mu_model):
         print(f"density_{name} = {d:.6f}")
         print(f"model_{name} = {m:.6f}")

@@ -1,6 +1,6 @@
 * erita_ctrl: non-overlapping phases, comparator strobe, bit register and the DAC switch gates, on VDDL.
 .subckt erita_ctrl VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B
++ S1 S1B S2 S2B BVP BXP TIP TIBP TVP TFP
 
 * ---- gates (HV; L = 0.6 um NMOS, 0.5 um PMOS unless stated) ----------------------
 .subckt ectl_inv a y vp vn wn=0.5u wp=1u lgn=0.6u lgp=0.5u
@@ -151,4 +151,37 @@ XW18 BX2  VSS  cparasitic c=5f
 XW19 TI2  VSS  cparasitic c=5f
 XW20 TIB2 VSS  cparasitic c=5f
 XW21 TV2  VSS  cparasitic c=5f
+* ---- reset preset: one clock after RST of the two preset branches (erita_top) ------------
+* A flop pair clocked by CKD: under RSTX, na is cleared (its Q low: armed) and pre cleared; the
+* first CKD after RST's fall sets pre from the armed state and na high, the second clears pre.
+* So pre is high from mid-P1 of the first clock after RST to mid-P1 of the next: one whole P2.
+* The same six-NAND flop as the bit register, so the DC point under RSTX is defined (R-5).
+.subckt ectl_dffc d ck clrb q qb vp vn
+XQ1 qd  qb2 qa  vp vn ectl_nand2
+XQ2 qa  ck  clrb qb2 vp vn ectl_nand3
+XQ3 qb2 ck  qd  qc  vp vn ectl_nand3
+XQ4 qc  d   clrb qd  vp vn ectl_nand3
+XQ5 qb2 qb  q   vp vn ectl_nand2
+XQ6 q   qc  clrb qb  vp vn ectl_nand3
+.ends ectl_dffc
+XPA  VDDL ckd clrb na   nab VDDL VSS ectl_dffc
+XPB  nab  ckd clrb pre  preb VDDL VSS ectl_dffc
+* preset gates, as DAC1's with pre for D: BVP = P1E or not pre; BXP = P2E and pre;
+* TIP = S1 and pre; TVP = (P2 and BXP) or not pre; TFP = P2 and pre and not CKD
+XBPN p1eb pre  BVP  VDDL VSS ectl_nand2
+XXPN P2E  pre  bxpb VDDL VSS ectl_nand2
+XXPI bxpb BXP  VDDL VSS ectl_inv
+XTPN S1   pre  TIBP VDDL VSS ectl_nand2
+XTPI TIBP TIP  VDDL VSS ectl_inv wn=1u wp=2u
+XVPA P2   BXP  vpa  VDDL VSS ectl_nand2
+XVPN vpa  pre  TVP  VDDL VSS ectl_nand2
+XFPN P2   h3   pre  tfpb VDDL VSS ectl_nand3
+XFPI tfpb TFP  VDDL VSS ectl_inv
+* the preset gates run to both preset branches
+XW22 BVP  VSS  cparasitic c=10f
+XW23 BXP  VSS  cparasitic c=10f
+XW24 TIP  VSS  cparasitic c=10f
+XW25 TIBP VSS  cparasitic c=10f
+XW26 TVP  VSS  cparasitic c=10f
+XW27 TFP  VSS  cparasitic c=10f
 .ends erita_ctrl

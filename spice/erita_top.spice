@@ -4,7 +4,7 @@
 * ---- rails, level shifters, phases, bias ----------------------------------------
 XIO   VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS erita_io
 XCTRL VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B erita_ctrl
++ S1 S1B S2 S2B BVP BXP TIP TIBP TVP TFP erita_ctrl
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 
 * ---- PTAT cell and its test-mode T-switches (DR-4) -----------------------------
@@ -63,6 +63,16 @@ XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 
 * DACB = 0.12 pF every clock: centres V1 in 0.7..2.1 V over mu = 0.25..0.85 (model/loop.py)
 XDACB VDDL VSS VREF X2 P1E P2E S1 S1B S2 VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
+
+* ---- reset preset (R-13, R-17, R-18) ------------------------------------------------
+* Two DAC-cell branches that fire once, in the first whole P2 after RST (erita_ctrl's pre),
+* each taking C_p (VREF + VCM) from its integrator's input: V1 lands near 1.0-1.3 V and V2 near
+* 1.5 V, inside their ranges over mu = 0.25..0.9 (the loop model puts every later clock within
+* 20 mV of its steady range after 6 clocks with these sizes; without the X2 branch V2 starts
+* 0.8 V below its range and the loop winds V1 down past OTA1's floor). Ratiometric, no new
+* reference, no switch on an OTA output. Rate-limited as DAC1 (92 squares, then TF).
+XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
+XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
 
 * ---- comparator -------------------------------------------------------------------
 * its reference through an RC (50 kohm rppd, 0.5 pF) so the DACs' draw on VREF at the

@@ -1,0 +1,79 @@
+"""The loop after RST's fall (R-13, R-17): X1, V1, V2 and VCM from the fall on, in a whole-circuit run.
+
+Clock k after RST spans [t_rst + k*T_clk, t_rst + (k+1)*T_clk). The steady range of V1 (V2) is
+the lowest to highest value over the counted clocks, widened by tol on each side. The loop has
+settled at clock k when every later clock's extremes of V1 and V2 lie inside their steady ranges;
+settle_clocks is the first such k (0: no clock outside). VCM's deviation is the largest distance
+from its value in the last 100 ns before RST's fall.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+TOL_V = 0.02            # V, widening of the steady range on each side (20 mV: 1.6 % of V1's span)
+
+
+def per_clock(t, y, t_rst, t_clk, clocks):
+    """(lowest, highest) of y in each of the first `clocks` clocks after RST's fall."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if t.shape != y.shape or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(y)):
+        raise ValueError("a waveform needs increasing times and finite values of the same length")
+    if clocks < 1 or t_rst + clocks * t_clk > t[-1] + 1e-12:
+        raise ValueError(f"the waveform ends at {t[-1]:.4g} s, before clock {clocks} after RST")
+    lo, hi = np.empty(clocks), np.empty(clocks)
+    for k in range(clocks):
+        m = (t >= t_rst + k * t_clk) & (t < t_rst + (k + 1) * t_clk)
+        if not m.any():
+            raise ValueError(f"no point in clock {k} after RST")
+        lo[k], hi[k] = y[m].min(), y[m].max()
+    return lo, hi
+
+
+def settle_clock(lo, hi, first_counted, tol=TOL_V):
+    """The first clock k from which every clock's extremes lie within the counted clocks'
+    range (clocks first_counted on) widened by tol."""
+    lo, hi = np.asarray(lo, dtype=float), np.asarray(hi, dtype=float)
+    if not 0 <= first_counted < lo.size:
+        raise ValueError("the counted clocks must lie inside the run")
+    rlo, rhi = lo[first_counted:].min() - tol, hi[first_counted:].max() + tol
+    out = np.nonzero((lo < rlo) | (hi > rhi))[0]
+    return int(out[-1] + 1) if out.size else 0
+
+
+def figures(t, x1, vcm, v1, v2, t_rst, t_clk, first_counted, clocks, tol=TOL_V):
+    """Over `clocks` clocks from RST's fall, of which clocks first_counted on are counted: X1's
+    extremes, the clock from which V1 and V2 have settled, VCM's largest deviation (mV) from its
+    value under RST, and V1's and V2's extremes."""
+    x_lo, x_hi = per_clock(t, x1, t_rst, t_clk, clocks)
+    a_lo, a_hi = per_clock(t, v1, t_rst, t_clk, clocks)
+    b_lo, b_hi = per_clock(t, v2, t_rst, t_clk, clocks)
+    c_lo, c_hi = per_clock(t, vcm, t_rst, t_clk, clocks)
+    t, vcm = np.asarray(t, dtype=float), np.asarray(vcm, dtype=float)
+    held = (t >= t_rst - 100e-9) & (t < t_rst)
+    if not held.any():
+        raise ValueError("no point of VCM in the 100 ns before RST's fall")
+    v0 = float(vcm[held].mean())
+    return {
+        "x1_min_v": float(x_lo.min()), "x1_max_v": float(x_hi.max()),
+        "v1_min_v": float(a_lo.min()), "v1_max_v": float(a_hi.max()),
+        "v2_min_v": float(b_lo.min()), "v2_max_v": float(b_hi.max()),
+        "settle_clocks": max(settle_clock(a_lo, a_hi, first_counted, tol),
+                             settle_clock(b_lo, b_hi, first_counted, tol)),
+        "vcm_dev_mv": 1e3 * float(max(abs(c_lo.min() - v0), abs(c_hi.max() - v0))),
+    }
+
+
+def read_run(folder):
+    """(t, x1, vcm, v1, v2) of a modulator run's x1.txt (t, x1, t, vcm) and v12.txt (t, v1, t, v2)."""
+    rows = []
+    for name in ("x1.txt", "v12.txt"):
+        r = np.array(spice.read_wrdata(Path(folder) / name))
+        if r.ndim != 2 or r.shape[1] != 4 or not np.array_equal(r[:, 0], r[:, 2]):
+            raise spice.SimError(f"{folder}/{name}: expected 4 columns (t, a, t, b) on one time base")
+        rows.append(r)
+    if rows[0].shape != rows[1].shape or not np.array_equal(rows[0][:, 0], rows[1][:, 0]):
+        raise spice.SimError(f"{folder}: x1.txt and v12.txt are not on one time base")
+    (a, b) = rows
+    return a[:, 0], a[:, 1], a[:, 3], b[:, 1], b[:, 3]

@@ -1,0 +1,86 @@
+"""The after-RST figures of model/after_reset.py on waveforms with known answers."""
+import numpy as np
+import pytest
+
+from model import after_reset as ar
+
+T_CLK = 500e-9
+T_RST = 1.5e-6
+
+
+def wave(levels, t_rst=T_RST, t_clk=T_CLK, pts=50, lead=4, ripple=1e-3):
+    """A waveform holding levels[k] over clock k after RST, with `lead` clocks before RST at
+    levels[0]; every clock has a small ripple (+-1 mV by default)."""
+    n = (lead + len(levels)) * pts + 1
+    t = t_rst - lead * t_clk + np.arange(n) * (t_clk / pts)
+    y = np.empty(n)
+    for i, ti in enumerate(t):
+        k = int(np.floor((ti - t_rst) / t_clk + 1e-9))
+        y[i] = levels[min(max(k, 0), len(levels) - 1)] + ripple * np.sin(2 * np.pi * i / pts)
+    return t, y
+
+
+def test_settle_clock_known_answer():
+    # clocks 0-4 outside (wound up), 5 on inside the steady range 1.0..1.5
+    lo = np.array([0.2, 0.4, 0.6, 0.8, 0.9] + [1.0] * 20)
+    hi = np.array([0.3, 0.5, 0.7, 0.9, 2.0] + [1.5] * 20)
+    assert ar.settle_clock(lo, hi, first_counted=8) == 5
+    # 10 mV outside the range is within a 20 mV tolerance, 30 mV is not
+    lo2 = lo.copy(); lo2[:5] = 0.99
+    hi2 = hi.copy(); hi2[:5] = 1.51
+    assert ar.settle_clock(lo2, hi2, first_counted=8) == 0
+    lo2[3] = 0.97
+    assert ar.settle_clock(lo2, hi2, first_counted=8) == 4
+
+
+def test_settle_clock_both_sides():
+    lo = np.array([1.0] * 10)
+    hi = np.array([1.5] * 10)
+    above = hi.copy(); above[2] = 1.6
+    below = lo.copy(); below[2] = 0.9
+    assert ar.settle_clock(lo, above, 4) == 3
+    assert ar.settle_clock(below, hi, 4) == 3
+
+
+def test_figures_known_answer():
+    clocks = 12
+    v1_lv = [0.4, 1.2, 0.9, 1.1] + [1.0, 1.3] * 4
+    v2_lv = [0.4, 0.8, 1.1, 1.2] + [1.1, 1.4] * 4
+    x1_lv = [0.40] * 3 + [0.45] + [0.40] * 8
+    vcm_lv = [0.400] * 6 + [0.403] + [0.400] * 5
+    t, v1 = wave(v1_lv)
+    _, v2 = wave(v2_lv)
+    _, x1 = wave(x1_lv)
+    _, vcm = wave(vcm_lv, ripple=0.0)
+    f = ar.figures(t, x1, vcm, v1, v2, T_RST, T_CLK, first_counted=4, clocks=clocks)
+    assert f["x1_max_v"] == pytest.approx(0.451, abs=2e-4)
+    assert f["x1_min_v"] == pytest.approx(0.399, abs=2e-4)
+    # V1's clocks 0 (0.4 V) and 2 (0.9 V) lie outside 1.0..1.3 widened by 20 mV; V2's last
+    # outside its 1.1..1.4 is clock 1 (0.8 V): V1 sets the figure, 3
+    assert f["settle_clocks"] == 3
+    assert f["vcm_dev_mv"] == pytest.approx(3.0, abs=0.05)
+    assert f["v1_min_v"] == pytest.approx(0.399, abs=2e-4)
+
+
+def test_vcm_deviation_sign():
+    # a fall of VCM counts as much as a rise
+    t, v = wave([0.4] * 6 + [0.396] + [0.4] * 5, ripple=0.0)
+    f = ar.figures(t, v, v, v + 0.8, v + 0.8, T_RST, T_CLK, first_counted=2, clocks=12)
+    assert f["vcm_dev_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_missing_or_garbled_input_fails():
+    t, y = wave([1.0] * 6)
+    with pytest.raises(ValueError):
+        ar.per_clock(t, y, T_RST, T_CLK, 8)           # ends before the clocks asked for
+    bad = y.copy(); bad[10] = np.nan
+    with pytest.raises(ValueError):
+        ar.per_clock(t, bad, T_RST, T_CLK, 4)
+    with pytest.raises(ValueError):
+        ar.per_clock(t[::-1], y, T_RST, T_CLK, 4)
+    with pytest.raises(ValueError):
+        ar.settle_clock(np.ones(4), np.ones(4), first_counted=4)
+    # no VCM sample before RST's fall
+    m = t >= T_RST
+    with pytest.raises(ValueError):
+        ar.figures(t[m], y[m], y[m], y[m], y[m], T_RST, T_CLK, first_counted=1, clocks=5)
