@@ -22,7 +22,7 @@ LAYERS = {
     "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Via2": (29, 0),
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
+    "ThickGateOx": (44, 0), "EmWind": (33, 0),
 }
 L = {k: ly.layer(*v) for k, v in LAYERS.items()}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -60,6 +60,36 @@ def pcell(name, params, x, y):
     cell = ly.cell(ly.add_pcell_variant(LIB, pid, params))
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
     return cell
+
+
+# every npn13G2 unit drawn, with its terminal nets: written out beside the GDS (model/gradient.py)
+NPN_UNITS = []
+
+
+def npn(unit, c, b, e, x, y):
+    """An npn13G2 unit of the kit's PCell at (x, y), recorded with its collector, base and emitter nets."""
+    cell = pcell("npn13G2", NPN, x, y)
+    NPN_UNITS.append((unit, c, b, e, cell, pya.DTrans(x, y)))
+    return cell
+
+
+def write_npn_positions(path):
+    """Each npn13G2 unit's nets and the centre of its drawn emitter window (um), as CSV; every
+    npn13G2 instance in the cell must be one of the recorded units."""
+    placed = [i for i in top.each_inst() if i.cell.name.lower().startswith("npn13g2")]
+    if len(placed) != len(NPN_UNITS):
+        sys.stderr.write("error: %d npn13G2 instances drawn, %d recorded\n" % (len(placed), len(NPN_UNITS)))
+        sys.exit(1)
+    with open(path, "w") as f:
+        f.write("# npn13G2 units of erita_ptat as drawn: nets and emitter-window centre (um), from layout/erita_ptat.py\n")
+        f.write("unit,collector,base,emitter,x_um,y_um\n")
+        for unit, c, b, e, cell, trans in NPN_UNITS:
+            win = pya.Region(cell.begin_shapes_rec(L["EmWind"]))
+            if win.is_empty():
+                sys.stderr.write("error: npn13G2 unit %s has no emitter window\n" % unit)
+                sys.exit(1)
+            centre = trans * win.bbox().to_dtype(ly.dbu).center()
+            f.write("%s,%s,%s,%s,%.3f,%.3f\n" % (unit, c, b, e, centre.x, centre.y))
 
 
 def poly_contact(x, y, net, lo_stack=1, hi_stack=1):
@@ -118,8 +148,11 @@ X_GAP = (AX[1] + AX[2]) / 2      # Q1's collector and emitter leave in the gap, 
 
 for i, yc in enumerate(AY):
     for j, xc in enumerate(AX):
-        pcell("npn13G2", NPN, xc, yc)
         centre = (i == 1 and j == 1)
+        if centre:
+            npn("Q1", "C1", "VB", "VN", xc, yc)
+        else:
+            npn("Q8" + "ABCDEFGH"[3 * i + j - (1 if 3 * i + j > 4 else 0)], "C8", "VB", "E8", xc, yc)
         # base strap down to the row's B bus, collector strap up to its C bus
         rect("Metal1", xc - 0.3, yc + B_OFF, xc + 0.3, yc - 1.02, "VB")
         rect("Metal1", xc - 0.3, yc + 1.01, xc + 0.3, yc + C_OFF, "C1" if centre else "C8")
@@ -161,7 +194,7 @@ via(X_GAP, VN_Y, 2, 3, "VN")
 
 # summing diode QS (base and collector on VB, emitter on VN), left of the array
 QX, QY = 5.0, AY[1]
-pcell("npn13G2", NPN, QX, QY)
+npn("QS", "VB", "VB", "VN", QX, QY)
 rect("Metal1", QX - 0.3, AY[1] + B_OFF, QX + 0.3, QY - 1.02, "VB")
 rect("Metal1", QX + 0.6, QY - 1.26, QX + 0.9, QY + 1.25, "VB")       # base to collector
 vwire("Metal2", QX, VN_Y, QY, 0.4, "VN")
@@ -379,4 +412,5 @@ if shorts:
     sys.exit(1)
 
 ly.write(OUT)
+write_npn_positions(OUT[:-4] + ".npn.csv" if OUT.endswith(".gds") else OUT + ".npn.csv")
 print("wrote %s: %.1f x %.1f um" % (OUT, top.dbbox().width(), top.dbbox().height()))
