@@ -124,7 +124,8 @@ def label(layer, x, y, text):
 
 # ---- channel: one Metal2 track a net; each terminal's Metal3 line ends on its track ------------
 TRACKS = ["VSS", "E8", "C8", "C1", "VB", "VC", "GA", "OUTB", "SA", "SB", "GF", "VP"]
-TRACK_Y = {n: 54.0 + 0.7 * k for k, n in enumerate(TRACKS)}
+TRACK_Y = {n: 56.0 + 0.7 * k for k, n in enumerate(TRACKS)}
+C1_EXITS = []
 track_x = {n: [] for n in TRACKS}
 
 
@@ -137,81 +138,138 @@ def drop(net, x, y):
 
 
 # ================================================================================================
-# Lower region: npn array (unit device in the centre of eight), summing diode, rppd, VN bus
+# Lower region: npn array on one centroid (Q1, QS and Q8 in a 5 x 4 core, a ring of dummies round
+# it), substrate ties, rppd, VN bus
 # ================================================================================================
 NPN = {"Nx": 1, "le": "0.9u", "we": "0.07u"}
-AX = [16.0, 25.0, 34.0]          # 9 um pitch: 2.3 um between the devices' pSD rings
-AY = [9.0, 20.0, 31.0]           # 11 um pitch: room for a C bus and the next row's B bus
-B_OFF, C_OFF = -4.3, 4.85        # B bus below a row, C bus above it (Metal1, 0.5 um wide)
-X_VB, X_C8L, X_E8L, X_C8R, X_E8R = 10.0, 11.0, 12.0, 38.0, 39.0   # trunks beside the array
-X_GAP = (AX[1] + AX[2]) / 2      # Q1's collector and emitter leave in the gap, not over a Q8 unit
+AX = [5.0 + 9.0 * j for j in range(7)]        # 9 um pitch: 2.3 um between pSD rings, three Metal3 lines
+AY = [8.0, 16.0, 24.0, 33.0, 41.0, 49.0]      # 8 um pitch; 9 um at the centre for a substrate tie band
+# The core, bottom row first: Q1 two units in the centre column, QS two units beside them, Q8 the
+# other sixteen; point-symmetric about the array's centre (AX[3], between AY[2] and AY[3]), so each
+# device's centroid is the array's and a linear gradient moves none of them against another.
+CORE = ["88888",
+        "8S188",
+        "881S8",
+        "88888"]
+ROLE_NETS = {"8": ("C8", "VB", "E8"), "1": ("C1", "VB", "VN"), "S": ("VB", "VB", "VN"),
+             "D": ("VSS", "VSS", "VSS")}
+B_OFF, C_OFF = -2.0, 2.25        # B bus below the emitter, C bus above it (Metal1, 0.5 um), inside the unit
+X_RL, X_RR = AX[0] - 4.5, AX[6] + 4.5                 # Metal1 of the tie ring's left and right strips
+# trunks in the gaps beside the core's first and last columns (Metal3), mirrored about the centre
+TRUNK_L = {"VB": AX[0] + 3.8, "C8": AX[0] + 4.5, "E8": AX[0] + 5.2}
+TRUNK_R = {"E8": AX[5] + 3.8, "C8": AX[5] + 4.5, "VB": AX[5] + 5.2}
+XC = AX[3]
+VN_Y = 1.2
 
+
+def role(i, j):
+    return "D" if i in (0, len(AY) - 1) or j in (0, len(AX) - 1) else CORE[i - 1][j - 1]
+
+
+def runs(i, k):
+    """Runs (net, first column, last column) of terminal k (0 C, 2 E) along core row i."""
+    out = []
+    for j in range(1, len(AX) - 1):
+        net = ROLE_NETS[role(i, j)][k]
+        if out and out[-1][0] == net and out[-1][2] == j - 1:
+            out[-1] = (net, out[-1][1], j)
+        else:
+            out.append((net, j, j))
+    return out
+
+
+counts = {}
 for i, yc in enumerate(AY):
     for j, xc in enumerate(AX):
-        centre = (i == 1 and j == 1)
-        if centre:
-            npn("Q1", "C1", "VB", "VN", xc, yc)
-        else:
-            npn("Q8" + "ABCDEFGH"[3 * i + j - (1 if 3 * i + j > 4 else 0)], "C8", "VB", "E8", xc, yc)
-        # base strap down to the row's B bus, collector strap up to its C bus
-        rect("Metal1", xc - 0.3, yc + B_OFF, xc + 0.3, yc - 1.02, "VB")
-        rect("Metal1", xc - 0.3, yc + 1.01, xc + 0.3, yc + C_OFF, "C1" if centre else "C8")
-    # B bus: all bases on VB (row 1's runs on to the summing diode at x = 5)
-    hwire("Metal1", 5.0 if i == 1 else X_VB - 0.2, AX[2] + 0.975, yc + B_OFF, 0.5, "VB")
-    via(X_VB, yc + B_OFF, 1, 3, "VB")
-    # C bus: C8 from trunk to trunk, but the middle row's centre is Q1's collector C1
-    yC = yc + C_OFF
-    if i == 1:
-        hwire("Metal1", X_C8L - 0.2, AX[0] + 0.975, yC, 0.5, "C8")
-        hwire("Metal1", AX[1] - 0.975, X_GAP + 0.2, yC, 0.5, "C1")
-        hwire("Metal1", AX[2] - 0.975, X_C8R + 0.2, yC, 0.5, "C8")
-        via(X_GAP, yC, 1, 3, "C1")
-        drop("C1", X_GAP, yC)
-    else:
-        hwire("Metal1", X_C8L - 0.2, X_C8R + 0.2, yC, 0.5, "C8")
-    via(X_C8L, yC, 1, 3, "C8")
-    via(X_C8R, yC, 1, 3, "C8")
-    # emitters on Metal2 through the device centres; the centre device's is VN, taken down on Metal3
-    if i == 1:
-        hwire("Metal2", X_E8L - 0.2, AX[0], yc, 0.4, "E8")
-        hwire("Metal2", AX[2], X_E8R + 0.2, yc, 0.4, "E8")
-        hwire("Metal2", AX[1] - 0.3, X_GAP + 0.2, yc, 0.4, "VN")
-        via(X_GAP, yc, 2, 3, "VN")
-    else:
-        hwire("Metal2", X_E8L - 0.2, X_E8R + 0.2, yc, 0.4, "E8")
-    via(X_E8L, yc, 2, 3, "E8")
-    via(X_E8R, yc, 2, 3, "E8")
+        r = role(i, j)
+        c, b, e = ROLE_NETS[r]
+        name = {"8": "Q8", "1": "Q1", "S": "QS", "D": "QD"}[r]
+        counts[name] = counts.get(name, 0) + 1
+        suffix = ("%02d" % counts[name]) if r == "D" else "ABCDEFGHIJKLMNOP"[counts[name] - 1]
+        npn(name + suffix, c, b, e, xc, yc)
+        # every unit alike: base strap down to its row's B bus, collector strap up to its C bus,
+        # the emitter on the row's Metal2 line through the unit's centre
+        rect("Metal1", xc - 0.3, yc + B_OFF, xc + 0.3, yc - 1.02, b)
+        rect("Metal1", xc - 0.3, yc + 1.01, xc + 0.3, yc + C_OFF, c)
+    if i in (0, len(AY) - 1):
+        # dummy rows: B, C and E lines on VSS from one tie strip to the other
+        for y in (yc + B_OFF, yc + C_OFF):
+            hwire("Metal1", X_RL, X_RR, y, 0.5, "VSS")
+        hwire("Metal2", X_RL - 0.2, X_RR + 0.2, yc, 0.4, "VSS")
+        via(X_RL, yc, 1, 2, "VSS")
+        via(X_RR, yc, 1, 2, "VSS")
+        continue
+    # dummy columns: their B, C and E stubs out to the tie strips
+    for x_end, x_in in ((X_RL, AX[0] + 0.3), (X_RR, AX[-1] - 0.3)):
+        for y in (yc + B_OFF, yc + C_OFF):
+            hwire("Metal1", x_end, x_in, y, 0.5, "VSS")
+        hwire("Metal2", x_end, x_in - 0.3 if x_in > x_end else x_in + 0.3, yc, 0.4, "VSS")
+        via(x_end, yc, 1, 2, "VSS")
+    # B bus: every core base on VB, from trunk to trunk
+    hwire("Metal1", TRUNK_L["VB"] - 0.2, TRUNK_R["VB"] + 0.2, yc + B_OFF, 0.5, "VB")
+    via(TRUNK_L["VB"], yc + B_OFF, 1, 3, "VB")
+    via(TRUNK_R["VB"], yc + B_OFF, 1, 3, "VB")
+    # C bus and E line in runs of one net; C8 and E8 runs end on the trunks, the others in a gap
+    for k, layer, y, w, half in ((0, "Metal1", yc + C_OFF, 0.5, 0.975), (2, "Metal2", yc, 0.4, 0.3)):
+        for net, ja, jb in runs(i, k):
+            x1, x2 = AX[ja] - half, AX[jb] + half
+            if net in ("C8", "E8"):
+                if ja == 1:
+                    x1 = TRUNK_L[net] - 0.2
+                    via(TRUNK_L[net], y, 1 if k == 0 else 2, 3, net)
+                if jb == len(AX) - 2:
+                    x2 = TRUNK_R[net] + 0.2
+                    via(TRUNK_R[net], y, 1 if k == 0 else 2, 3, net)
+            elif net == "VB":
+                # QS's collector: a Metal3 jumper in the gap on the outer side, down to the B bus
+                xg = AX[ja] - 4.5 if AX[ja] < XC else AX[ja] + 4.5
+                x1, x2 = min(x1, xg - 0.2), max(x2, xg + 0.2)
+                via(xg, y, 1, 3, "VB")
+                via(xg, yc + B_OFF, 1, 3, "VB")
+                vwire("Metal3", xg, yc + B_OFF, y, 0.3, "VB")
+            elif net == "VN":
+                # Q1 and QS emitters: down to the VN bus on Metal3 in the gap between the two units
+                xg = XC - 4.85 if yc < (AY[2] + AY[3]) / 2 else XC + 4.85
+                via(xg, y, 2, 3, "VN")
+                vwire("Metal3", xg, VN_Y - 0.15, y + 0.15, 0.3, "VN")
+                via(xg, VN_Y, 2, 3, "VN")
+            elif net == "C1":
+                xg = XC - 4.15 if yc < (AY[2] + AY[3]) / 2 else XC + 4.15
+                x1, x2 = min(x1, xg - 0.2), max(x2, xg + 0.2)
+                C1_EXITS.append((xg, y))
+            hwire(layer, x1, x2, y, w, net)
 
-for x, net, y0 in [(X_VB, "VB", AY[0] + B_OFF), (X_C8L, "C8", AY[0] + C_OFF), (X_C8R, "C8", AY[0] + C_OFF),
-                   (X_E8L, "E8", AY[0]), (X_E8R, "E8", AY[0])]:
-    vwire("Metal3", x, y0 - 0.15, AY[2] + (B_OFF if net == "VB" else C_OFF if net == "C8" else 0.0), 0.3, net)
-    drop(net, x, AY[2] + (B_OFF if net == "VB" else C_OFF if net == "C8" else 0.0))
+# Q1's collectors (C1): up to their track on Metal3 from the gaps beside the centre column
+for xg, y in C1_EXITS:
+    via(xg, y, 1, 3, "C1")
+    drop("C1", xg, y)
 
-# Q1's emitter (VN) down to the VN bus
-VN_Y = 1.2
-vwire("Metal3", X_GAP, VN_Y - 0.15, AY[1] + 0.15, 0.3, "VN")
-via(X_GAP, VN_Y, 2, 3, "VN")
+# the trunks up to the channel
+for trunks in (TRUNK_L, TRUNK_R):
+    for net, x in trunks.items():
+        y0 = AY[1] + (B_OFF if net == "VB" else C_OFF if net == "C8" else 0.0)
+        y1 = AY[-2] + (B_OFF if net == "VB" else C_OFF if net == "C8" else 0.0)
+        vwire("Metal3", x, y0 - 0.15, y1, 0.3, net)
+        drop(net, x, y1)
 
-# summing diode QS (base and collector on VB, emitter on VN), left of the array
-QX, QY = 5.0, AY[1]
-npn("QS", "VB", "VB", "VN", QX, QY)
-rect("Metal1", QX - 0.3, AY[1] + B_OFF, QX + 0.3, QY - 1.02, "VB")
-rect("Metal1", QX + 0.6, QY - 1.26, QX + 0.9, QY + 1.25, "VB")       # base to collector
-vwire("Metal2", QX, VN_Y, QY, 0.4, "VN")
-
-# substrate ties around the npn devices (LU.b): a ring of ptap on three sides and one between
-# the array and the resistor, all on VSS through Metal3 at x = 14
-for (x, y, w, h) in [(0.0, 3.0, 41.0, 1.0), (0.0, 37.3, 41.0, 1.0), (0.0, 4.0, 1.0, 33.3), (40.0, 4.0, 1.0, 33.3)]:
+# substrate ties (LU.b): a ring of contacted p+ strips round the array and a band across its centre
+# between the two middle rows, all on VSS
+Y_RB, Y_RT = AY[0] - 5.0, AY[-1] + 4.43               # bottom and top strips (1 um)
+Y_BAND = AY[2] + 4.725           # the band's pSD 0.345 um from both rows' pSD rings (pSD.b: 0.31)
+for (x, y, w, h) in [(X_RL - 0.5, Y_RB, X_RR - X_RL + 1.0, 1.0), (X_RL - 0.5, Y_RT, X_RR - X_RL + 1.0, 1.0),
+                     (X_RL - 0.5, Y_RB + 1.0, 1.0, Y_RT - Y_RB - 1.0), (X_RR - 0.5, Y_RB + 1.0, 1.0, Y_RT - Y_RB - 1.0),
+                     (X_RL + 0.5, Y_BAND - 0.5, X_RR - X_RL - 1.0, 1.0)]:
     tie(x, y, w, h, "VSS")
-for x in (0.5, 40.5):
-    vwire("Metal1", x, 3.5, 37.8, 0.5, "VSS")
-via(14.0, 37.8, 1, 3, "VSS")
-drop("VSS", 14.0, 37.8)
+for x in (X_RL, X_RR):
+    vwire("Metal1", x, Y_RB + 0.5, Y_RT + 0.5, 0.5, "VSS")
+hwire("Metal1", X_RL, X_RR, Y_BAND, 0.5, "VSS")
+via(AX[1], Y_RT + 0.5, 1, 3, "VSS")
+drop("VSS", AX[1], Y_RT + 0.5)
 
 # R: 109 kohm of rppd, w = 2 um, as one serpentine of the kit's PCell: 19 stripes of 41.775 um,
 # 18 bends at 0.18 um poly space (the model's leff = 836 um, as the schematic's device), with a
-# dummy stripe at each side tied to VSS at both ends.
-RX, RY = 46.0, 5.0
+# dummy stripe at each side tied to VSS at both ends; right of the array.
+RX, RY = X_RR + 6.5, 5.0
 pcell("rppd", {"w": "2u", "l": "41.775u", "b": "18", "ps": "0.18u"}, RX, RY)
 # the first stripe's foot on VN, the last stripe's head on E8
 via(RX + 1.0, RY - 0.28, 1, 2, "VN")
@@ -232,8 +290,8 @@ for xd in (RX - 4.0, RX + 43.44):
 # ================================================================================================
 # Upper region: PMOS quad (ABBA columns), MF, NMOS cascodes and ND, RG, CC, start-up leg
 # ================================================================================================
-PY0 = 64.0                        # bottom of the devices above the channel
-GA_BUS = 62.3                     # Metal2 bus joining the cascode gates
+PY0 = TRACK_Y["VSS"] + 10.0      # bottom of the devices above the channel
+GA_BUS = PY0 - 1.7               # Metal2 bus joining the cascode gates
 
 # ---- quad: each column is a cascode half (12/0.5, one finger) under its upper half (6/6);
 # ---- columns A B B A, so each side's two halves share a centroid
@@ -356,7 +414,7 @@ via(CX + 34.5, CY + 7.0, 3, 5, "VP")
 drop("VP", CX + 34.5, CY + 7.0)
 
 # ---- start-up leg MS: 0.3/100 HV PMOS along the top, source VP (left), drain VC (right), gate VB
-SX, SY = 38.0, 100.0
+SX, SY = 38.0, PY0 + 36.0
 pcell("pmosHV", {"w": "0.3u", "l": "100u", "ng": "1"}, SX, SY)
 XG = MFX + 5.5                     # between the quad's well and the cascodes' tie
 rect("GatPoly", XG - 0.5, SY + 0.3, XG + 0.5, SY + 1.2)

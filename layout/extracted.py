@@ -5,8 +5,10 @@ Usage: python3 layout/extracted.py SCHEMATIC EXTRACTED OUT
 The schematic turns the npn13G2 self-heating network off (selft=0: 0.4 uW heats a device by about
 5 mK, and the model's thermal node stalls ngspice's DC solution at zero current and cold). A layout
 carries no such setting, so the extraction drops it. This script puts back the one instance setting
-the schematic gives all its npn13G2 devices alike, and nothing else; it fails when the schematic's
-devices disagree, when the extraction has a different number of them, or on unreadable input.
+the schematic gives all its npn13G2 devices alike, on every npn13G2 of the extraction (the drawn
+dummies too, which LVS drops: collector, base and emitter on one net), and nothing else; it fails
+when the schematic's devices disagree, when the extraction has a different number of devices that
+are not such dummies, or on unreadable input.
 """
 import re
 import sys
@@ -17,6 +19,12 @@ NPN = re.compile(r"^\s*x\S*\s+(?:\S+\s+){4}npn13g2\b", re.IGNORECASE)
 def npn_lines(text):
     """Indices of the npn13G2 instance lines (four nodes, then the model) of a SPICE text."""
     return [i for i, line in enumerate(text.splitlines()) if NPN.match(line)]
+
+
+def is_dummy(line):
+    """An npn13G2 line whose collector, base and emitter are one net (a drawn dummy)."""
+    c, b, e = line.split()[1:4]
+    return c.lower() == b.lower() == e.lower()
 
 
 def selft_of(line):
@@ -36,8 +44,11 @@ def restore(schematic, extracted):
     value = values.pop()
     e_lines = extracted.splitlines()
     e_idx = npn_lines(extracted)
-    if len(e_idx) != len(s_idx):
-        raise ValueError("the extraction has %d npn13G2 devices, the schematic %d" % (len(e_idx), len(s_idx)))
+    e_live = [i for i in e_idx if not is_dummy(e_lines[i])]
+    s_live = [i for i in s_idx if not is_dummy(s_lines[i])]
+    if len(e_live) != len(s_live):
+        raise ValueError("the extraction has %d npn13G2 devices, the schematic %d (dummies not counted)"
+                         % (len(e_live), len(s_live)))
     for i in e_idx:
         if selft_of(e_lines[i]) is not None:
             raise ValueError("the extraction already sets selft: %s" % e_lines[i].strip())

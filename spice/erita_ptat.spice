@@ -1,10 +1,12 @@
 * erita_ptat: two-terminal PTAT current cell (AD590 principle), I_T = 3 nf (kT/q) ln 8 / R; doc/blocks.md.
 .subckt erita_ptat VP VN VSS
 
-* ---- PTAT core: nine unit npn13G2 (1 in the centre of a 3x3 array), separate instances so that
-* ---- mismatch is drawn per device. selft=0: 0.4 uW per device heats it by ~5 mK, and the model's
-* ---- self-heating node stalls at zero current (start-up) and cold.
-XQ1  C1 VB VN VSS npn13G2 Nx=1 selft=0
+* ---- PTAT core: Q1 two units, Q8 sixteen and the summing diode QS two units, one centroid in a
+* ---- 5x4 array with dummies round it; separate instances so that mismatch is drawn per device.
+* ---- selft=0: 0.2 uW per unit heats it by ~3 mK, and the model's self-heating node stalls at zero
+* ---- current (start-up) and cold.
+XQ1A C1 VB VN VSS npn13G2 Nx=1 selft=0
+XQ1B C1 VB VN VSS npn13G2 Nx=1 selft=0
 XQ8A C8 VB E8 VSS npn13G2 Nx=1 selft=0
 XQ8B C8 VB E8 VSS npn13G2 Nx=1 selft=0
 XQ8C C8 VB E8 VSS npn13G2 Nx=1 selft=0
@@ -13,13 +15,23 @@ XQ8E C8 VB E8 VSS npn13G2 Nx=1 selft=0
 XQ8F C8 VB E8 VSS npn13G2 Nx=1 selft=0
 XQ8G C8 VB E8 VSS npn13G2 Nx=1 selft=0
 XQ8H C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8I C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8J C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8K C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8L C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8M C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8N C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8O C8 VB E8 VSS npn13G2 Nx=1 selft=0
+XQ8P C8 VB E8 VSS npn13G2 Nx=1 selft=0
 * R: 54.4 mV / 0.5 uA = 109 kohm of rppd (TC1 170 ppm/K, partly cancelling nf's +150 ppm/K).
 * w = 2 um keeps its mismatch and edge error small; 418 squares, drawn as 19 stripes of 41.775 um
 * with 18 bends (the model's leff is 836 um).
 XR   E8 VN VSS rppd w=2u l=41.775u b=18
 
-* ---- Summing diode: a unit npn at Q1's Vbe carries I_b and every non-core current.
-XQS  VB VB VN VSS npn13G2 Nx=1 selft=0
+* ---- Summing diode: Q1's area at Q1's Vbe carries I_b and every non-core current (I_T = 3 I_b);
+* ---- on the centroid, as its current follows its own temperature ~20 times faster than I_T's.
+XQSA VB VB VN VSS npn13G2 Nx=1 selft=0
+XQSB VB VB VN VSS npn13G2 Nx=1 selft=0
 
 * ---- HV NMOS cascodes: gate VC = VB + Vgs(ND); ND has NA's size and carries MF's and the start-up
 * ---- leg's current (~I_b), so C1 and C8 sit 0-5 mV above VB: Vcb ~ 0 and equal for Q1 and Q8

@@ -55,3 +55,14 @@ def test_command_line_bad_input_fails(tmp_path):
                         str(CASES / "extracted" / "magic.spice"), str(tmp_path / "out.spice")],
                        capture_output=True, text=True)
     assert r.returncode == 0 and (tmp_path / "out.spice").read_text().count("selft=0") == 2
+
+
+def test_drawn_dummies_get_selft_and_are_not_counted():
+    # a dummy (collector, base and emitter on VSS) drawn but not in the schematic, which LVS drops
+    ext = EXT.replace("C0 A B 0.5f", "X2 VSS VSS VSS VSS npn13g2 nx=1\nC0 A B 0.5f")
+    out = extracted.restore(SCH, ext).splitlines()
+    assert "X2 VSS VSS VSS VSS npn13g2 nx=1 selft=0" in out
+    assert sum("selft=0" in l for l in out) == 3
+    # a dummy does not stand in for a missing device
+    with pytest.raises(ValueError, match="1 npn13G2 devices, the schematic 2"):
+        extracted.restore(SCH, ext.replace("X1 A B A VSS npn13g2 nx=1\n", ""))

@@ -44,7 +44,7 @@ def test_numbers_with_suffixes():
 
 
 def test_flatten_erita_top(tmp_path):
-    """The real circuit: the nine core npn and the summing diode, with the cell's nodes."""
+    """The real circuit: the eighteen core npn units and the summing diode's two, with the cell's nodes."""
     deck = tmp_path / "run.sp"
     incs = [ROOT / "spice" / "sizes" / "erita_bias.spice", ROOT / "spice" / "sizes" / "erita_ota.spice"]
     incs += sorted((ROOT / "spice").glob("erita_*.spice"))
@@ -53,8 +53,8 @@ def test_flatten_erita_top(tmp_path):
     deck.write_text(text)
     devs = hv_stress.devices_of(deck)
     npn = {p: pins for k, p, pins in devs if k == "npn"}
-    assert len(npn) == 10
-    assert npn["xdut.xptat.xq1"] == {"c": "xdut.xptat.c1", "b": "xdut.xptat.vb", "e": "xdut.vnc", "bn": "0"}
+    assert len(npn) == 20
+    assert npn["xdut.xptat.xq1a"] == {"c": "xdut.xptat.c1", "b": "xdut.xptat.vb", "e": "xdut.vnc", "bn": "0"}
     assert sum(1 for k, _, _ in devs if k == "hv") > 100
 
 
