@@ -46,14 +46,12 @@ BTK tk 0 v=temper+273.15
 * Initial guess for the DC solver only; the solution itself is checked against the design value.
 * The DC points start from the end of a 40 us power-up transient from zero (uic): every node of
 * the cell as a .nodeset (ns_k by alterparam, use_ns = 1). The solver's gmin steps alone can
-* land the drawn cell in another state at slow, -40 C (design notes, drawn erita_ptat 10); the
-* fixed guess below (use_ns = 0, the wanted state a few 0.1 V out) stays for runs by hand.
+* land the drawn cell in another state at slow, -40 C (design notes, drawn erita_ptat 10).
+* No nodeset stands during the power-up: under uic ngspice starts the transient from the nodesets,
+* which with VP at 0 V forward-biases the quad's junctions by about 3 V (its first step failed at
+* 125 C on the centroid array).
 .param use_ns=0 ns_1=0 ns_2=0 ns_3=0 ns_4=0 ns_5=0 ns_6=0 ns_7=0 ns_8=0 ns_9=0 ns_10=0
-.if (use_ns == 0)
-.nodeset v(xdut.vb)=1.1 v(xdut.vc)=2.0 v(xdut.c1)=1.1 v(xdut.c8)=1.1 v(xdut.e8)=0.5
-+ v(xdut.ga)={vdd-0.77} v(xdut.outb)={vdd-0.75} v(xdut.gf)={vdd-0.75} v(xdut.sa)={vdd-0.16}
-+ v(xdut.sb)={vdd-0.16}
-.else
+.if (use_ns == 1)
 .nodeset v(xdut.vb)={ns_1} v(xdut.vc)={ns_2} v(xdut.c1)={ns_3} v(xdut.c8)={ns_4}
 + v(xdut.e8)={ns_5} v(xdut.ga)={ns_6} v(xdut.outb)={ns_7} v(xdut.gf)={ns_8} v(xdut.sa)={ns_9}
 + v(xdut.sb)={ns_10}
