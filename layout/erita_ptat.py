@@ -1,6 +1,6 @@
 # erita_ptat layout: places the PTAT cell with the kit's PCells and draws its wiring (klayout -zz -r).
 # Usage: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/erita_ptat.py -rd out=GDS
-# Floor plan (um): npn array, summing diode, rppd serpentine and VN bus below; a channel of M2 tracks,
+# Floor plan (um): npn array on one centroid with dummies and ties, rppd beside it, VN bus below; a channel of M2 tracks,
 # one a net; cascodes, PMOS quad, MF, start-up leg, RG and the MIM cap above. Every terminal drops or
 # rises to its net's track on its own Metal3 line. doc/layout.md has the plan and the reasons.
 import sys

@@ -10,30 +10,49 @@ ties and labels itself. `make core` runs it, then `signoff extract` (Magic and n
 ptat_line on the extracted cell). The GDS and the netlists are build outputs under `build/`;
 the picture above is written by `layout/plot.py` from that GDS.
 
-## Floor plan (139.4 × 100.3 µm, 13,982 µm²)
+## Floor plan (139.4 × 102.3 µm, 14,261 µm²)
 
 Lower half, left to right:
 
-- **npn array**: 3 × 3 npn13G2 at a 9 × 11 µm pitch. The unit device Q1 is in the centre,
-  with the eight devices of Q8 around it, so both sides share one centroid. A linear gradient
-  of emitter area or temperature across the array moves Q1 and Q8 alike, and
-  ln(8 · A1/A8) stays put. Each row has a Metal1 base bus below it (VB) and a collector bus
-  above it. The middle row's collector bus is cut either side of Q1 (C1), and the rest carry
-  C8. Emitters run on Metal2 through the device centres. Q1's collector and emitter (VN)
-  leave on Metal3 in the gap between the middle and right columns, so no Q8 unit has a line
-  over it that the others lack. VB, C8 and E8 join on Metal3 trunks beside the array.
-- **Summing diode QS**: left of the array, on the middle row's base bus.
-- **Substrate-tie ring**: contacted p+ strips on VSS around the array. The kit's npn13G2 has
-  an uncontacted p+ ring of its own, so that ring is not a tie.
+- **npn array**: 7 × 6 npn13G2 at a 9 µm pitch in x and 8 µm in y (9 µm between the two middle
+  rows, for the tie band). A ring of 22 dummies surrounds a 5 × 4 core of the 20 units that
+  carry current: Q1 as two units, QS (the summing diode) as two and Q8 as sixteen, so QS/Q1 = 1
+  and I_T = 3·I_b as before. Bottom row of the core first (8 = Q8, 1 = Q1, S = QS):
+
+  ```
+  8 8 8 8 8
+  8 S 1 8 8
+  8 8 1 S 8
+  8 8 8 8 8
+  ```
+
+  The core is point-symmetric about the array's centre: the two Q1 units are in the centre
+  column, one above the other, and the QS units are in the two middle rows, one either side of
+  them. Q1, QS and Q8 each have their centroid at the array's centre, so a linear gradient of
+  temperature (or of emitter area) moves none of them against the others. Every unit, dummy or
+  not, has the same metal over it: a base strap down to its row's B bus (Metal1, 2 µm below the
+  emitter), a collector strap up to its row's C bus (Metal1, 2.25 µm above), and its row's
+  Metal2 emitter line through its centre. These lines are cut only in the gaps between columns.
+  Every exit runs on Metal3 in a gap, never over a unit. The C8 and E8 runs and the B bus end
+  on VB, C8 and E8 trunks in the gaps beside the core's first and last columns, mirrored about
+  the centre. Q1's collector runs (C1) rise in the gaps beside the centre column. Q1's and QS's
+  emitter runs (VN) fall in the same gaps to the VN bus. Each QS collector run meets its row's B bus through a
+  Metal3 jumper in the gap on its outer side. The dummies have collector, base and emitter on
+  VSS, on stubs out to the tie ring; LVS drops them, and the schematic leaves them out.
+- **Substrate ties**: contacted p+ strips on VSS round the array, and a band across its centre
+  between the two middle rows. Without the band, the middle rows would sit about 20 µm from the
+  ring, at LU.b's limit (a hand estimate); with it the worst distance is 11.45 µm
+  (`tools/layout_rules.py`). The band keeps the point symmetry. The kit's npn13G2 has an
+  uncontacted p+ ring of its own, so that ring is not a tie.
 - **R**: 109 kΩ of 2 µm rppd as one serpentine of the kit's PCell: 19 stripes of 41.775 µm,
-  18 bends at the kit's 0.18 µm poly space (41.6 × 47.2 µm). The rppd model's effective
-  length, (b + 1)·l + (2·w_eff/κ + ps)·b, is 836 µm, the resistance of the first straight
+  18 bends at the kit's 0.18 µm poly space (41.6 × 47.2 µm), right of the array. The rppd
+  model's effective length, (b + 1)·l + (2·w_eff/κ + ps)·b, is 836 µm, the resistance of the first straight
   design, and the schematic gives the same device (l = 41.775 µm, b = 18). Drawn this way, R is
   one device with no metal joins, so the extraction has no nodes inside it. There is one
   straight dummy stripe at each side, 2 µm away, and both ends of each dummy go to VSS. LVS
-  drops the shorted dummies.
+  drops the shorted dummies. The VN bus (Metal2) runs under the array from the pin to R's foot.
 
-A channel of Metal2 tracks runs across the middle, one track a net (VSS, E8, C8, C1, VB, VC,
+A channel of Metal2 tracks runs across the cell above the array, one track a net (VSS, E8, C8, C1, VB, VC,
 GA, OUTB, SA, SB, GF, VP). Every terminal reaches its net's track on its own Metal3 line, down
 from the devices above or up from those below. No two terminals' lines share an x where their
 spans overlap. The script checks what it draws and refuses to write a layout where two nets'
@@ -61,6 +80,51 @@ Upper half:
 
 Ports: VP, VN and VSS are labelled as Metal2 pins at the left edge, in the top cell.
 
+## The npn array under a temperature gradient (design review R-11)
+
+QS sits at Q1's Vbe, so its current follows its own temperature about 20 times faster than I_T.
+On the first drawing QS was 20 µm left of the array's centre. A lateral gradient therefore read
+about 5 times over the budget of 0.02 C per K/mm (architecture, Budgets).
+
+`model/gradient.py` (bench `gradient`, row `gradient`) measures this on the extracted cell. It
+gives each npn13G2 unit a temperature offset from its drawn position:
+dtemp = G·(x − x_c) along x, then along y. The offset goes through the kit's npn13G2 subcircuit
+parameter `dtemp`, which the kit passes to the VBIC device's own `dtemp`. x_c is the centroid of
+the units that carry current, so a uniform rise reads nothing. The positions are the emitter-window centres that
+`layout/erita_ptat.py` writes beside the GDS (build/layout/erita_ptat.npn.csv). They are matched
+to the netlist's npn13G2 instances by their three terminal nets. An instance with no drawn
+position, or a drawn unit with no instance, stops the bench. Units on the same nets are parallel,
+so which one gets which position does not change the circuit without mismatch. With mismatch the
+pairing within a group is arbitrary (Magic does not keep the unit names).
+
+The bench runs G = ±10 K/mm and takes the odd part, so the second-order part cancels. It turns
+the I_T shift into degrees with the cell's own dI_T/dT at the corner's temperature, from every
+device 0.5 K warmer and cooler: the trim converts a uniform change of the die's temperature. Only
+the npn move; R and the MOS stay at the corner's temperature. The cell is biased as temp_error
+biases it (VP at the corner's supply, VN at VCM). The bench reads only the extraction: the
+schematic has no dummies, so their drawn positions would have no instance.
+
+| array | typical, 25 C | slow, −40 C | fast, 125 C |
+|---|---|---|---|
+| first drawing: 3 × 3, QS 20 µm left | −0.1086 (x), 0.0000 (y) | −0.1029 (x) | −0.1138 (x) |
+| centroid: Q1 2, QS 2, Q8 16 in 5 × 4 | 0.0000 (x and y) | 0.0000 | 0.0000 |
+
+These are C per K/mm on the extracted cell, with no mismatch. Runs: `signoff sim
+signoff/erita.toml gradient --corner typical,slow,fast`, on each drawing's own `make layout`.
+On the centroid array the odd part is under 1e-7 C per K/mm: I_T moved by 1e-16 A between +G
+and −G. An ngspice run by hand with reltol 1e-8 agreed with this.
+
+With mismatch, the units' emitter areas (10 % sigma each) move each device's centroid. That gives
+0.0050 (x) and 0.0051 (y) C per K/mm rms over 20 samples at typical, 25 C, and 0.0120 at most.
+These ran by hand: `gradient.run` with the sample headers (seeds 1 to 20) of a temp_error run
+at typical, on the same extraction. The row itself runs without mismatch.
+
+The part common to both signs, which grows as G², is 0.0066 C (x) and 0.0025 C (y) at 10 K/mm
+(typical), so about 7e-5 C at 1 K/mm.
+
+The cell's sensitivity is 0.335 %/K at typical (0.434 at slow, 0.259 at fast), and 0.352 %/K
+with only the npn warmer.
+
 ## What the drawn cell is signed off on
 
 Magic's extraction (signoff's pex) gives the flat netlist with the schematic's net names:
@@ -78,7 +142,7 @@ extracted run). A slow transient ramp of VP from 3.0 to 3.6 V on that same netli
 (typical, −40 C) gave 0.0005 % with self-heating on. It also gave a current within 0.01 % of
 the one with `selft=0`, so the jump is the DC solver's, not the circuit's. `layout/extracted.py`
 writes the extraction back with the schematic's
-`selft=0` on the ten npn13G2 and changes nothing else. signoff/erita_ptat.toml signs off on
+`selft=0` on every npn13G2 (the 20 units and the 22 dummies) and changes nothing else. signoff/erita_ptat.toml signs off on
 that netlist (`extracted = build/layout/erita_ptat.ext.spice`). signoff checks that it matches
 the schematic and holds Magic's capacitance. signoff/erita.toml takes the same netlist (the
 cell's `[[cell]]` entry), so every bench there that holds the cell simulates its extraction.
@@ -95,6 +159,6 @@ It prints `lu_b_worst_um` and `wide_space_violations`, which the rows `layout_lu
 `layout_wide_space` of `signoff/erita_ptat.toml` judge.
 
 The planted layout fault (`tests/faults/ptat_layout_c1_via_missing.patch`) leaves Via1 out of
-Q1's collector stack, and lvs catches it.
+the stacks that take Q1's two collector runs up to Metal3, and lvs catches it.
 
 The figures are in the README's results table, each marked schematic, extracted or model.
