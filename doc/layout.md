@@ -125,6 +125,39 @@ The part common to both signs, which grows as G², is 0.0066 C (x) and 0.0025 C 
 The cell's sensitivity is 0.335 %/K at typical (0.434 at slow, 0.259 at fast), and 0.352 %/K
 with only the npn warmer.
 
+## What the centroid array moved (extracted, against the first drawing)
+
+Each figure below names its run. Both drawings are extracted and simulated by `signoff sim
+signoff/erita.toml BENCH --corner C`, each on its own `make layout`.
+
+| figure | first drawing | centroid array |
+|---|---|---|
+| temp_error, 20 samples a corner: typical / slow / fast (C) | 0.217 / 0.269 / 0.169 | 0.596 / 0.681 / 0.521 |
+| ptat_line at typical, −40 / 25 / 125 C (%) | ≤ 0.0032 (README, every corner) | 0.00056 / 0.0013 / 0.0034 |
+| ptat_startup at typical (%) | ≤ 3.6e-5 | 1.6e-5 |
+| ptat_loop_pm, all corners and −40/25/125 C (°) | 65.3–71.2 | 64.6–70.8 |
+| core area | 139.4 × 100.3 µm, 13,982 µm² | 139.4 × 102.3 µm, 14,261 µm² |
+
+Every row still holds (temp_error's limit is 2.0 C, its stretch 1.0 C). temp_error's worst
+point is 125 C at every corner on both drawings. The rise comes from the collectors' leakage to
+the substrate: 1.7 nA for the twenty units at 125 C, typical, against 0.18 nA at 100 C. The loop
+equalises C1's and C8's currents, so the leakage difference between Q8's sixteen collectors and
+Q1's two moves I_T. There are now twice as many units per I_b as on the first drawing, so that
+difference doubled.
+
+This was checked in a scratch run (typical, no mismatch, −40 to 125 C), not in a design. With
+the units' substrate terminals tied to their collectors, I_T·R/T rose evenly up to 125 C. With
+fourteen units of collector, base and emitter on C1 added to the extraction, err_c fell from
+0.549 to 0.141 C (0.087 C with that curve's own curvature term). That leakage balance was drawn
+(the top and bottom dummy rows on C1) and passed DRC and LVS. But the cell's DC point then
+needed source stepping in most ptat_line runs, and ngspice's transient fallback in three of the
+nine. So it was taken out again; doc/design-notes.md should record it as open.
+
+The committed curvature term (model/curvature.py, Q = 1.214e-4) was fitted on the first
+drawing. The centroid array's own fit is 1.062e-4 (temp_error, typical, no mismatch). Refitted,
+the 60 samples above would read at most 0.548 / 0.633 / 0.473 C. This was computed from the same
+runs' currents and was not run through `make curvature`.
+
 ## What the drawn cell is signed off on
 
 Magic's extraction (signoff's pex) gives the flat netlist with the schematic's net names:
