@@ -151,7 +151,7 @@ fourteen units of collector, base and emitter on C1 added to the extraction, err
 0.549 to 0.141 C (0.087 C with that curve's own curvature term). That leakage balance was drawn
 (the top and bottom dummy rows on C1) and passed DRC and LVS. But the cell's DC point then
 needed source stepping in most ptat_line runs, and ngspice's transient fallback in three of the
-nine. So it was taken out again; doc/design-notes.md should record it as open.
+nine. So it was taken out again, and the leakage balance is still open.
 
 The committed curvature term (model/curvature.py, Q = 1.214e-4) was fitted on the first
 drawing. The centroid array's own fit is 1.062e-4 (temp_error, typical, no mismatch). Refitted,
