@@ -8,8 +8,12 @@
 * (2N for a sinc2 of length N) at 2 MHz (model/design.py). counted is set by the command bench:
 * CI's modulator run counts what supply_current needs, make sim the 256 of the specification.
 .include state.inc
-.param counted=256 settle=32
+.param counted=256 settle=10
 .csparam counted={counted} settle={settle}
+* stress = 1 (set by the command bench): every circuit node kept and written to modulator.raw,
+* for the device-stress figures (model/hv_stress.py)
+.param stress=0
+.csparam stress={stress}
 VDD  vdd 0 dc {vdd}
 VDDD vddd 0 dc {vddd}
 * VREF 1.2 V behind 1 kohm
@@ -35,7 +39,11 @@ XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 * KLU; a 0.5 ns ceiling on the time step: with 1 ns, runs at -40 C stopped with "timestep too
 * small" at logic edges (design notes, whole modulator)
 .option klu
+.if (stress == 1)
+.save nointernals
+.else
 .save v(bs) i(VDD) v(xdut.x1) v(xdut.v1) v(xdut.v2) v(xdut.vcm)
+.endif
 
 .control
 * counted clocks from the first rising CLK edge after RST plus settle clocks (model/bitstream.py)
@@ -57,5 +65,9 @@ echo "time_points = $&npoints"
 wrdata bs.txt v(bs)
 wrdata x1.txt v(xdut.x1) v(xdut.vcm)
 wrdata v12.txt v(xdut.v1) v(xdut.v2)
+if stress > 0
+  set filetype=binary
+  write modulator.raw
+end
 .endc
 .end

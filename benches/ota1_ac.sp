@@ -2,8 +2,8 @@
 * The modulator's integrator core as erita_top has it (instance lines equal to its lines,
 * tests/test_ota_states.py), kit devices and the project's cells: bias, the PTAT cell behind
 * its TM = 0 T-switch, both integrators with their OTAs, the four erita_dac branches, the reset
-* switches (off), the comparator (CKC low: precharge) with its reference RC, the wire loads;
-* VREF 1.2 V behind 1 kohm. Not drawn: XST1 and TPAD (off, behind XST2, itself off).
+* switches (off), the reset presets (spent), the comparator (CKC low: precharge) with its
+* reference RC, the wire loads; VREF 1.2 V behind 1 kohm. Not drawn: XST1 and TPAD (off, behind XST2, itself off).
 * Bench sources hold the logic levels at VDDL = 1.25 VDD - 1.6 V (io_tran's nominal rail):
 * TM = 0, RST = 0, and per state the phases and the DAC switch gates by erita_ctrl's gate
 * equations (below). Each state puts these plates on OTA1's nodes:
@@ -70,6 +70,13 @@ VBX2 BX2 0 dc {vl*s_p2*(1 - s_d)} pwl(0 0 2u {vl*s_p2*(1 - s_d)})
 VTI2 TI2 0 dc {vl*(1 - s_p2)*(1 - s_d)} pwl(0 0 2u {vl*(1 - s_p2)*(1 - s_d)})
 VTIB2 TIB2 0 dc {vl*(1 - (1 - s_p2)*(1 - s_d))} pwl(0 0 2u {vl*(1 - (1 - s_p2)*(1 - s_d))})
 VTV2 TV2 0 dc {vl*(1 - (1 - s_p2)*(1 - s_d))} pwl(0 0 2u {vl*(1 - (1 - s_p2)*(1 - s_d))})
+* the reset presets, spent (pre = 0): BVP and TVP on, the rest off
+VBVP BVP 0 dc {vl} pwl(0 0 2u {vl})
+VBXP BXP 0 0
+VTIP TIP 0 0
+VTIBP TIBP 0 dc {vl} pwl(0 0 2u {vl})
+VTVP TVP 0 dc {vl} pwl(0 0 2u {vl})
+VTFP TFP 0 0
 
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 * PTAT cell (own supply: its current is the state check), its T-switches at TM = 0
@@ -98,6 +105,9 @@ XCS2 VDDL VSS V1 X2 P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB VDDL VSS VREF X2 P1E P2E S1 S1B S2 VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
+* reset presets (spent)
+XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
+XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
 * comparator (CKC low: precharge) and its reference RC
 XRVC  VREF VREFC VSS rppd w=0.5u l=96u b=0
 XCVC  VREFC VSS cap_cmim w=18u l=18.5u

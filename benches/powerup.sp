@@ -30,12 +30,15 @@ XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 * No clock edge in this run, so a 20 ns step ceiling: about 1,000 points where the clocked
 * ceiling (0.5 ns) would take 32,000.
 .option klu
-.save v(xdut.x1) v(xdut.vcm) v(xdut.vddl)
+* every circuit node kept: powerup.raw holds the ramp for the device-stress figures
+.save nointernals
 .tran 20n 16u 0 20n uic
 
 .control
 run
 wrnodev powerup.ic
+set filetype=binary
+write powerup.raw
 let npoints = length(time)
 echo "powerup_points = $&npoints"
 .endc

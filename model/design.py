@@ -11,9 +11,12 @@ C_S2 = 0.5e-12          # F, V1 into the second integrator (V1 against VCM, phas
 C_DAC2 = 0.47e-12       # F, DAC2, fires on D-bar and takes charge (DR-1)
 C_H = 0.12e-12          # F, fixed branch that centres V1 over mu = 0.25..0.85
 C_INT2 = 2.0e-12        # F
+C_PRE1 = 2.0e-12        # F, reset preset into X1: V1 from VCM to about 1.0-1.3 V
+C_PRE2 = 1.0e-12        # F, reset preset into X2: V2 from VCM to about 1.5 V
 OSR = 128               # sinc2 decimation N: a code every 64 us, 2N = 256 bits
-SETTLE_CLOCKS = 32      # clocks after RST before counting: at fast, 125 C the loop first turns
-                        # ~25 clocks after RST, V1 climbing from VCM (ota1_settle runs)
+SETTLE_CLOCKS = 10      # clocks after RST's first clock before counting: with the presets the
+                        # loop model settles within 9 clocks over mu = 0.25..0.9 and presets
+                        # +-5 % (model/loop.py); fast, 125 C on transistors: 5 (modulator run)
 COUNTED_CLOCKS = 2 * OSR
 T_CLK_START = 0.5e-6    # s, CLK starts (the clocked decks start from the power-up state, R-16)
 T_RST = 1.5e-6          # s, RST falls on CLK's third rising edge

@@ -84,3 +84,36 @@ def test_missing_or_garbled_input_fails():
     m = t >= T_RST
     with pytest.raises(ValueError):
         ar.figures(t[m], y[m], y[m], y[m], y[m], T_RST, T_CLK, first_counted=1, clocks=5)
+
+
+# ---- the loop model after RST (model/loop.py) -------------------------------------------------
+from model import design, loop
+
+
+def test_loop_settle_clock_known_answer():
+    v1 = np.array([0.4, 0.8, 1.0, 1.5, 1.0, 1.2, 1.0, 1.2, 1.0, 1.2])
+    v2 = np.array([1.2] * 10)
+    assert loop.settle_clock(v1, v2, steady_from=4, tol=0.02) == 4
+    # V2 out later than V1: V2 sets it, in either argument order
+    v2b = v2.copy(); v2b[6] = 1.5
+    assert loop.settle_clock(v1, v2b, 8, 0.02) == 7
+    assert loop.settle_clock(v2b, v1, 8, 0.02) == 7
+    with pytest.raises(ValueError):
+        loop.settle_clock(v1, v2, steady_from=10, tol=0.02)
+
+
+def test_preset_starts_at_vcm_and_adds_its_charge():
+    # mu = 0: clock 0 decides 0 and V1 gains only C_p1 (VREF + VCM)/C_int1
+    _, v1, v2 = loop.run(0.0, 1, preset=(2e-12, 0.0))
+    assert v1[0] == pytest.approx(design.VCM + 2e-12 * (design.VREF + design.VCM) / design.C_INT1)
+    # a preset into X2 raises V2 by C_p2 (VREF + VCM)/C_int2 over the run without it
+    _, _, a = loop.run(0.3, 1, preset=(2e-12, 0.0))
+    _, _, b = loop.run(0.3, 1, preset=(2e-12, 1e-12))
+    assert b[0] - a[0] == pytest.approx(1e-12 * (design.VREF + design.VCM) / design.C_INT2)
+
+
+def test_presets_settle_the_loop_where_none_does_not():
+    with_presets, low = loop.reset_settling(design.C_PRE1, design.C_PRE2)
+    without, low0 = loop.reset_settling(0.0, 0.0)
+    assert with_presets <= design.SETTLE_CLOCKS < without
+    assert low > 0.75 > low0

@@ -55,8 +55,9 @@ def test_sample_edges_are_the_falling_clock_edges():
     t = bitstream.sample_times()
     assert t.size == 256
     assert np.allclose(np.diff(t), 500e-9)
-    # first counted clock: RST falls at 1.5 us on a rising edge, the next one is at 2.0 us, plus 32
-    assert t[0] == pytest.approx(36 * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
+    # first counted clock: RST falls at 1.5 us on a rising edge, the next one is at 2.0 us, plus
+    # the settling clocks
+    assert t[0] == pytest.approx((4 + design.SETTLE_CLOCKS) * 500e-9 + 250e-9 + bitstream.SAMPLE_DELAY)
 
 
 def test_mid_rail_sample_fails():

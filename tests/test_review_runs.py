@@ -175,9 +175,10 @@ def test_tm_leak_known_answer(tmp_path):
     assert f["i_st2_na"] == pytest.approx(0.03, rel=1e-4)
     assert f["i_rs1_na"] == pytest.approx(0.04, rel=1e-4)
     assert f["i_dac1_na"] == pytest.approx(-0.05, rel=1e-4)
-    assert f["leak_sum_na"] == pytest.approx(-0.015, rel=1e-3)
-    assert f["leak_abs_na"] == pytest.approx(0.155, rel=1e-4)
-    assert f["leak_ppm"] == pytest.approx(-7.5, rel=1e-3)
+    assert f["i_pre1_na"] == pytest.approx(-0.06, rel=1e-4)
+    assert f["leak_sum_na"] == pytest.approx(-0.075, rel=1e-3)
+    assert f["leak_abs_na"] == pytest.approx(0.215, rel=1e-4)
+    assert f["leak_ppm"] == pytest.approx(-37.5, rel=1e-3)
     assert f["vcm_load_na"] == pytest.approx(0.3, rel=1e-4)
     assert f["x1_off_mv"] == pytest.approx(1.0, rel=1e-3)
 
@@ -186,6 +187,7 @@ def test_tm_leak_known_answer(tmp_path):
     ("VX1 x1 0 0.401", "VX1 x1 0 0.41"),                       # X1 not held at VCM
     ("VV1 v1 0 PWL(0 2.6 1.5u 1.4)", "VV1 v1 0 PWL(0 2.6 1.5u 0.5)"),   # V1 out of range
     ("VBX bx1 0 0", "VBX bx1 0 2.9"),                          # DAC1's X switch on
+    ("VBXP bxp 0 0", "VBXP bxp 0 2.9"),                        # the preset's X switch on
     ("IXA 0 n17 dc 1.999965u", "IXA 0 n17 dc 2u"),             # the probes do not add up
     ("IT 0 n1 dc 2u", "IT n1 0 dc 2u"),                        # the cell's current reversed
 ])

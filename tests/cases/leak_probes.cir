@@ -3,6 +3,7 @@ VDD vdd 0 3.6
 VDDL vddl 0 2.9
 VD d 0 0
 VBX bx1 0 0
+VBXP bxp 0 0
 VRX rstx 0 0
 VCM vcm 0 0.4
 VX1 x1 0 0.401
@@ -34,6 +35,10 @@ R13 n14 0 1k
 IDA 0 n15 dc 50p
 VPDA n16 n15 0
 R15 n16 0 1k
+* out of X1 into the preset branch: 60 pA
+IPR 0 n21 dc 60p
+VPPR n22 n21 0
+R21 n22 0 1k
 * into X1 through the on switches: I_T less the three diverted paths, 1.999965 uA
 IXA 0 n17 dc 1.999965u
 VPXA n17 n18 0
