@@ -36,8 +36,8 @@ XIO   vdd 0 vddd vddl clk tm rst d ck tmx tmxb rstx bs erita_io
 * BS into a standard-cell input (sg13g2_inv_1 sizes) on VDDD
 XLN   bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP   bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
-XCTRL vddl 0 ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b erita_ctrl
+XCTRL vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
++ s1 s1b s2 s2b bvb tvb erita_ctrl
 XBIAS vdd 0 vref vbp vbpc vbnc vbn vcm erita_bias
 XOTA2 vdd 0 vcm x2 v2 vbp vbpc vbnc vbn erita_ota mult={ota_mult2}
 XCI2  x2 v2 cap_cmim w=40u l=33.3u
@@ -65,7 +65,7 @@ RXT   xts xt 1k
 XDAC1 vddl 0 vref x1 bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
 XCS2  vddl 0 v1 xt p1e p2e s2 s2b s1 0 erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 vddl 0 vref xt bv2 bx2 ti2 tib2 tv2 0 erita_dac cw=16u cl=19.58u ri=8 rv=80
-XDACB vddl 0 vref xt p1e p2e s1 s1b s2 0 erita_dac cw=8u cl=10u ri=8 rv=300
+XDACB vddl 0 vref xt bvb p2e s1 s1b tvb 0 erita_dac cw=8u cl=10u ri=8 rv=300
 * KLU and a 0.5 ns step ceiling (with 1 ns ngspice stopped on "timestep too small" at fast, node vref)
 .option klu
 .save v(vddl) v(ckc) v(q) v(v2) v(vrefc)

@@ -1,10 +1,11 @@
 * ctrl_tran: erita_ctrl on its neighbours in erita_top: phase gaps, early phases, bottom-plate order, register timing, TF1
 * Neighbours as in erita_top: erita_io makes VDDL and CK from CLK (1.2 V CMOS through 50 ohm,
-* 5 ns edges) and RSTX from RST; erita_cmp (INP = V2, INN = VREFC through the top's 50 kohm
-* and 0.5 pF from VREF, 1.2 V behind 1 kohm) is strobed by CKC and gives Q; the four erita_dac
-* branches of the top load the gate outputs (IN on VREF, C_s2's on V1); D drives BS through
-* erita_io into a standard-cell input. V2 and V1: bench sources behind 1 kohm; the DACs' X
-* sides: 0.4 V bench nodes behind 1 kohm (X1 for DAC1, X2 for the others).
+* 5 ns edges) and RSTX from RST; erita_bias (on VDD and VREF) gives VBN; erita_cmp (INP = V2,
+* INN = VREFC through the top's 50 kohm and 0.5 pF from VREF, 1.2 V behind 1 kohm) is strobed
+* by CKC and gives Q; the four erita_dac branches of the top load the gate outputs (IN on
+* VREF, C_s2's on V1); D drives BS through erita_io into a standard-cell input. V2 and V1:
+* bench sources behind 1 kohm; the DACs' X sides: 0.4 V bench nodes behind 1 kohm (X1 for
+* DAC1, X2 for the others).
 * Start: DC point under RST with CLK low; CLK rises at 500 ns + k 500 ns (clock k); RST falls
 * at 1.2 us, so clocks 0 and 1 must keep D = 0. V2 is 1.2 V +- 0.2 V by the bit pattern,
 * set 280 ns into each clock (in phase 2, as OTA2 moves it in the top, 20 ns edges).
@@ -15,13 +16,16 @@
 *   early_ns: smallest lead of P1E over P1 and of P2E over P2, falling, at 50 %.
 *   bp_order_ns: smallest delay from an X-side gate opening to the matching IN-side gate
 *     opening, at 50 % (falling; rising for the PMOS gates TIB1, TIB2, S1B, S2B):
-*     end of P1: P1E -> S1, S1B; BV1 -> TI1, TIB1 (D = 1); BV2 -> TI2, TIB2 (D = 0);
-*     end of P2: P2E -> S2, S2B; BX1 -> TV1, TF1 (D = 1); BX2 -> TV2 (D = 0).
+*     end of P1: P1E -> S1, S1B; BVB -> S1, S1B; BV1 -> TI1, TIB1 (D = 1);
+*     BV2 -> TI2, TIB2 (D = 0);
+*     end of P2: P2E -> S2, S2B, TVB; BX1 -> TV1, TF1 (D = 1); BX2 -> TV2 (D = 0).
 *   td_reg_ns, td_reg_min_ns: largest and smallest delay from CKC rising to D crossing,
 *     at 50 %, over the clocks where D changes (none is an error).
 *   reg_errors: clocks in which D is not the expected bit (0 under RST, else the
 *     comparator's decision) at above 90 % or below 10 % all the way from 5 ns after
 *     its change (or from CKC's rise, where it keeps its level) to the end of the next P2.
+*   bx1_rise_ns, bx1_rise_min_ns: largest and smallest rise of BX1 from 10 % to 90 %, over the
+*     clocks with D = 1 (its first rise after 200 ns into the clock; none is an error).
 *   tf1_errors: clocks in which TF1 rises above 10 % between P1's and P2's rise (10 %), or
 *     in a phase 2 with D = 0, or does not reach 90 % in a phase 2 with D = 1 (phase 2
 *     from P2's rise to the next P1's rise, at 10 %).
@@ -39,8 +43,9 @@ XIO   vdd 0 vddd vddl clk tm rst d ck tmx tmxb rstx bs erita_io
 * BS into a standard-cell input (sg13g2_inv_1 sizes) on VDDD
 XLN   bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP   bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
-XDUT  vddl 0 ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b erita_ctrl
+XBIAS vdd 0 vref vbp vbpc vbnc vbn vcm erita_bias
+XDUT  vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
++ s1 s1b s2 s2b bvb tvb erita_ctrl
 XW6   d  0 cparasitic c=10f
 XW7   db 0 cparasitic c=10f
 * the comparator: V2 by the pattern 1 1 1 0 1 1 0 0 1 0 1 1 (strobes 0-11)
@@ -62,12 +67,12 @@ RX2   x2s x2 1k
 XDAC1 vddl 0 vref x1 bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
 XCS2  vddl 0 v1 x2 p1e p2e s2 s2b s1 0 erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 vddl 0 vref x2 bv2 bx2 ti2 tib2 tv2 0 erita_dac cw=16u cl=19.58u ri=8 rv=80
-XDACB vddl 0 vref x2 p1e p2e s1 s1b s2 0 erita_dac cw=8u cl=10u ri=8 rv=300
+XDACB vddl 0 vref x2 bvb p2e s1 s1b tvb 0 erita_dac cw=8u cl=10u ri=8 rv=300
 * KLU and a 0.5 ns step ceiling: with 1 ns, ngspice stopped on "timestep too small" (node
 * vref) at fast, 2.589 us, as CKD rose to take D = 1 in clock 4
 .option klu
 .save v(vddl) v(xdut.p1) v(xdut.p2) v(p1e) v(p2e) v(ckc) v(d) v(bv1) v(bx1) v(ti1) v(tib1)
-+ v(tv1) v(tf1) v(bv2) v(bx2) v(ti2) v(tib2) v(tv2) v(s1) v(s1b) v(s2) v(s2b)
++ v(tv1) v(tf1) v(bv2) v(bx2) v(ti2) v(tib2) v(tv2) v(s1) v(s1b) v(s2) v(s2b) v(bvb) v(tvb)
 .control
 tran 0.5n 6.55u 0 0.5n
 * clock k: CLK rises at tc0 + k tclk; strobes 0-11 decide the pattern; RST until clock 2
@@ -88,6 +93,9 @@ let early = 1
 let bpo = 1
 let tdmax = 0
 let tdmin = 1
+let bxmax = 0
+let bxmin = 1
+let nbx = 0
 let nreg = 0
 let rerr = 0
 let terr = 0
@@ -113,6 +121,10 @@ while k < nclk
   let f2e = -1
   let xs = -1
   let xsb = -1
+  let zb = -1
+  let zv = -1
+  let bx10 = tb
+  let bx90 = tb
   let xb = -1
   let xi = -1
   let xib = -1
@@ -136,14 +148,20 @@ while k < nclk
 * gates at the end of P1 and of P2
   meas tran xs when v(s1)=$&vh fall=1 td=$&tb
   meas tran xsb when v(s1b)=$&vh rise=1 td=$&tb
+  meas tran zb when v(bvb)=$&vh fall=1 td=$&tb
   meas tran ys when v(s2)=$&vh fall=1 td=$&te
   meas tran ysb when v(s2b)=$&vh rise=1 td=$&te
+  meas tran zv when v(tvb)=$&vh fall=1 td=$&te
   if dk eq 1
     meas tran xb when v(bv1)=$&vh fall=1 td=$&tb
     meas tran xi when v(ti1)=$&vh fall=1 td=$&tb
     meas tran xib when v(tib1)=$&vh rise=1 td=$&tb
     meas tran yb when v(bx1)=$&vh fall=1 td=$&te
     meas tran yv when v(tv1)=$&vh fall=1 td=$&te
+    let bx10 = -1
+    let bx90 = -1
+    meas tran bx10 when v(bx1)=$&v10 rise=1 td=$&tb
+    meas tran bx90 when v(bx1)=$&v90 rise=1 td=$&tb
     let yf = -1
     meas tran yf when v(tf1)=$&vh fall=1 td=$&te
   else
@@ -156,7 +174,9 @@ while k < nclk
   let bad = (f2 lt ta) + (r1 lt ta) + (f1 lt tb) + (r2 lt tb) + (rn1 lt te) + (f1h lt tb)
   let bad = bad + (f1e lt tb) + (f2h lt te) + (f2e lt te) + (tck lt ta) + (xs lt tb)
   let bad = bad + (xsb lt tb) + (ys lt te) + (ysb lt te) + (xb lt tb) + (xi lt tb)
-  let bad = bad + (xib lt tb) + (yb lt te) + (yv lt te) + (yf lt te)
+  let bad = bad + (xib lt tb) + (yb lt te) + (yv lt te) + (yf lt te) + (zb lt tb)
+  let bad = bad + (zv lt te)
+  let bad = bad + (bx10 lt tb) + (bx90 lt bx10) + (bx90 gt te)
   if bad gt 0
     echo "error: ctrl_tran: clock $&k: $&bad of the phase or gate edges did not come"
     let ok = 0
@@ -182,6 +202,12 @@ while k < nclk
     if xsb - f1e lt g
       let g = xsb - f1e
     end
+    if xs - zb lt g
+      let g = xs - zb
+    end
+    if xsb - zb lt g
+      let g = xsb - zb
+    end
     if xi - xb lt g
       let g = xi - xb
     end
@@ -194,6 +220,9 @@ while k < nclk
     if ysb - f2e lt g
       let g = ysb - f2e
     end
+    if zv - f2e lt g
+      let g = zv - f2e
+    end
     if yv - yb lt g
       let g = yv - yb
     end
@@ -204,6 +233,17 @@ while k < nclk
     end
     if g lt bpo
       let bpo = g
+    end
+* BX1's rise (D = 1)
+    if dk eq 1
+      let tr = bx90 - bx10
+      if tr gt bxmax
+        let bxmax = tr
+      end
+      if tr lt bxmin
+        let bxmin = tr
+      end
+      let nbx = nbx + 1
     end
 * register: the expected bit, its change after CKC, its level to the end of the next P2
     let ex = 0
@@ -278,6 +318,14 @@ if ok eq 1
     let td_reg_min_ns = 1e9*tdmin
     echo "td_reg_ns = $&td_reg_ns"
     echo "td_reg_min_ns = $&td_reg_min_ns"
+  end
+  if nbx eq 0
+    echo "error: ctrl_tran: no clock with D = 1, so no BX1 rise"
+  else
+    let bx1_rise_ns = 1e9*bxmax
+    let bx1_rise_min_ns = 1e9*bxmin
+    echo "bx1_rise_ns = $&bx1_rise_ns"
+    echo "bx1_rise_min_ns = $&bx1_rise_min_ns"
   end
 end
 .endc

@@ -61,8 +61,8 @@ XLP bsl BS VDDD VDDD sg13_lv_pmos w=1.12u l=0.13u
 
 * ---- erita_top's lines ----------------------------------------------------------------
 XIO   VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS erita_io
-XCTRL VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B erita_ctrl
+XCTRL VDDL VSS VBN CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
++ S1 S1B S2 S2B BVB TVB erita_ctrl
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 XPTAT VDD VNC VSS erita_ptat
 XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
@@ -88,7 +88,7 @@ XOTA2 VDD VSS VCM X2 V2 VBP VBPC VBNC VBN erita_ota mult={ota_mult2}
 XCS2  VDDL VSS V1 X2C P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=40
 VAM2  X2C X2 0
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
-XDACB VDDL VSS VREF X2 P1E P2E S1 S1B S2 VSS erita_dac cw=8u cl=10u ri=8 rv=300
+XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
 XRVC  VREF VREFC VSS rppd w=0.5u l=96u b=0
 XCVC  VREFC VSS cap_cmim w=18u l=18.5u

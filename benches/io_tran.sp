@@ -42,8 +42,11 @@ XLP   bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 XGT   0 tmx  0 0 sg13_hv_nmos w=5.5u l=0.6u
 XGTB  0 tmxb 0 0 sg13_hv_nmos w=4.5u l=0.6u
 XGR   0 rstx 0 0 sg13_hv_nmos w=2u l=0.6u
-XCTRL vddl 0 ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b erita_ctrl
+* erita_bias gives erita_ctrl its VBN, on a supply of its own (not in i_vdd)
+VDDB  vddb 0 {vdd}
+XBIAS vddb 0 vref vbp vbpc vbnc vbn vcm erita_bias
+XCTRL vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
++ s1 s1b s2 s2b bvb tvb erita_ctrl
 XW6   d  0 cparasitic c=10f
 XW7   db 0 cparasitic c=10f
 * the comparator: V2 by the pattern 1 0 1 1 0 1 0 0 1 (strobes 0-8)
@@ -65,7 +68,7 @@ RX2   x2s x2 1k
 XDAC1 vddl 0 vref x1 bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
 XCS2  vddl 0 v1 x2 p1e p2e s2 s2b s1 0 erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 vddl 0 vref x2 bv2 bx2 ti2 tib2 tv2 0 erita_dac cw=16u cl=19.58u ri=8 rv=80
-XDACB vddl 0 vref x2 p1e p2e s1 s1b s2 0 erita_dac cw=8u cl=10u ri=8 rv=300
+XDACB vddl 0 vref x2 bvb p2e s1 s1b tvb 0 erita_dac cw=8u cl=10u ri=8 rv=300
 * KLU and a 0.5 ns step ceiling (ctrl_tran, the same logic, stopped at fast with 1 ns)
 .option klu
 .save v(vddl) v(vddd) v(clk) v(ck) v(tm) v(tmx) v(tmxb) v(rst) v(rstx) v(d) v(bs) i(VDD)

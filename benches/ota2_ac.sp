@@ -50,10 +50,13 @@ VTMXB TMXB 0 dc {vl} pwl(0 0 2u {vl})
 VRSTX RSTX 0 0
 VCKC CKC 0 0
 * switch gates by erita_ctrl's equations (p1 = 1 - s_p2, d = s_d): S1 = p1, S2 = p2;
-* BV1 = P1E or DB, BX1 = P2E and D, TI1 = S1 and D, TV1 = (P2 and BX1) or DB,
+* BV1 = (P1E and S1) or DB, BX1 = P2E and D, TI1 = S1 and D, TV1 = (P2 and BX1) or DB (or CK and not S1),
 * TF1 = P2 and D and not CKD (s_f: CKD has fallen);
-* BV2 = P1E or D, BX2 = P2E and DB, TI2 = S1 and DB, TV2 = S2 or D
+* BV2 = (P1E and S1) or D, BX2 = P2E and DB, TI2 = S1 and DB, TV2 = S2 or D (or CK and not S1);
+* DACB: BVB = P1E and S1, TVB = S2 or (CK and not S1) (CK low in phase 2 and P1 high)
 VP1E P1E 0 dc {vl*(1 - s_p2)} pwl(0 0 2u {vl*(1 - s_p2)})
+VBVB BVB 0 dc {vl*(1 - s_p2)} pwl(0 0 2u {vl*(1 - s_p2)})
+VTVB TVB 0 dc {vl*s_p2} pwl(0 0 2u {vl*s_p2})
 VP2E P2E 0 dc {vl*s_p2} pwl(0 0 2u {vl*s_p2})
 VS1  S1  0 dc {vl*(1 - s_p2)} pwl(0 0 2u {vl*(1 - s_p2)})
 VS1B S1B 0 dc {vl*s_p2} pwl(0 0 2u {vl*s_p2})
@@ -96,7 +99,7 @@ XCI2  X2 V2 cap_cmim w=40u l=33.3u
 XOTA2 VDDA VSS VCM INN V2 VBP VBPC VBNC VBN erita_ota mult={ota_mult2}
 XCS2 VDDL VSS V1 X2 P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
-XDACB VDDL VSS VREF X2 P1E P2E S1 S1B S2 VSS erita_dac cw=8u cl=10u ri=8 rv=300
+XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
 * comparator (CKC low: precharge) and its reference RC
 XRVC  VREF VREFC VSS rppd w=0.5u l=96u b=0

@@ -26,8 +26,8 @@ VPAD tpads 0 dc 0.45
 RPAD tpads tpad 10k
 
 XIO   vdd 0 vddd vddl clk tm rst d ck tmx tmxb rstx bs erita_io
-XCTRL vddl 0 ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b erita_ctrl
+XCTRL vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
++ s1 s1b s2 s2b bvb tvb erita_ctrl
 XBIAS vdd 0 vref vbp vbpc vbnc vbn vcm erita_bias
 * BS into a standard-cell input (sg13g2_inv_1 sizes) on VDDD
 XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u

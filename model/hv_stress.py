@@ -7,7 +7,9 @@ prints the largest magnitude of each terminal voltage over the whole run:
   hv_vgs_max, hv_vgd_max, hv_vds_max, hv_vgb_max   sg13_hv_nmos and sg13_hv_pmos (V)
   npn_vce_max                                      the largest collector-emitter voltage of npn13G2 (V)
   lv_vgs_max                                       sg13_lv MOS (the BS shifter and its load)
-and, on a note line each, the device and the time that set it. Gate-source and gate-drain
+  node_min_v                                       the lowest voltage of any saved node against VSS
+                                                   (a junction to the substrate forward-biases below it)
+and, on a note line each, the device (or node) and the time that set it. Gate-source and gate-drain
 are taken as the netlist names the terminals (d g s b); a switch's two sides appear in both.
 A device whose node was not saved, a rawfile that is garbled, or a run that stopped before
 the deck's .tran end fails with an error and no figure.
@@ -291,8 +293,18 @@ def stress(devices, names, data):
     return figs, counts
 
 
-def report(figs, counts):
-    """The figure lines and a note line for each (no '=' in a note)."""
+def node_min(names, data):
+    """(lowest voltage, node, time) over every node voltage v(...) in data (time first)."""
+    cols = [i for i, n in enumerate(names) if n.startswith("v(") and n.endswith(")")]
+    if not cols:
+        raise SimError("no node voltage in the run")
+    block = data[:, cols]
+    k = np.unravel_index(int(np.argmin(block)), block.shape)
+    return float(block[k]), names[cols[k[1]]][2:-1], float(data[k[0], 0])
+
+
+def report(figs, counts, low=None):
+    """The figure lines and a note line for each (no '=' in a note); low is node_min's answer."""
     lines = [f"note: {counts['hv']} HV MOS, {counts['lv']} LV MOS, {counts['npn']} npn checked"]
     for w in figs.values():
         if w.value is None:
@@ -302,6 +314,10 @@ def report(figs, counts):
         nxt = ", ".join(f"{d} {v:.4f} V" for d, v in w.runners_up())
         if nxt:
             lines.append(f"note: {w.name} next: {nxt}")
+    if low is not None:
+        value, node, time = low
+        lines.append(f"node_min_v = {value:.4f}")
+        lines.append(f"note: node_min_v {value:.4f} V on {node} at {time * 1e6:.4f} us")
     return lines
 
 
@@ -316,7 +332,7 @@ def main():
     if abs(data[-1, 0] - stop) > 1e-3 * stop:
         raise SimError(f"the run ends at {data[-1, 0]:.4e} s, not at the deck's {stop:.4e} s")
     figs, counts = stress(devices, names, data)
-    print("\n".join(report(figs, counts)))
+    print("\n".join(report(figs, counts, node_min(names, data))))
     return 0
 
 

@@ -1,6 +1,6 @@
 * erita_ctrl: non-overlapping phases, comparator strobe, bit register and the DAC switch gates, on VDDL.
-.subckt erita_ctrl VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B
+.subckt erita_ctrl VDDL VSS VBN CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
++ S1 S1B S2 S2B BVB TVB
 
 * ---- gates (HV; L = 0.6 um NMOS, 0.5 um PMOS unless stated) ----------------------
 .subckt ectl_inv a y vp vn wn=0.5u wp=1u lgn=0.6u lgp=0.5u
@@ -27,6 +27,27 @@ XN1 y a m1 vn sg13_hv_nmos w={wn} l=0.6u ng=1
 XN2 m1 b m2 vn sg13_hv_nmos w={wn} l=0.6u ng=1
 XN3 m2 c vn vn sg13_hv_nmos w={wn} l=0.6u ng=1
 .ends ectl_nand3
+.subckt ectl_and2 a b y vp vn
+XN a  b  yb vp vn ectl_nand2
+XI yb y  vp vn ectl_inv
+.ends ectl_and2
+* slow rise: y = not (a and b), pulled up by a current mirrored from vb through a minimum-size
+* switch on g (g = a and b, from the caller), pulled down at full speed; no long channel
+* couples onto y. A single input ties b to vp and g to a.
+.subckt ectl_slow a b g y vp vn vb
+* source: the VDDL diode's copy (1:1, about 1 uA); W/L = 1 keeps it saturated to 0.2 V below VDDL
+XS cs vb vp vp sg13_hv_pmos w=2u l=2u ng=1
+XW y  g  cs vp sg13_hv_pmos w=0.5u l=0.5u ng=1
+XNA y a  m  vn sg13_hv_nmos w=1u l=0.6u ng=1
+XNB m b  vn vn sg13_hv_nmos w=1u l=0.6u ng=1
+.ends ectl_slow
+
+* ---- bias of the slow edges on VDDL: erita_bias's VBN refers to VSS, its PMOS lines to VDD
+* sink: 1.5/2 um, a fifth of erita_bias's 7.32/2 um VBN device at 5 uA: about 1 uA
+XBS  vbl  VBN  VSS  VSS  sg13_hv_nmos w=1.5u l=2u ng=1
+XBD  vbl  vbl  VDDL VDDL sg13_hv_pmos w=2u l=2u ng=1
+* 150 fF holds the mirrors' gate against VDDL while the switched sources kick it
+XBC  VDDL vbl  cap_cmim w=10u l=10u
 
 * ---- clock input --------------------------------------------------------------------
 XI0  CK   ckb  VDDL VSS ectl_inv
@@ -37,9 +58,12 @@ XI1  ckb  ckt  VDDL VSS ectl_inv
 XN1  ckb  p2d  n1   VDDL VSS ectl_nor2
 XA1  n1   a1   VDDL VSS ectl_inv
 XB1  a1   b1   VDDL VSS ectl_inv
-* early delay: two long-L inverters (~2 ns each), so P1 falls after P1E
-XE1  b1   e1   VDDL VSS ectl_inv wn=0.5u wp=1u lgn=4u lgp=3u
-XF1  e1   f1   VDDL VSS ectl_inv wn=0.5u wp=1u lgn=4u lgp=3u
+* early delay: 40 kohm rppd into 150 fF cmim (0.69 RC ~ 4 ns) and two minimum inverters, so
+* P1 falls after P1E; the cmim holds re1 against the inverter's coupling
+XRE1 b1   re1  VSS  rppd w=0.5u l=77u
+XCE1 re1  VSS  cap_cmim w=10u l=10u
+XE1  re1  e1   VDDL VSS ectl_inv
+XF1  e1   f1   VDDL VSS ectl_inv
 * drivers: P1B, then P1 and CKC from it; P1E = AND(b1, P1)
 XD1B f1   P1B  VDDL VSS ectl_inv wn=2u wp=4u
 XD1  P1B  P1   VDDL VSS ectl_inv wn=2u wp=4u
@@ -56,8 +80,10 @@ XK1  h1   p1d  VDDL VSS ectl_inv
 XN2  ckt  p1d  n2   VDDL VSS ectl_nor2
 XA2  n2   a2   VDDL VSS ectl_inv
 XB2  a2   b2   VDDL VSS ectl_inv
-XE2  b2   e2   VDDL VSS ectl_inv wn=0.5u wp=1u lgn=4u lgp=3u
-XF2  e2   f2   VDDL VSS ectl_inv wn=0.5u wp=1u lgn=4u lgp=3u
+XRE2 b2   re2  VSS  rppd w=0.5u l=77u
+XCE2 re2  VSS  cap_cmim w=10u l=10u
+XE2  re2  e2   VDDL VSS ectl_inv
+XF2  e2   f2   VDDL VSS ectl_inv
 XD2B f2   P2B  VDDL VSS ectl_inv wn=2u wp=4u
 XD2  P2B  P2   VDDL VSS ectl_inv wn=2u wp=4u
 XG2  b2   P2   g2   VDDL VSS ectl_nand2
@@ -100,33 +126,45 @@ XS1N P1   hold S1B  VDDL VSS ectl_nand2
 XS1I S1B  S1   VDDL VSS ectl_inv wn=1u wp=2u
 XS2N P2   hold S2B  VDDL VSS ectl_nand2
 XS2I S2B  S2   VDDL VSS ectl_inv wn=1u wp=2u
-XP1I P1E  p1eb VDDL VSS ectl_inv
-* DAC1, enabled by D: BV1 = P1E or DB; BX1 = P2E and D through a current-starved pull-up
-* (~1 uA into ~10 fF: BX1 rises over ~30 ns, DR-3);
-* TI1 = S1 and D; TV1 = (P2 and BX1) or DB, so DAC1's IN side falls only once its X side
-* has joined X1. D changes mid-P1 with the X side held at VSS: the IN side then settles to
+* No IN side floats below VSS (design review R-19), in DAC1, DAC2 and DACB:
+* - its VSS path (TV) stays closed from the end of phase 2 until S1 rises (vc: CK high, S1
+*   low), so the IN-side switch does not open onto a floating capacitor (its channel charge
+*   took both plates 0.3-0.4 V down), and TI takes over from it;
+* - its X side goes to VSS on y = P1E and S1, a slow edge, once the IN side is on VREF: with
+*   the X side first, the X level (0.4 V) was pulled through the capacitor out of the IN side.
+* y falls with P1E, so the X side still opens first at the end of phase 1. C_s2 keeps P1E and
+* S1: its IN side sits on V1, above VSS.
+XVC  ckt  S1B  vc   VDDL VSS ectl_nand2
+XYN  P1E  S1   ybn  VDDL VSS ectl_nand2
+* DACB: BVB = y; TVB = S2 or (CK and not S1)
+XBB  ybn  VDDL ybn  BVB  VDDL VSS vbl ectl_slow
+XVB  S2B  vc   TVB  VDDL VSS ectl_nand2
+* DAC1, enabled by D: BV1 = y or DB; BX1 = P2E and D, both on slow rises (~1 uA into ~15 fF:
+* BX1 rises over ~30 ns, DR-3);
+* TI1 = S1 and D; TV1 = (P2 and BX1) or (CK and not S1) or DB, so DAC1's IN side falls only
+* once its X side has joined X1. D changes mid-P1 with the X side held at VSS: the IN side then settles to
 * VREF or VSS before P1 ends, whatever the order of its two switches.
-XB1N p1eb D    BV1  VDDL VSS ectl_nand2
+XB1G ybn  D    bv1g VDDL VSS ectl_and2
+XB1S ybn  D    bv1g BV1  VDDL VSS vbl ectl_slow
 XX1N P2E  D    bx1b VDDL VSS ectl_nand2
-* one 0.5/20 um PMOS: two 0.5/10 in series left a mid-node with no capacitance of its own that
-* the simulation drove to -11 V at BX1's rise (hv_stress, fast)
-XX1P  BX1  bx1b VDDL VDDL sg13_hv_pmos w=0.5u l=20u ng=1
-XX1N1 BX1  bx1b VSS  VSS  sg13_hv_nmos w=1u l=0.6u ng=1
+XX1S bx1b VDDL bx1b BX1  VDDL VSS vbl ectl_slow
 XT1N S1   D    TIB1 VDDL VSS ectl_nand2
 XT1I TIB1 TI1  VDDL VSS ectl_inv wn=1u wp=2u
 XV1A P2   BX1  v1a  VDDL VSS ectl_nand2
-XV1N v1a  D    TV1  VDDL VSS ectl_nand2
+XV1N v1a  vc   D    TV1  VDDL VSS ectl_nand3
 * TF1 = P2 and D and not CKD: DAC1's fast VSS path from CKD's fall (~65 ns into P2, 80 at
 * slow) to the end of P2; h3 is CKD's complement
 XF1N P2   h3   D    tf1b VDDL VSS ectl_nand3
 XF1I tf1b TF1  VDDL VSS ectl_inv
-* DAC2, enabled by DB: BV2 = P1E or D; BX2 = P2E and DB; TI2 = S1 and DB; TV2 = S2 or D
-XB2N p1eb DB   BV2  VDDL VSS ectl_nand2
+* DAC2, enabled by DB: BV2 = y or D (slow rise); BX2 = P2E and DB; TI2 = S1 and DB;
+* TV2 = S2 or (CK and not S1) or D
+XB2G ybn  DB   bv2g VDDL VSS ectl_and2
+XB2S ybn  DB   bv2g BV2  VDDL VSS vbl ectl_slow
 XX2N P2E  DB   bx2b VDDL VSS ectl_nand2
 XX2I bx2b BX2  VDDL VSS ectl_inv
 XT2N S1   DB   TIB2 VDDL VSS ectl_nand2
 XT2I TIB2 TI2  VDDL VSS ectl_inv wn=1u wp=2u
-XV2N S2B  DB   TV2  VDDL VSS ectl_nand2
+XV2N S2B  vc   DB   TV2  VDDL VSS ectl_nand3
 
 * estimated wire loads on the long nets
 XW1  P1   VSS  cparasitic c=10f
@@ -151,4 +189,6 @@ XW18 BX2  VSS  cparasitic c=5f
 XW19 TI2  VSS  cparasitic c=5f
 XW20 TIB2 VSS  cparasitic c=5f
 XW21 TV2  VSS  cparasitic c=5f
+XW22 BVB  VSS  cparasitic c=5f
+XW23 TVB  VSS  cparasitic c=5f
 .ends erita_ctrl

@@ -3,8 +3,8 @@
 
 * ---- rails, level shifters, phases, bias ----------------------------------------
 XIO   VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS erita_io
-XCTRL VDDL VSS CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B erita_ctrl
+XCTRL VDDL VSS VBN CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
++ S1 S1B S2 S2B BVB TVB erita_ctrl
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 
 * ---- PTAT cell and its test-mode T-switches (DR-4) -----------------------------
@@ -61,7 +61,7 @@ XCS2  VDDL VSS V1 X2 P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=4
 * with 1 square each they pulled X2 to -0.3 V, and through C_s2 X1 to 0.24 V. TF unused.
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
 * DACB = 0.12 pF every clock: centres V1 in 0.7..2.1 V over mu = 0.25..0.85 (model/loop.py)
-XDACB VDDL VSS VREF X2 P1E P2E S1 S1B S2 VSS erita_dac cw=8u cl=10u ri=8 rv=300
+XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
 
 * ---- comparator -------------------------------------------------------------------

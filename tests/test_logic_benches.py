@@ -88,11 +88,12 @@ EDGE = 1.0                                            # ns, every edge of the st
 
 
 def pwl(name, node, level0, edges, high=VL):
-    """A PWL source: level0 (0 or 1) at t = 0, then (t_ns, level) edges of EDGE ns."""
+    """A PWL source: level0 (0 or 1) at t = 0, then (t_ns, level) edges of EDGE ns, or
+    (t_ns, level, ramp_ns) edges of their own length."""
     pts, lev = [(0.0, level0)], level0
-    for t, l in sorted(edges):
+    for t, l, *ramp in sorted(edges):
         if l != lev:
-            pts += [(t, lev), (t + EDGE, l)]
+            pts += [(t, lev), (t + (ramp[0] if ramp else EDGE), l)]
             lev = l
     body = " ".join(f"{t:.4f}n {v * high:g}" for t, v in pts)
     return f"{name} {node} 0 PWL({body})"
@@ -103,7 +104,8 @@ def ctrl_circuit(**kw):
     p = dict(f2=5.0, r1=25.0, f1e=245.0, f1=250.0, r2=270.0, f2e=495.0, f2p=505.0,
              s1=1.1, s1b=0.8, bv=0.5, ti=1.9, tib=1.7, s2=1.1, s2b=0.8, bx=0.3, tv1=0.7,
              tv2=1.0, tf1=5.0, tf1r=340.0, ckc=26.0, tdr=70.0, tdf=75.0, dglitch=None,
-             tf1_d0=None, d_rst=None, p1_dead=False, d_stuck=False)
+             tf1_d0=None, d_rst=None, p1_dead=False, d_stuck=False, bvb=0.3, tvb=33.0,
+             bx1_ramp=30.0, bx1_ramps={}, bx1_dead=None)
     p.update(kw)
     exp = [0, 0] + PAT[2:] + [PAT[-1]]                # D of clocks 0-12 (RST: 0, 1)
     if p["d_rst"] is not None:
@@ -112,7 +114,7 @@ def ctrl_circuit(**kw):
         exp = [0] * len(exp)
     e = {n: [] for n in ["p1", "p2", "p1e", "p2e", "ckc", "s1", "s1b", "s2", "s2b", "bv1",
                          "ti1", "tib1", "bx1", "tv1", "tf1", "bv2", "ti2", "tib2", "bx2",
-                         "tv2", "d"]}
+                         "tv2", "d", "bvb", "tvb"]}
     for k in range(13):
         tc = 500.0 + 500.0 * k
         d = exp[k]
@@ -125,6 +127,9 @@ def ctrl_circuit(**kw):
         e["s1b"] += [(tc + p["r1"] + 3, 0), (tc + p["f1e"] + p["s1b"], 1)]
         e["s2"] += [(tc + p["r2"] + 3, 1), (tc + p["f2e"] + p["s2"], 0)]
         e["s2b"] += [(tc + p["r2"] + 3, 0), (tc + p["f2e"] + p["s2b"], 1)]
+        # DACB's X side to VSS after S1, its IN side to VSS until the next S1
+        e["bvb"] += [(tc + p["r1"] + 5, 1), (tc + p["f1e"] + p["bvb"], 0)]
+        e["tvb"] += [(tc + p["r2"] + 3, 1), (tc + p["f2e"] + p["tvb"], 0)]
         # the register: D changes tdr (rising) or tdf (falling) after CKC's 50 % crossing
         if k > 0 and exp[k] != exp[k - 1]:
             t50 = tc + p["ckc"] + EDGE / 2 + (p["tdr"] if d else p["tdf"])
@@ -137,7 +142,10 @@ def ctrl_circuit(**kw):
         e[bv] += [(tc + p["r1"] + 2, 1), (tc + p["f1e"] + p["bv"], 0)]
         e[ti] += [(tc + p["r1"] + 4, 1), (tc + p["f1e"] + p["ti"], 0)]
         e[tib] += [(tc + p["r1"] + 4, 0), (tc + p["f1e"] + p["tib"], 1)]
-        e[bx] += [(tc + p["r2"] + 2, 1), (tc + p["f2e"] + p["bx"], 0)]
+        # BX1 rises on a ramp of bx1_ramp ns (10-90 %: 0.8 of it), or of bx1_ramps[k] in clock k
+        ramp = p["bx1_ramps"].get(k, p["bx1_ramp"]) if d else EDGE
+        if not (d and k == p["bx1_dead"]):
+            e[bx] += [(tc + p["r2"] + 2, 1, ramp), (tc + p["f2e"] + p["bx"], 0)]
         e[tv] += [(tc + p["r2"] + 4, 1), (tc + p["f2e"] + (p["tv1"] if d else p["tv2"]), 0)]
         if d or k == p["tf1_d0"]:
             e["tf1"] += [(tc + p["tf1r"], 1), (tc + p["f2e"] + p["tf1"], 0)]
@@ -168,6 +176,29 @@ def test_ctrl_known_answer(tmp_path):
     assert f["td_reg_ns"] == pytest.approx(75.0, abs=0.02)
     assert f["td_reg_min_ns"] == pytest.approx(70.0, abs=0.02)
     assert f["reg_errors"] == 0 and f["tf1_errors"] == 0
+    # BX1: a 30 ns ramp, 24 ns from 10 to 90 %, in every D = 1 clock
+    assert f["bx1_rise_ns"] == pytest.approx(24.0, abs=0.02)
+    assert f["bx1_rise_min_ns"] == pytest.approx(24.0, abs=0.02)
+
+
+@pytest.mark.parametrize("ramps, slow, fast", [
+    ({4: 40.0}, 32.0, 24.0),                # one slower clock: the largest
+    ({5: 20.0}, 24.0, 16.0),                # one faster clock: the smallest
+    ({4: 20.0, 8: 45.0}, 36.0, 16.0),       # both, in either order of the clocks
+    ({4: 45.0, 8: 20.0}, 36.0, 16.0),
+])
+def test_ctrl_bx1_rise_both_orders(tmp_path, ramps, slow, fast):
+    r = run_control("ctrl_tran", ctrl_circuit(bx1_ramps=ramps), tmp_path)
+    assert r.errors == []
+    assert r.figures["bx1_rise_ns"] == pytest.approx(slow, abs=0.02)
+    assert r.figures["bx1_rise_min_ns"] == pytest.approx(fast, abs=0.02)
+
+
+def test_ctrl_bx1_missing_rise_is_an_error(tmp_path):
+    # BX1 stays low in clock 4 (D = 1): no figure, an error
+    r = run_control("ctrl_tran", ctrl_circuit(bx1_dead=4), tmp_path)
+    assert not {"bx1_rise_ns", "bx1_rise_min_ns", "bp_order_ns"} & set(r.figures)
+    assert any("did not come" in e for e in r.errors)
 
 
 @pytest.mark.parametrize("kw, gap", [
@@ -196,6 +227,8 @@ def test_ctrl_early_both_orders(tmp_path, kw, early):
     ({"ti": 0.3}, -0.2),                    # TI before BV at the end of P1
     ({"s2b": 0.25}, 0.25),                  # S2B (C_s2's PMOS gate) 0.25 ns after P2E
     ({"tf1": 0.1}, -0.2),                   # TF1 before BX1 (D = 1 clocks)
+    ({"bvb": 1.5}, -0.7),                   # BVB (DACB's X side) opens after S1B rises (0.8)
+    ({"tvb": 0.2}, 0.2),                    # TVB (DACB's IN side) 0.2 ns after P2E
 ])
 def test_ctrl_bottom_plate_order_each_pair(tmp_path, kw, bp):
     r = run_control("ctrl_tran", ctrl_circuit(**kw), tmp_path)

@@ -113,6 +113,37 @@ def test_stress_both_orders(tmp_path):
     assert fwd["hv_vgd_max"].value == rev["hv_vgd_max"].value
 
 
+def test_node_min_known_answer(tmp_path):
+    """The lowest node voltage: xdut.mid's -0.2 V at 2 ns, not i(v1)'s column or time's."""
+    names, data = hv_stress.read_raw(case_raw(tmp_path))
+    assert hv_stress.node_min(names, data) == (pytest.approx(-0.2), "xdut.mid", pytest.approx(2e-9))
+    devs = hv_stress.devices_of(CASES / "hv_top.cir")
+    figs, counts = hv_stress.stress(devs, names, data)
+    lines = hv_stress.report(figs, counts, hv_stress.node_min(names, data))
+    assert "node_min_v = -0.2000" in lines
+    assert "note: node_min_v -0.2000 V on xdut.mid at 0.0020 us" in lines
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_node_min_both_orders(tmp_path, order):
+    # two nodes below VSS, -0.30 V (at 1 ns) and -0.45 V (at 3 ns), in either column order;
+    # a current of -5 A is not a node voltage
+    cols = {"v(p)": [0.0, -0.30, 0.1, 0.2], "v(q)": [0.5, 0.1, 0.0, -0.45], "i(vx)": [0, -5, 0, 0]}
+    keys = list(cols)[:2][::order] + ["i(vx)"]
+    path = tmp_path / "order.raw"
+    write_raw(path, ["time"] + keys, np.column_stack([T] + [np.array(cols[k], float) for k in keys]))
+    names, data = hv_stress.read_raw(path)
+    assert hv_stress.node_min(names, data) == (pytest.approx(-0.45), "q", pytest.approx(3e-9))
+
+
+def test_node_min_without_nodes_fails(tmp_path):
+    path = tmp_path / "currents.raw"
+    write_raw(path, ["time", "i(v1)"], np.column_stack([T, np.zeros(4)]))
+    names, data = hv_stress.read_raw(path)
+    with pytest.raises(spice.SimError):
+        hv_stress.node_min(names, data)
+
+
 def test_stress_missing_node_fails(tmp_path):
     devs = hv_stress.devices_of(CASES / "hv_top.cir")
     names, data = hv_stress.read_raw(case_raw(tmp_path, drop="v(xdut.mid)"))
@@ -304,6 +335,7 @@ def test_hv_post_main(tmp_path, monkeypatch, capsys):
     assert hv_stress.main() == 0
     figs = spice.figures(capsys.readouterr().out)
     assert figs["hv_vgs_max"] == pytest.approx(3.6) and figs["npn_vce_max"] == pytest.approx(3.2)
+    assert figs["node_min_v"] == pytest.approx(-0.2)
     (tmp_path / "run.sp").write_text((CASES / "hv_top.cir").read_text().replace(".tran 1n 3n", ".tran 1n 5n"))
     with pytest.raises(spice.SimError):
         hv_stress.main()
