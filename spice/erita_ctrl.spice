@@ -120,51 +120,59 @@ XDD  qbi  D    VDDL VSS ectl_inv wn=1u wp=2u
 * ---- C_s2 and DACB every clock). HOLD = P1E or P2E, the X-side gates of C_s2 and DACB;
 * S1 (S2) = phase 1 (2) and HOLD: the IN sides move two gates after the X sides close and
 * stop two gates after they open (bottom-plate sampling; about 1 ns at slow, -40 C).
+* S1B (S2B, TIB1, TIB2) follows S1 (S2, TI1, TI2): a transmission gate's NMOS opens first and
+* its PMOS's channel charge, of the other sign, is the last left on a floating plate.
 XHN  P1E  P2E  holdb VDDL VSS ectl_nor2
 XHI  holdb hold VDDL VSS ectl_inv
-XS1N P1   hold S1B  VDDL VSS ectl_nand2
-XS1I S1B  S1   VDDL VSS ectl_inv wn=1u wp=2u
-XS2N P2   hold S2B  VDDL VSS ectl_nand2
-XS2I S2B  S2   VDDL VSS ectl_inv wn=1u wp=2u
+XS1N P1   hold s1n  VDDL VSS ectl_nand2
+XS1I s1n  S1   VDDL VSS ectl_inv wn=1u wp=2u
+XS1B S1   S1B  VDDL VSS ectl_inv wn=1u wp=2u
+XS2N P2   hold s2n  VDDL VSS ectl_nand2
+XS2I s2n  S2   VDDL VSS ectl_inv wn=1u wp=2u
+XS2B S2   S2B  VDDL VSS ectl_inv wn=1u wp=2u
 * No IN side floats below VSS (design review R-19), in DAC1, DAC2 and DACB:
-* - its VSS path (TV) stays closed from the end of phase 2 until S1 rises (vc: CK high, S1
-*   low), so the IN-side switch does not open onto a floating capacitor (its channel charge
-*   took both plates 0.3-0.4 V down), and TI takes over from it;
+* - its VSS path (TV) stays closed from the end of phase 2 until its TI has closed (vcb, vc1,
+*   vc2: CK high, TIB high), so the IN-side switch does not open onto a floating capacitor
+*   (its channel charge took both plates 0.3-0.4 V down): TI takes over from it;
 * - its X side goes to VSS on y = P1E and S1, a slow edge, once the IN side is on VREF: with
 *   the X side first, the X level (0.4 V) was pulled through the capacitor out of the IN side.
 * y falls with P1E, so the X side still opens first at the end of phase 1. C_s2 keeps P1E and
 * S1: its IN side sits on V1, above VSS.
-XVC  ckt  S1B  vc   VDDL VSS ectl_nand2
+XVC  ckt  S1B  vcb  VDDL VSS ectl_nand2
 XYN  P1E  S1   ybn  VDDL VSS ectl_nand2
-* DACB: BVB = y; TVB = S2 or (CK and not S1)
+* DACB: BVB = y; TVB = S2 or (CK and S1B)
 XBB  ybn  VDDL ybn  BVB  VDDL VSS vbl ectl_slow
-XVB  S2B  vc   TVB  VDDL VSS ectl_nand2
+XVB  S2B  vcb  TVB  VDDL VSS ectl_nand2
 * DAC1, enabled by D: BV1 = y or DB; BX1 = P2E and D, both on slow rises (~1 uA into ~15 fF:
 * BX1 rises over ~30 ns, DR-3);
-* TI1 = S1 and D; TV1 = (P2 and BX1) or (CK and not S1) or DB, so DAC1's IN side falls only
+* TI1 = S1 and D; TV1 = (P2 and BX1) or (CK and TIB1) or DB, so DAC1's IN side falls only
 * once its X side has joined X1. D changes mid-P1 with the X side held at VSS: the IN side then settles to
 * VREF or VSS before P1 ends, whatever the order of its two switches.
 XB1G ybn  D    bv1g VDDL VSS ectl_and2
 XB1S ybn  D    bv1g BV1  VDDL VSS vbl ectl_slow
 XX1N P2E  D    bx1b VDDL VSS ectl_nand2
 XX1S bx1b VDDL bx1b BX1  VDDL VSS vbl ectl_slow
-XT1N S1   D    TIB1 VDDL VSS ectl_nand2
-XT1I TIB1 TI1  VDDL VSS ectl_inv wn=1u wp=2u
+XT1N S1   D    ti1n VDDL VSS ectl_nand2
+XT1I ti1n TI1  VDDL VSS ectl_inv wn=1u wp=2u
+XT1B TI1  TIB1 VDDL VSS ectl_inv wn=1u wp=2u
+XVC1 ckt  TIB1 vc1  VDDL VSS ectl_nand2
 XV1A P2   BX1  v1a  VDDL VSS ectl_nand2
-XV1N v1a  vc   D    TV1  VDDL VSS ectl_nand3
+XV1N v1a  vc1  D    TV1  VDDL VSS ectl_nand3
 * TF1 = P2 and D and not CKD: DAC1's fast VSS path from CKD's fall (~65 ns into P2, 80 at
 * slow) to the end of P2; h3 is CKD's complement
 XF1N P2   h3   D    tf1b VDDL VSS ectl_nand3
 XF1I tf1b TF1  VDDL VSS ectl_inv
 * DAC2, enabled by DB: BV2 = y or D (slow rise); BX2 = P2E and DB; TI2 = S1 and DB;
-* TV2 = S2 or (CK and not S1) or D
+* TV2 = S2 or (CK and TIB2) or D
 XB2G ybn  DB   bv2g VDDL VSS ectl_and2
 XB2S ybn  DB   bv2g BV2  VDDL VSS vbl ectl_slow
 XX2N P2E  DB   bx2b VDDL VSS ectl_nand2
 XX2I bx2b BX2  VDDL VSS ectl_inv
-XT2N S1   DB   TIB2 VDDL VSS ectl_nand2
-XT2I TIB2 TI2  VDDL VSS ectl_inv wn=1u wp=2u
-XV2N S2B  vc   DB   TV2  VDDL VSS ectl_nand3
+XT2N S1   DB   ti2n VDDL VSS ectl_nand2
+XT2I ti2n TI2  VDDL VSS ectl_inv wn=1u wp=2u
+XT2B TI2  TIB2 VDDL VSS ectl_inv wn=1u wp=2u
+XVC2 ckt  TIB2 vc2  VDDL VSS ectl_nand2
+XV2N S2B  vc2  DB   TV2  VDDL VSS ectl_nand3
 
 * estimated wire loads on the long nets
 XW1  P1   VSS  cparasitic c=10f
