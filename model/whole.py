@@ -82,9 +82,14 @@ def end_powerup(proc, folder):
     (Path(folder) / "state.inc").write_text("* the power-up run's last state (model/whole.py)\n" + text)
 
 
-def clocked_body(body, counted, settle):
-    """The clocked deck's body with its clock counts set (its one .param counted= line)."""
+def clocked_body(body, counted, settle, stress=False):
+    """The clocked deck's body with its clock counts set (its one .param counted= line) and,
+    with stress, every node kept for the device-stress figures (its one .param stress= line)."""
     lines = body.splitlines()
+    marks = [i for i, l in enumerate(lines) if re.match(r"^\.param\s+stress=[01]\s*$", l.strip(), re.I)]
+    if len(marks) != 1:
+        raise spice.SimError(f"the clocked deck has {len(marks)} '.param stress=' lines, expected one")
+    lines[marks[0]] = f".param stress={1 if stress else 0}"
     hits = [i for i, l in enumerate(lines) if re.match(r"^\.param\s+counted=\d+\s+settle=\d+\s*$", l.strip(), re.I)]
     if len(hits) != 1:
         raise spice.SimError(f"the clocked deck has {len(hits)} '.param counted= settle=' lines, expected one")
@@ -102,9 +107,9 @@ def check_start(log_text, where="the clocked run"):
                              f"state ({bad[0]})")
 
 
-def start_clocked(header, netlist, folder, temp_c, counted, settle, deck=MODULATOR):
+def start_clocked(header, netlist, folder, temp_c, counted, settle, deck=MODULATOR, stress=False):
     """Start the clocked deck in folder (where state.inc is) at temp_c."""
-    body = clocked_body(spice.bench_body(deck), counted, settle)
+    body = clocked_body(spice.bench_body(deck), counted, settle, stress)
     text = spice.build_deck(f"* Erita modulator at {temp_c:g} C, {counted} counted clocks", header,
                             netlist, body, temp_c=temp_c)
     return spice.start(text, folder, "modulator")
@@ -118,9 +123,11 @@ def end_clocked(proc, folder, timeout_s):
     return out
 
 
-def run(header, netlist, folder, temp_c, counted, settle, timeout_s):
-    """Power-up, then the clocked deck, one after the other in folder: the clocked output."""
+def run(header, netlist, folder, temp_c, counted, settle, timeout_s, stress=False):
+    """Power-up, then the clocked deck, one after the other in folder: the clocked output. With
+    stress the clocked run also writes every node to modulator.raw (the power-up run always
+    writes powerup.raw)."""
     folder = Path(folder)
     end_powerup(start_powerup(header, netlist, folder, temp_c), folder)
-    return end_clocked(start_clocked(header, netlist, folder, temp_c, counted, settle), folder,
-                       timeout_s)
+    return end_clocked(start_clocked(header, netlist, folder, temp_c, counted, settle,
+                                     stress=stress), folder, timeout_s)

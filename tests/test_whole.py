@@ -59,9 +59,13 @@ def test_clocked_body_sets_the_counts():
     body = spice.bench_body(whole.MODULATOR)
     got = whole.clocked_body(body, 32, 16)
     assert ".param counted=32 settle=16" in got.splitlines()
-    assert ".param counted=256 settle=32" not in got
+    assert ".param counted=256 settle=10" not in got
+    assert ".param stress=0" in got.splitlines()
+    assert ".param stress=1" in whole.clocked_body(body, 32, 16, stress=True).splitlines()
     with pytest.raises(spice.SimError):
-        whole.clocked_body(body.replace(".param counted=256 settle=32", ""), 32, 16)
+        whole.clocked_body(body.replace(".param counted=256 settle=10", ""), 32, 16)
+    with pytest.raises(spice.SimError):
+        whole.clocked_body(body.replace(".param stress=0", ""), 32, 16)
     with pytest.raises(spice.SimError):
         whole.clocked_body(body + "\n.param counted=8 settle=2\n", 32, 16)
     with pytest.raises(ValueError):
