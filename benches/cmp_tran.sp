@@ -37,11 +37,11 @@ XIO   vdd 0 vddd vddl clk tm rst d ck tmx tmxb rstx bs erita_io
 XLN   bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP   bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 XCTRL vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp erita_ctrl
++ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp rsi erita_ctrl
 XBIAS vdd 0 vref vbp vbpc vbnc vbn vcm erita_bias
 XOTA2 vdd 0 vcm x2 v2 vbp vbpc vbnc vbn erita_ota mult={ota_mult2}
 XCI2  x2 v2 cap_cmim w=40u l=33.3u
-XRS2  x2 rstx v2 0 sg13_hv_nmos w=1u l=0.6u
+XRS2  x2 rsi v2 0 sg13_hv_nmos w=1u l=0.6u
 XW2   x2 0 cparasitic c=15f
 XW4   v2 0 cparasitic c=15f
 XW6   d  0 cparasitic c=10f

@@ -45,7 +45,7 @@ XLN   bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP   bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 XBIAS vdd 0 vref vbp vbpc vbnc vbn vcm erita_bias
 XDUT  vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp erita_ctrl
++ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp rsi erita_ctrl
 XW6   d  0 cparasitic c=10f
 XW7   db 0 cparasitic c=10f
 * the comparator: V2 by the pattern 1 1 1 0 1 1 0 0 1 0 1 1 (strobes 0-11)

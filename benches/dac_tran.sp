@@ -2,10 +2,10 @@
 * erita_top's lines with two 0 V ammeters (VAM1 from X1 to DAC1's X side, VAM2 from C_s2's X
 * side to X2); the OTAs with C_int1 and C_int2 hold X1 and X2, D comes from the comparator.
 * model/dac_tran.py runs this deck twice at each temperature: with powerup=1 the supplies ramp
-* from 0 V in 1 us under RST with CLK low (20 ns ceiling, uic); with powerup=0 the operating point
+* from 0 V in 1 us under RST with CLK low (5 ns ceiling, uic); with powerup=0 the operating point
 * is solved by Newton from that run's last state (state.inc), CLK starts at tck0, RST falls at
-* trst (model/design.py), and the run stops at the loop's first turn (a D = 0 after a D = 1),
-* where it measures that '1' clock and that '0' clock.
+* trst (model/design.py), and the run stops at the loop's first turn after the settling clocks
+* (a D = 0 after a D = 1), where it measures that '1' clock and that '0' clock.
 * DAC1's charge on the '1' clock (q_pc), from node voltages, not an integrated current (R-15).
 * From X1's side, not the plates': C_ref times the plates' step misses the charge X1 gives the
 * X side's parasitics (XCPB, the switches' junctions), part of the ~2 fC (0.13 %) measured.
@@ -25,7 +25,7 @@
 * (rate limit, DR-3); settle_ppm, the larger of |tp - bp - VREF| 5 ns before P1E falls and
 * |tp| + |bp - X1| 5 ns before P2E falls, over VREF + X1.
 .param powerup=0 tck0=0.5u trst=1.5u
-.csparam powerup={powerup} tck0={tck0} tclk=500n trst={trst} nclk=40
+.csparam powerup={powerup} tck0={tck0} tclk=500n trst={trst} nclk=40 settle=10
 * the power-up run's last state as nodesets (written by model/dac_tran.py; empty for the power-up)
 .include state.inc
 
@@ -62,7 +62,7 @@ XLP bsl BS VDDD VDDD sg13_lv_pmos w=1.12u l=0.13u
 * ---- erita_top's lines ----------------------------------------------------------------
 XIO   VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS erita_io
 XCTRL VDDL VSS VBN CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B BVB TVB BVP BXP TIP TIBP TVP TFP erita_ctrl
++ S1 S1B S2 S2B BVB TVB BVP BXP TIP TIBP TVP TFP RSI erita_ctrl
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 XPTAT VDD VNC VSS erita_ptat
 XSA1 VNC  TMXB MA   VSS sg13_hv_nmos w=1.5u l=0.6u
@@ -82,14 +82,14 @@ XCI1  X1 V1 cap_cmim w=40u l=53.3u
 XOTA1 VDD VSS VCM X1 V1 VBP VBPC VBNC VBN erita_ota mult={ota_mult1}
 VAM1  X1 X1A 0
 XDAC1 VDDL VSS VREF X1A BV1 BX1 TI1 TIB1 TV1 TF1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
-XRS1  X1 RSTX V1 VSS sg13_hv_nmos w=1u l=0.6u
+XRS1  X1 RSI V1 VSS sg13_hv_nmos w=1u l=0.6u
 XCI2  X2 V2 cap_cmim w=40u l=33.3u
 XOTA2 VDD VSS VCM X2 V2 VBP VBPC VBNC VBN erita_ota mult={ota_mult2}
 XCS2  VDDL VSS V1 X2C P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=40
 VAM2  X2C X2 0
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
-XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
+XRS2  X2 RSI V2 VSS sg13_hv_nmos w=1u l=0.6u
 XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
 XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
 XRVC  VREF VREFC VSS rppd w=0.5u l=96u b=0
@@ -119,7 +119,7 @@ XCR2 cr2 0 cap_cmim w=16u l=20.83u
 .control
 if powerup gt 0
   * ---- power-up: its last node voltages become the clocked run's nodesets --------------
-  tran 20n 16u 0 20n uic
+  tran 5n 16u 0 5n uic
   wrnodev powerup.ic
   let powerup_points = length(time)
   echo "powerup_points = $&powerup_points"
@@ -129,6 +129,9 @@ else
   let kc = floor((trst - tck0)/tclk + 1e-3) + 1
   let dprev = 0
   let kturn = -1
+  * the turn counts from the settling clocks on (model/design.py): the reset presets' tail is not
+  * the loop's steady pattern
+  let kmin = kc + settle
   let ts = tck0 + (kc + 1)*tclk + 100n
   stop when time > $&ts
   run
@@ -141,7 +144,7 @@ else
     let vlq = v(vddl)
     let dk = vdq[iq] gt vlq[iq]/2
     echo "clock $&kc: D $&dk"
-    if (dk eq 0) & (dprev eq 1)
+    if (dk eq 0) & (dprev eq 1) & (kc ge kmin)
       let kturn = kc
       break
     end

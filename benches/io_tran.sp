@@ -46,7 +46,7 @@ XGR   0 rstx 0 0 sg13_hv_nmos w=2u l=0.6u
 VDDB  vddb 0 {vdd}
 XBIAS vddb 0 vref vbp vbpc vbnc vbn vcm erita_bias
 XCTRL vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp erita_ctrl
++ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp rsi erita_ctrl
 XW6   d  0 cparasitic c=10f
 XW7   db 0 cparasitic c=10f
 * the comparator: V2 by the pattern 1 0 1 1 0 1 0 0 1 (strobes 0-8)

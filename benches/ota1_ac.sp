@@ -48,6 +48,7 @@ VDDL VDDL 0 dc {vl} pwl(0 0 2u {vl})
 VTMX TMX 0 0
 VTMXB TMXB 0 dc {vl} pwl(0 0 2u {vl})
 VRSTX RSTX 0 0
+VRSI RSI 0 0
 VCKC CKC 0 0
 * switch gates by erita_ctrl's equations (p1 = 1 - s_p2, d = s_d): S1 = p1, S2 = p2;
 * BV1 = (P1E and S1) or DB, BX1 = P2E and D, TI1 = S1 and D, TV1 = (P2 and BX1) or DB (or CK and not S1),
@@ -100,14 +101,14 @@ XST3 MT   TMXB VCM  VSS sg13_hv_nmos w=0.5u l=0.6u
 XCI1  X1 V1 cap_cmim w=40u l=53.3u
 XOTA1 VDDA VSS VCM INN V1 VBP VBPC VBNC VBN erita_ota mult={ota_mult1}
 XDAC1 VDDL VSS VREF X1 BV1 BX1 TI1 TIB1 TV1 TF1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
-XRS1  X1 RSTX V1 VSS sg13_hv_nmos w=1u l=0.6u
+XRS1  X1 RSI V1 VSS sg13_hv_nmos w=1u l=0.6u
 * second integrator
 XCI2  X2 V2 cap_cmim w=40u l=33.3u
 XOTA2 VDD VSS VCM X2 V2 VBP VBPC VBNC VBN erita_ota mult={ota_mult2}
 XCS2 VDDL VSS V1 X2 P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
-XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
+XRS2  X2 RSI V2 VSS sg13_hv_nmos w=1u l=0.6u
 * reset presets (spent)
 XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
 XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10

@@ -7,10 +7,10 @@
 * the operating point with the supplies up, RST high and CLK low, solved by Newton from the end of
 * the power-up run (benches/ota1_settle_powerup.sp, the same circuit) written into state.inc; CLK
 * from 0.5 us, RST falls at 1.5 us (model/design.py). The run goes clock by clock (at most nclk)
-* and stops at the loop's first turn, a D = 0 after a '1'; it writes those two clocks' waveforms
-* (settle.txt) and the replicas' figures, which model/ota1_settle.py measures.
+* and stops at the loop's first turn after the settling clocks, a D = 0 after a '1'; it writes
+* those two clocks' waveforms (settle.txt) and the replicas' figures, which model/ota1_settle.py measures.
 .include state.inc
-.csparam tck0=0.5u tclk=500n trst=1.5u nclk=40
+.csparam tck0=0.5u tclk=500n trst=1.5u nclk=40 settle=10
 
 VDD  vdd 0 dc {vdd}
 VDDD vddd 0 dc {vddd}
@@ -53,6 +53,9 @@ XCIR cr 0 cap_cmim w=40u l=53.3u
 let kc = floor((trst - tck0)/tclk) + 1
 let dprev = 0
 let kturn = -1
+* the turn counts from the settling clocks on (model/design.py): the reset presets' tail is not
+* the loop's steady pattern
+let kmin = kc + settle
 let ts = tck0 + (kc + 1)*tclk + 100n
 stop when time > $&ts
 run
@@ -65,7 +68,7 @@ while kc lt nclk
   let vlq = v(xdut.vddl)
   let dk = vdq[iq] gt vlq[iq]/2
   echo "clock $&kc: D $&dk"
-  if (dk eq 0) & (dprev eq 1)
+  if (dk eq 0) & (dprev eq 1) & (kc ge kmin)
     let kturn = kc
     break
   end

@@ -32,10 +32,10 @@ XRFR rfb rfa 0 rppd w=0.5u l=38.5u b=0
 VCR cr 0 0
 XCIR cr 0 cap_cmim w=40u l=53.3u
 
-* No clock edge in this run, so a 20 ns step ceiling
+* No clock edge in this run, so a 5 ns step ceiling (as benches/powerup.sp)
 .option klu
 .save v(xdut.x1) v(xdut.vcm) v(xdut.vddl)
-.tran 20n 16u 0 20n uic
+.tran 5n 16u 0 5n uic
 
 .control
 run

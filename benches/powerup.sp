@@ -27,12 +27,13 @@ XDUT vdd 0 vddd vref clk tm rst tpad bs erita_top
 XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 
-* No clock edge in this run, so a 20 ns step ceiling: about 1,000 points where the clocked
-* ceiling (0.5 ns) would take 32,000.
+* No clock edge in this run, so a 5 ns step ceiling: about 3,500 points where the clocked ceiling
+* (0.5 ns) would take 32,000. A 20 ns ceiling stopped on "timestep too small" at fast, -40 C, on
+* a Q8 unit of the centroid array 0.34 us into the ramp (design notes).
 .option klu
 * every circuit node kept: powerup.raw holds the ramp for the device-stress figures
 .save nointernals
-.tran 20n 16u 0 20n uic
+.tran 5n 16u 0 5n uic
 
 .control
 run

@@ -27,7 +27,7 @@ RPAD tpads tpad 10k
 
 XIO   vdd 0 vddd vddl clk tm rst d ck tmx tmxb rstx bs erita_io
 XCTRL vddl 0 vbn ck rstx ckc q d db p1e p2e bv1 bx1 ti1 tib1 tv1 tf1 bv2 bx2 ti2 tib2 tv2
-+ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp erita_ctrl
++ s1 s1b s2 s2b bvb tvb bvp bxp tip tibp tvp tfp rsi erita_ctrl
 XBIAS vdd 0 vref vbp vbpc vbnc vbn vcm erita_bias
 * BS into a standard-cell input (sg13g2_inv_1 sizes) on VDDD
 XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
@@ -68,7 +68,7 @@ XDAC1 vddl 0 vref xd bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92
 VPDA  xd x1 0
 XPRE1 vddl 0 vref xp bvp bxp tip tibp tvp tfp erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
 VPPR  xp x1 0
-XRS1  xr rstx v1 0 sg13_hv_nmos w=1u l=0.6u
+XRS1  xr rsi v1 0 sg13_hv_nmos w=1u l=0.6u
 VPRS  xr x1 0
 * estimated wire loads of erita_top on these nets
 XW1 x1   0 cparasitic c=20f
@@ -76,11 +76,12 @@ XW3 v1   0 cparasitic c=20f
 XW5 vnc  0 cparasitic c=10f
 
 * Initial guess for the cell (as ptat_line, referred to V- at 0.4 V); the start state: V1 high,
-* X1 at VCM, the register cleared (qi low: DB high, D low)
+* X1 at VCM, the register cleared (qi low: DB high, D low), the reset release and preset spent
+* (na, nb high: RSI and pre low)
 .nodeset v(xptat.vb)=1.1 v(xptat.vc)=2.0 v(xptat.c1)=1.1 v(xptat.c8)=1.1 v(xptat.e8)=0.5
 + v(xptat.ga)={vdd-0.77} v(xptat.outb)={vdd-0.75} v(xptat.gf)={vdd-0.75} v(xptat.sa)={vdd-0.16}
 + v(xptat.sb)={vdd-0.16}
-.ic v(v1)={vdd-0.9} v(x1)=0.4 v(xctrl.qi)=0 v(xctrl.pre)=0
+.ic v(v1)={vdd-0.9} v(x1)=0.4 v(xctrl.qi)=0 v(xctrl.na)=2 v(xctrl.nb)=2
 
 * pA currents: abstol below the default 1 pA
 .option abstol=1e-15
@@ -107,7 +108,7 @@ meas tran v1_hi max v(v1) from=0.6u to=1.4u
 meas tran d_hi max v(d) from=0.6u to=1.4u
 meas tran bx1_hi max v(bx1) from=0.6u to=1.4u
 meas tran bxp_hi max v(bxp) from=0.6u to=1.4u
-meas tran rstx_hi max v(rstx) from=0.6u to=1.4u
+meas tran rsi_hi max v(rsi) from=0.6u to=1.4u
 meas tran vddl_v avg v(vddl) from=0.6u to=1.4u
 meas tran vdd_v avg v(vdd) from=0.6u to=1.4u
 * into X1, signed: paths that take current before X1 count negative
@@ -135,7 +136,7 @@ if (v1_lo < 0.8) | (v1_hi > vdd_v - 0.6)
   echo "error: tm_leak: V1 left OTA1's output range in the window ($&v1_lo to $&v1_hi V)"
   let ok = 0
 end
-if (d_hi > vddl_v/2) | (bx1_hi > vddl_v/2) | (bxp_hi > vddl_v/2) | (rstx_hi > vddl_v/2)
+if (d_hi > vddl_v/2) | (bx1_hi > vddl_v/2) | (bxp_hi > vddl_v/2) | (rsi_hi > vddl_v/2)
   echo "error: tm_leak: the register, DAC1's or the preset's X switch or the reset switch is not off"
   let ok = 0
 end

@@ -1,7 +1,8 @@
 """The loop after RST's fall (R-13, R-17): X1, V1, V2 and VCM from the fall on, in a whole-circuit run.
 
 Clock k after RST spans [t_rst + k*T_clk, t_rst + (k+1)*T_clk). The steady range of V1 (V2) is
-the lowest to highest value over the counted clocks, widened by tol on each side. The loop has
+the lowest to highest value over the later half of the counted clocks, widened by tol on each
+side, so that a loop still winding up when counting starts reads past that start. The loop has
 settled at clock k when every later clock's extremes of V1 and V2 lie inside their steady ranges;
 settle_clocks is the first such k (0: no clock outside). VCM's deviation is the largest distance
 from its value in the last 100 ns before RST's fall.
@@ -44,8 +45,12 @@ def settle_clock(lo, hi, first_counted, tol=TOL_V):
 
 def figures(t, x1, vcm, v1, v2, t_rst, t_clk, first_counted, clocks, tol=TOL_V):
     """Over `clocks` clocks from RST's fall, of which clocks first_counted on are counted: X1's
-    extremes, the clock from which V1 and V2 have settled, VCM's largest deviation (mV) from its
-    value under RST, and V1's and V2's extremes."""
+    extremes, the clock from which V1 and V2 have settled (against their range over the later
+    half of the counted clocks), VCM's largest deviation (mV) from its value under RST, and V1's
+    and V2's extremes."""
+    if not 0 <= first_counted < clocks - 1:
+        raise ValueError("the counted clocks must lie inside the run")
+    steady_from = first_counted + (clocks - first_counted) // 2
     x_lo, x_hi = per_clock(t, x1, t_rst, t_clk, clocks)
     a_lo, a_hi = per_clock(t, v1, t_rst, t_clk, clocks)
     b_lo, b_hi = per_clock(t, v2, t_rst, t_clk, clocks)
@@ -59,8 +64,39 @@ def figures(t, x1, vcm, v1, v2, t_rst, t_clk, first_counted, clocks, tol=TOL_V):
         "x1_min_v": float(x_lo.min()), "x1_max_v": float(x_hi.max()),
         "v1_min_v": float(a_lo.min()), "v1_max_v": float(a_hi.max()),
         "v2_min_v": float(b_lo.min()), "v2_max_v": float(b_hi.max()),
-        "settle_clocks": max(settle_clock(a_lo, a_hi, first_counted, tol),
-                             settle_clock(b_lo, b_hi, first_counted, tol)),
+        "settle_clocks": max(settle_clock(a_lo, a_hi, steady_from, tol),
+                             settle_clock(b_lo, b_hi, steady_from, tol)),
+        "vcm_dev_mv": 1e3 * float(max(abs(c_lo.min() - v0), abs(c_hi.max() - v0))),
+    }
+
+
+def settle_in_window(lo, hi, v_min, v_max):
+    """The first clock from which every clock's extremes lie within v_min..v_max (0: none out)."""
+    lo, hi = np.asarray(lo, dtype=float), np.asarray(hi, dtype=float)
+    if lo.shape != hi.shape or lo.size == 0 or not v_min < v_max:
+        raise ValueError("need per-clock extremes and a window v_min < v_max")
+    out = np.nonzero((lo < v_min) | (hi > v_max))[0]
+    return int(out[-1] + 1) if out.size else 0
+
+
+def after_fall(t, x1, vcm, v1, v2, t_fall, t_clk, clocks, v_min=0.5, v_max=2.4):
+    """Over `clocks` clocks from a later RST's fall at t_fall (after a clock gap or a TM change):
+    X1's extremes, the clock from which V1 and V2 stay inside the OTAs' output window
+    (v_min..v_max: 0.5 to 2.4 V, the architecture's), and VCM's largest move (mV) from its value
+    in the 100 ns before the fall."""
+    x_lo, x_hi = per_clock(t, x1, t_fall, t_clk, clocks)
+    a_lo, a_hi = per_clock(t, v1, t_fall, t_clk, clocks)
+    b_lo, b_hi = per_clock(t, v2, t_fall, t_clk, clocks)
+    c_lo, c_hi = per_clock(t, vcm, t_fall, t_clk, clocks)
+    t, vcm = np.asarray(t, dtype=float), np.asarray(vcm, dtype=float)
+    held = (t >= t_fall - 100e-9) & (t < t_fall)
+    if not held.any():
+        raise ValueError("no point of VCM in the 100 ns before RST's fall")
+    v0 = float(vcm[held].mean())
+    return {
+        "x1_min_v": float(x_lo.min()), "x1_max_v": float(x_hi.max()),
+        "settle_clocks": max(settle_in_window(a_lo, a_hi, v_min, v_max),
+                             settle_in_window(b_lo, b_hi, v_min, v_max)),
         "vcm_dev_mv": 1e3 * float(max(abs(c_lo.min() - v0), abs(c_hi.max() - v0))),
     }
 

@@ -4,6 +4,6 @@ the typical corner without mismatch; do not edit.
 Q: the fixed curvature term, T = T_lin + Q*T_lin*(T_lin - 100) (DR-8).
 A, B: the nominal conversion T_lin = A + B*code, for the untrimmed spread.
 """
-Q = 1.214449e-04
-A = -275.531476
-B = 0.03731780
+Q = 1.061658e-04
+A = -275.491798
+B = 0.03731779

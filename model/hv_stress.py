@@ -1,22 +1,20 @@
-"""post script of hv_stress: the largest terminal voltages of every device over a transient (DR-6).
+"""Device stress: the largest terminal voltages of every device over whole-circuit runs (DR-6).
 
-benches/hv_stress.sp writes every circuit node (binary rawfile, `.save nointernals`). This
-script flattens the netlist that was simulated ($SIGNOFF_DIR/run.sp and the files it
-includes) down to the kit's devices, maps each device's terminals to the saved nodes, and
-prints the largest magnitude of each terminal voltage over the whole run:
+The whole-circuit runs of modulator_temps write every circuit node (binary rawfiles, `.save
+nointernals`): the power-up (powerup.raw) and the clocked run (modulator.raw). This module
+flattens the deck that was simulated (and the files it includes) down to the kit's devices, maps
+each device's terminals to the saved nodes, and gives the largest magnitude of each terminal
+voltage over the runs:
   hv_vgs_max, hv_vgd_max, hv_vds_max, hv_vgb_max   sg13_hv_nmos and sg13_hv_pmos (V)
   npn_vce_max                                      the largest collector-emitter voltage of npn13G2 (V)
   lv_vgs_max                                       sg13_lv MOS (the BS shifter and its load)
   node_min_v                                       the lowest voltage of any saved node against VSS
                                                    (a junction to the substrate forward-biases below it)
-and, on a note line each, the device (or node) and the time that set it. Gate-source and gate-drain
-are taken as the netlist names the terminals (d g s b); a switch's two sides appear in both.
-A device whose node was not saved, a rawfile that is garbled, or a run that stopped before
-the deck's .tran end fails with an error and no figure.
+with the device (or node) and the time that set each. Gate-source and gate-drain are taken as
+the netlist names the terminals (d g s b); a switch's two sides appear in both. A device whose
+node was not saved, a rawfile that is garbled, or a run that stopped before its end is an error.
 """
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -321,24 +319,35 @@ def report(figs, counts, low=None):
     return lines
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        raise SimError("SIGNOFF_DIR is not set to the run's folder")
-    deck = folder / "run.sp"
-    devices = devices_of(deck)
-    names, data = read_raw(folder / "hv_stress.raw")
-    stop = tran_stop(deck)
-    if abs(data[-1, 0] - stop) > 1e-3 * stop:
-        raise SimError(f"the run ends at {data[-1, 0]:.4e} s, not at the deck's {stop:.4e} s")
-    figs, counts = stress(devices, names, data)
-    print("\n".join(report(figs, counts, node_min(names, data))))
-    return 0
+def merge(a, b):
+    """The larger of two Worst records of one figure (None where neither saw a value); the
+    devices' own largest values are merged for the runners-up."""
+    if a.value is None or (b.value is not None and b.value > a.value):
+        a, b = b, a
+    for dev, v in b.each.items():
+        a.each[dev] = max(a.each.get(dev, -np.inf), v)
+    return a
 
 
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, OSError, ValueError) as e:
-        print(f"error: {e}")
-        sys.exit(1)
+def of_runs(runs):
+    """Stress over several runs of one circuit: runs is a list of (deck, rawfile, stop), stop the
+    time (s) the run must reach. Returns (figs, counts, low) as stress and node_min give them,
+    the worst over the runs; each run's rawfile is read in turn."""
+    figs, counts, low = None, None, None
+    for deck, raw, stop in runs:
+        names, data = read_raw(raw)
+        if abs(data[-1, 0] - stop) > 1e-3 * stop:
+            raise SimError(f"{raw}: the run ends at {data[-1, 0]:.4e} s, not at {stop:.4e} s")
+        f, c = stress(devices_of(deck), names, data)
+        m = node_min(names, data)
+        del data
+        if figs is None:
+            figs, counts, low = f, c, m
+            continue
+        if c != counts:
+            raise SimError(f"{deck}: {c} devices, the run before had {counts}")
+        figs = {k: merge(figs[k], f[k]) for k in figs}
+        low = min(low, m)
+    if figs is None:
+        raise SimError("no run to take the stress from")
+    return figs, counts, low

@@ -24,6 +24,9 @@ Prints:
   settle_clocks                          the clock after RST's fall from which V1 and V2 stay
                                          within their counted clocks' range (model/after_reset.py)
   vcm_dev_mv                             VCM's largest move from its value under RST (R-17)
+  hv_vgs_max, hv_vgd_max, hv_vgb_max, hv_vds_max, npn_vce_max, lv_vgs_max, node_min_v
+                                         device stress over the three runs, power-up and
+                                         clocked (model/hv_stress.py; DR-6, R-12, R-19)
   cell_q_err_pct                         the cell check's larger magnitude of -40 and 125 C
 """
 import os
@@ -32,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import after_reset, bitstream, cell_x1, charge_balance, corner_sims, design, spice, whole
+from . import after_reset, bitstream, cell_x1, charge_balance, corner_sims, design, hv_stress, spice, whole
 
 TEMPS = (-40.0, 25.0, 125.0)
 NAMES = ("m40", "25", "125")
@@ -67,6 +70,27 @@ def x1_range(runs):
     return min(r["x1_min_v"] for r in runs), max(r["x1_max_v"] for r in runs)
 
 
+STRESS = ("hv_vgs_max", "hv_vgd_max", "hv_vgb_max", "hv_vds_max", "npn_vce_max", "lv_vgs_max")
+
+
+def stress_lines(stress):
+    """The device-stress figures, the largest over the runs {name: (figs, counts, low)} (the
+    lowest for node_min_v), each with a note of the device or node, run and time."""
+    lines = []
+    for key in STRESS:
+        seen = [(s[0][key], name) for name, s in stress.items() if s[0][key].value is not None]
+        if not seen:
+            raise spice.SimError(f"no run gave {key}")
+        w, name = max(seen, key=lambda x: x[0].value)
+        lines.append(f"{key} = {w.value:.4f}")
+        lines.append(f"note: {key} {w.value:.4f} V on {w.device} ({w.pins}) at {w.time * 1e6:.4f} us"
+                     f" of the {name} run")
+    (v, node, t), name = min(((s[2], name) for name, s in stress.items()), key=lambda x: x[0][0])
+    lines.append(f"node_min_v = {v:.4f}")
+    lines.append(f"note: node_min_v {v:.4f} V on {node} at {t * 1e6:.4f} us of the {name} run")
+    return lines
+
+
 def share_c(mu_tran, mu_model, mu_model_lo, mu_model_hi, t_lo, t_hi):
     """The transistor circuit's departure from the model at one temperature, in C."""
     slope = (mu_model_hi - mu_model_lo) / (t_hi - t_lo)
@@ -89,14 +113,28 @@ class Runs:
         """One whole-circuit run: (its figures, density, X1's waveform, the counted window)."""
         n = sinc2_length(self.corner, t)
         sub = self.folder / f"t{name}"
-        out = whole.run(self.header, self.netlist, sub, t, 2 * n, design.SETTLE_CLOCKS, TIMEOUT_S)
+        out = whole.run(self.header, self.netlist, sub, t, 2 * n, design.SETTLE_CLOCKS, TIMEOUT_S,
+                        stress=True)
         figs = run_figures(out)
+        figs["stress"] = self.stress(sub, 2 * n)
         # X1, V1 and V2 from RST's fall (R-13): clock 0 after RST, then the settling clocks,
         # then the counted clocks
         figs.update(after_reset.figures(*after_reset.read_run(sub), design.T_RST, design.T_CLK,
                                         1 + design.SETTLE_CLOCKS, 1 + design.SETTLE_CLOCKS + 2 * n))
         dens, _ = bitstream.density_from_file(sub / "bs.txt", self.vddd, n)
         return figs, dens, cell_x1.read_x1(sub / "x1.txt"), cell_x1.window(2 * n)
+
+    def stress(self, sub, counted):
+        """Device stress over the power-up and the clocked run (DR-6, R-12, R-19); the rawfiles
+        are removed once read."""
+        runs = [(sub / "powerup.sp", sub / "powerup.raw", hv_stress.tran_stop(sub / "powerup.sp")),
+                (sub / "modulator.sp", sub / "modulator.raw",
+                 (4 + design.SETTLE_CLOCKS + counted) * design.T_CLK + 260e-9)]
+        try:
+            return hv_stress.of_runs(runs)
+        finally:
+            for _, raw, _ in runs:
+                Path(raw).unlink(missing_ok=True)
 
     def cell(self, t, name, wave, window):
         """The cell check at one temperature on X1's waveform (cell_x1.run_temperature),
@@ -131,9 +169,12 @@ def main():
     figs = {"m40": hot_cold["m40"][0], "25": figs_25, "125": hot_cold["125"][0]}
     dens = [hot_cold["m40"][1], dens_25, hot_cold["125"][1]]
     mu_model = [charge_balance.density(i, charge_balance.q_ref(c)) for i, c in zip(it, cref)]
+    stress = {name: figs[name].pop("stress") for name in NAMES}
     for name in NAMES:
         for k, v in figs[name].items():
             print(f"{k}_{name} = {v:.6g}")
+    for line in stress_lines(stress):
+        print(line)
     lo, hi = x1_range(list(figs.values()))
     print(f"x1_min_v = {lo:.6g}")
     print(f"x1_max_v = {hi:.6g}")

@@ -2,7 +2,7 @@
 
 A transient's step ceiling holds for its whole run, so a supply ramp simulated at the clocked
 0.5 ns ceiling costs as many points as clocked time. The power-up (benches/powerup.sp: supplies
-from zero under RST, CLK low, 20 ns ceiling) ends in the circuit's held state; its last node
+from zero under RST, CLK low, 5 ns ceiling) ends in the circuit's held state; its last node
 voltages become nodesets (state.inc) from which the clocked deck's operating point is solved by
 Newton, with the supplies up, RST high and CLK low. A clocked run whose operating point needed
 ngspice's transient fallback, or a power-up that wrote no state, is an error.

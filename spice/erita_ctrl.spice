@@ -1,6 +1,6 @@
 * erita_ctrl: non-overlapping phases, comparator strobe, bit register and the DAC switch gates, on VDDL.
 .subckt erita_ctrl VDDL VSS VBN CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B BVB TVB BVP BXP TIP TIBP TVP TFP
++ S1 S1B S2 S2B BVB TVB BVP BXP TIP TIBP TVP TFP RSI
 
 * ---- gates (HV; L = 0.6 um NMOS, 0.5 um PMOS unless stated) ----------------------
 .subckt ectl_inv a y vp vn wn=0.5u wp=1u lgn=0.6u lgp=0.5u
@@ -206,11 +206,17 @@ XW21 TV2  VSS  cparasitic c=5f
 XW22 BVB  VSS  cparasitic c=5f
 XW23 TVB  VSS  cparasitic c=5f
 
-* ---- reset preset (R-13): pre is high for one whole P2 after RST, the presets' enable -------
-* Two flops clocked by CKD, both cleared under RSTX: the first CKD after RST's fall takes na
-* high and pre from not na (high); the second takes pre low, and na stays high until RST.
+* ---- reset release and preset (R-13): both in step with CKD, whenever RST falls ----------
+* na: cleared under RSTX, high from the first CKD after RST's fall; nb: na one CKD later.
+* RSI = not na holds the integrators shorted until that CKD (mid-P1), so the loop always
+* starts at the same phase; pre = na and not nb is high for exactly one CKD-to-CKD clock, the
+* presets' enable, even if RSTX's release races a CKD edge (then both move one clock later).
 XPA  VDDL ckd  clrb na   nab  VDDL VSS ectl_dffc
-XPB  nab  ckd  clrb pre  preb VDDL VSS ectl_dffc
+XPB  na   ckd  clrb nb   nbb  VDDL VSS ectl_dffc
+XPRN na   nbb  prb  VDDL VSS ectl_nand2
+XPRI prb  pre  VDDL VSS ectl_inv
+* RSI drives the two reset switches' gates (1/0.6 um each)
+XRSI na   RSI  VDDL VSS ectl_inv wn=1u wp=2u
 XGP  pre  ybn  P2E  P2   S1   ckt  h3   BVP  BXP  TIP  TIBP TVP  TFP  VDDL VSS vbl ectl_dacg
 * the preset gates run to both preset branches
 XW24 BVP  VSS  cparasitic c=10f

@@ -4,7 +4,7 @@
 * ---- rails, level shifters, phases, bias ----------------------------------------
 XIO   VDD VSS VDDD VDDL CLK TM RST D CK TMX TMXB RSTX BS erita_io
 XCTRL VDDL VSS VBN CK RSTX CKC Q D DB P1E P2E BV1 BX1 TI1 TIB1 TV1 TF1 BV2 BX2 TI2 TIB2 TV2
-+ S1 S1B S2 S2B BVB TVB BVP BXP TIP TIBP TVP TFP erita_ctrl
++ S1 S1B S2 S2B BVB TVB BVP BXP TIP TIBP TVP TFP RSI erita_ctrl
 XBIAS VDD VSS VREF VBP VBPC VBNC VBN VCM erita_bias
 
 * ---- PTAT cell and its test-mode T-switches (DR-4) -----------------------------
@@ -46,7 +46,7 @@ XOTA1 VDD VSS VCM X1 V1 VBP VBPC VBNC VBN erita_ota mult={ota_mult1}
 * (DR-3; 12 kohm left X1 at 0.25 V). From ~65 ns into P2 (TF1) a 10-square path ends the fall.
 XDAC1 VDDL VSS VREF X1 BV1 BX1 TI1 TIB1 TV1 TF1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
 * reset: shorts C_int1 under RST (DR-5); 1 um/0.6 um: X1 at 0.4 V, VDDL gate drive
-XRS1  X1 RSTX V1 VSS sg13_hv_nmos w=1u l=0.6u
+XRS1  X1 RSI V1 VSS sg13_hv_nmos w=1u l=0.6u
 
 * ---- second integrator ----------------------------------------------------------
 XCI2  X2 V2 cap_cmim w=40u l=33.3u
@@ -62,7 +62,7 @@ XCS2  VDDL VSS V1 X2 P1E P2E S2 S2B S1 VSS erita_dac cw=16u cl=20.83u ri=77 rv=4
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
 * DACB = 0.12 pF every clock: centres V1 in 0.7..2.1 V over mu = 0.25..0.85 (model/loop.py)
 XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
-XRS2  X2 RSTX V2 VSS sg13_hv_nmos w=1u l=0.6u
+XRS2  X2 RSI V2 VSS sg13_hv_nmos w=1u l=0.6u
 
 * ---- reset preset (R-13, R-17, R-18) ------------------------------------------------
 * Two DAC-cell branches that fire once, in the first whole P2 after RST (erita_ctrl's pre),

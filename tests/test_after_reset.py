@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from model import after_reset as ar
+from model import spice
 
 T_CLK = 500e-9
 T_RST = 1.5e-6
@@ -62,6 +63,54 @@ def test_figures_known_answer():
     assert f["v1_min_v"] == pytest.approx(0.399, abs=2e-4)
 
 
+def test_settling_past_the_counted_clocks_reads_past_them():
+    # V1 climbs 0.1 V a clock until clock 7; counting starts at clock 4: the range comes from the
+    # later half of the counted clocks (8-15), so the figure is 7, not capped at 4
+    v1_lv = [0.5 + 0.1 * k for k in range(7)] + [1.2, 1.4] * 5 + [1.2]
+    t, v1 = wave(v1_lv)
+    _, flat = wave([1.2] * len(v1_lv))
+    _, x1 = wave([0.4] * len(v1_lv), ripple=0.0)
+    f = ar.figures(t, x1, x1, v1, flat, T_RST, T_CLK, first_counted=4, clocks=len(v1_lv))
+    assert f["settle_clocks"] == 7
+    # V2 winding up instead sets the figure in the same way
+    g = ar.figures(t, x1, x1, flat, v1, T_RST, T_CLK, first_counted=4, clocks=len(v1_lv))
+    assert g["settle_clocks"] == 7
+
+
+def test_after_fall_window_known_answer():
+    # V2 above 2.4 V in clocks 0-1, V1 below 0.5 V in clock 0: settled from clock 2
+    t, v1 = wave([0.3, 0.9, 1.0, 1.2] + [1.0] * 4)
+    _, v2 = wave([2.6, 2.5, 1.3, 1.2] + [1.2] * 4)
+    _, x1 = wave([0.45, 0.4] + [0.4] * 6, ripple=0.0)
+    f = ar.after_fall(t, x1, x1, v1, v2, T_RST, T_CLK, 8)
+    assert f["settle_clocks"] == 2
+    assert f["x1_max_v"] == pytest.approx(0.45)
+    g = ar.after_fall(t, x1, x1, v2, v1, T_RST, T_CLK, 8)
+    assert g["settle_clocks"] == 2
+    with pytest.raises(ValueError):
+        ar.settle_in_window([1.0], [1.0], 2.4, 0.5)
+
+
+def test_read_run(tmp_path):
+    t = np.linspace(0, 1e-6, 5)
+    rows = "\n".join(f"{a:.6e} {0.4:.3f} {a:.6e} {0.39:.3f}" for a in t)
+    (tmp_path / "x1.txt").write_text(rows + "\n")
+    (tmp_path / "v12.txt").write_text("\n".join(f"{a:.6e} 1.0 {a:.6e} 1.2" for a in t) + "\n")
+    tt, x1, vcm, v1, v2 = ar.read_run(tmp_path)
+    assert np.allclose(tt, t) and x1[0] == pytest.approx(0.4) and vcm[0] == pytest.approx(0.39)
+    assert v1[0] == pytest.approx(1.0) and v2[0] == pytest.approx(1.2)
+    # two columns, a time base of its own, or a missing file fail
+    (tmp_path / "v12.txt").write_text("\n".join(f"{a:.6e} 1.0" for a in t) + "\n")
+    with pytest.raises(spice.SimError):
+        ar.read_run(tmp_path)
+    (tmp_path / "v12.txt").write_text("\n".join(f"{a * 1.1:.6e} 1.0 {a * 1.1:.6e} 1.2" for a in t) + "\n")
+    with pytest.raises(spice.SimError):
+        ar.read_run(tmp_path)
+    (tmp_path / "v12.txt").unlink()
+    with pytest.raises(OSError):
+        ar.read_run(tmp_path)
+
+
 def test_vcm_deviation_sign():
     # a fall of VCM counts as much as a rise
     t, v = wave([0.4] * 6 + [0.396] + [0.4] * 5, ripple=0.0)
@@ -117,3 +166,18 @@ def test_presets_settle_the_loop_where_none_does_not():
     without, low0 = loop.reset_settling(0.0, 0.0)
     assert with_presets <= design.SETTLE_CLOCKS < without
     assert low > 0.75 > low0
+
+
+# ---- reset_cases: the worse of the two cases ---------------------------------------------------
+from model import reset_cases
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_cases_worst_both_orders(order):
+    a = {"x1_min_v": 0.30, "x1_max_v": 0.45, "settle_clocks": 1, "vcm_dev_mv": 2.0}
+    b = {"x1_min_v": 0.33, "x1_max_v": 0.50, "settle_clocks": 3, "vcm_dev_mv": 1.0}
+    cases = dict([("tm", a), ("gap", b)][::order])
+    assert reset_cases.worst(cases) == {"x1_min_v": 0.30, "x1_max_v": 0.50, "settle_clocks": 3,
+                                        "vcm_dev_mv": 2.0}
+    with pytest.raises(ValueError):
+        reset_cases.worst({})

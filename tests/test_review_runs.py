@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, edit, run_control
-from model import bitstream, cell_x1, design, hv_stress, spice
+from model import bitstream, cell_x1, design, hv_stress, modulator_temps, spice
 
 
 # ---- hv_stress: netlist --------------------------------------------------------------------
@@ -329,18 +329,53 @@ def test_worst_both_orders():
         cell_x1.worst([0.1, float("nan")])
 
 
-def test_hv_post_main(tmp_path, monkeypatch, capsys):
-    """The post script on a run folder: figures on a full run, an error on a run cut short."""
-    (tmp_path / "run.sp").write_text((CASES / "hv_top.cir").read_text())
-    case_raw(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert hv_stress.main() == 0
-    figs = spice.figures(capsys.readouterr().out)
-    assert figs["hv_vgs_max"] == pytest.approx(3.6) and figs["npn_vce_max"] == pytest.approx(3.2)
-    assert figs["node_min_v"] == pytest.approx(-0.2)
-    (tmp_path / "run.sp").write_text((CASES / "hv_top.cir").read_text().replace(".tran 1n 3n", ".tran 1n 5n"))
+def two_runs(tmp_path, scale):
+    """Two runs of hv_top.cir: the case waves, and the same scaled by `scale` in a second rawfile."""
+    deck = tmp_path / "run.sp"
+    deck.write_text((CASES / "hv_top.cir").read_text())
+    a = case_raw(tmp_path)
+    names, data = hv_stress.read_raw(a)
+    b = tmp_path / "second.raw"
+    more = data.copy()
+    more[:, 1:] *= scale
+    write_raw(b, names, more)
+    return [(deck, a, 3e-9), (deck, b, 3e-9)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_over_runs_takes_the_worst(tmp_path, order):
+    """Over two runs: the larger of each figure and the lower node, whichever run comes first."""
+    runs = two_runs(tmp_path, 1.05)[::order]
+    figs, counts, low = hv_stress.of_runs(runs)
+    assert counts == {"hv": 4, "lv": 1, "npn": 1}
+    assert figs["hv_vgs_max"].value == pytest.approx(3.6 * 1.05)
+    assert figs["npn_vce_max"].value == pytest.approx(3.2 * 1.05)
+    assert low[:2] == (pytest.approx(-0.2 * 1.05), "xdut.mid")
+    runs = two_runs(tmp_path, 0.5)[::order]
+    figs, _, low = hv_stress.of_runs(runs)
+    assert figs["hv_vgs_max"].value == pytest.approx(3.6)
+    assert low[0] == pytest.approx(-0.2)
+
+
+def test_stress_over_runs_cut_short_or_none_fails(tmp_path):
+    runs = two_runs(tmp_path, 1.0)
     with pytest.raises(spice.SimError):
-        hv_stress.main()
+        hv_stress.of_runs([runs[0], (runs[1][0], runs[1][1], 5e-9)])
+    with pytest.raises(spice.SimError):
+        hv_stress.of_runs([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stress_lines_name_the_worst_run(tmp_path, order):
+    runs = two_runs(tmp_path, 1.05)
+    cold = hv_stress.of_runs(runs[:1])
+    hot = hv_stress.of_runs(runs[1:])
+    stress = dict([("m40", cold), ("125", hot)][::order])
+    lines = modulator_temps.stress_lines(stress)
+    assert f"hv_vgs_max = {3.6 * 1.05:.4f}" in lines
+    assert any(l.startswith("note: hv_vgs_max") and l.endswith("of the 125 run") for l in lines)
+    assert f"node_min_v = {-0.2 * 1.05:.4f}" in lines
+    assert all("=" not in l for l in lines if l.startswith("note:"))
 
 
 def test_simplify_known_answers():

@@ -222,6 +222,14 @@ def test_deck_control_finds_the_turn_and_writes_the_clocks(tmp_path):
     assert f["step_v"] == pytest.approx(0.48, abs=1e-4)
 
 
+def test_deck_control_passes_over_a_turn_in_the_settling_clocks(tmp_path):
+    # the stand-in's only turn is in clock 5: with 4 settling clocks after clock 3 it is passed over
+    r = run_control("ota1_settle", edit(STAND_IN, ".csparam tck0=0.5u tclk=500n trst=1.5u nclk=12 settle=0",
+                                        ".csparam tck0=0.5u tclk=500n trst=1.5u nclk=12 settle=4"), tmp_path)
+    assert any("did not turn" in e for e in r.errors)
+    assert "turn_clock" not in r.figures
+
+
 def test_deck_control_loop_that_never_turns_fails(tmp_path):
     r = run_control("ota1_settle", edit(STAND_IN, "VD d 0 PWL(0 0 2.6u 0 2.602u 2.5 3.1u 2.5 3.102u 0)",
                                         "VD d 0 PWL(0 0 2.6u 0 2.602u 2.5)"), tmp_path)

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
-from model import hv_stress, modulator, spice, whole
+from model import design, hv_stress, modulator, spice, whole
 
 
 def test_nodesets_known_answer():
@@ -118,3 +118,12 @@ def test_command_main_turns_failures_into_an_error_line(capsys):
         spice.command_main(fails)
     assert bad.value.code == 1
     assert capsys.readouterr().out.strip() == "error: ngspice exited 1"
+
+
+def test_decks_count_the_designs_settling_clocks():
+    """Every clocked deck that waits for the loop to settle after RST uses design.SETTLE_CLOCKS."""
+    import re
+    for name in ("modulator.sp", "ota1_settle.sp", "dac_tran.sp"):
+        text = (spice.ROOT / "benches" / name).read_text()
+        got = re.findall(r"\bsettle=(\d+)", text)
+        assert got and all(int(g) == design.SETTLE_CLOCKS for g in got), name

@@ -14,7 +14,8 @@ dac_tran stand-in: known charges through the ammeters and a known DAC1 IN-side w
 * phase 1, 1.38 V 20 ns after P2E's rise, then a linear fall over 34.5 ns to tpr; its X side
 * (xdac1.bp) is X1 + dbp in phase 2.
 .param q1=1.61p q0=3f q2a=0.65p q2b=0.6p crep1=1p crep2=0.5p dp1=0.16m tpr=0.2m dbp=0.1m x1v=0.402
-.csparam tck0=1u tclk=500n trst=1.2u nclk=12
+* settle=0: the stand-in turns in its first clocks; the deck itself waits design.SETTLE_CLOCKS
+.csparam tck0=1u tclk=500n trst=1.2u nclk=12 settle=0
 .csparam powerup=0
 .param qv1={q1} vrf=13.3m
 .param cint={(crep1 - 0.04e-15*2*(20 + 32))/(20*32)*40*53.3 + 0.04e-15*2*(40 + 53.3)}

@@ -4,7 +4,7 @@ VDDL vddl 0 2.9
 VD d 0 0
 VBX bx1 0 0
 VBXP bxp 0 0
-VRX rstx 0 0
+VRX rsi 0 0
 VCM vcm 0 0.4
 VX1 x1 0 0.401
 VV1 v1 0 PWL(0 2.6 1.5u 1.4)

@@ -9,7 +9,8 @@ ota1_settle stand-in: a clocked integrator output with known settling, named as 
 * 3.57 us, outside the measured clocks. Replicas: rf and cint as plain R and C.
 .param a1=0.48 tau1=8n b0=20m tau0=6n sw=20e3 c1=60m c0=40m e0=5m x2off=2m
 .param it=2u ik=1.5u tauf=100n taur=5n rf=19.9k cint=3.2p
-.csparam tck0=0.5u tclk=500n trst=1.5u nclk=12
+* settle=0: the stand-in turns in clock 5; the deck itself waits design.SETTLE_CLOCKS
+.csparam tck0=0.5u tclk=500n trst=1.5u nclk=12 settle=0
 .param tr1=2.756u tr0=3.256u
 .subckt settle_top vref
 VDL vddl 0 2.5
