@@ -66,8 +66,8 @@ XDAC1 vddl 0 vref x1 bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92
 XCS2  vddl 0 v1 xt p1e p2e s2 s2b s1 0 erita_dac cw=16u cl=20.83u ri=77 rv=40
 XDAC2 vddl 0 vref xt bv2 bx2 ti2 tib2 tv2 0 erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB vddl 0 vref xt bvb p2e s1 s1b tvb 0 erita_dac cw=8u cl=10u ri=8 rv=300
-XPRE1 vddl 0 vref x1 bvp bxp tip tibp tvp tfp erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
-XPRE2 vddl 0 vref xt bvp bxp tip tibp tvp tfp erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
+XPRE1 vddl 0 vref x1 bvp bxp tip tibp tvp tfp erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=92
+XPRE2 vddl 0 vref xt bvp bxp tip tibp tvp tfp erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=80
 * KLU and a 0.5 ns step ceiling (with 1 ns ngspice stopped on "timestep too small" at fast, node vref)
 .option klu
 .save v(vddl) v(ckc) v(q) v(v2) v(vrefc)

@@ -2,10 +2,11 @@
 * erita_top's lines with two 0 V ammeters (VAM1 from X1 to DAC1's X side, VAM2 from C_s2's X
 * side to X2); the OTAs with C_int1 and C_int2 hold X1 and X2, D comes from the comparator.
 * model/dac_tran.py runs this deck twice at each temperature: with powerup=1 the supplies ramp
-* from 0 V in 1 us under RST with CLK low (5 ns ceiling, uic); with powerup=0 the operating point
-* is solved by Newton from that run's last state (state.inc), CLK starts at tck0, RST falls at
-* trst (model/design.py), and the run stops at the loop's first turn after the settling clocks
-* (a D = 0 after a D = 1), where it measures that '1' clock and that '0' clock.
+* from 0 V in 2 us under RST with CLK low (5 ns ceiling, uic, as benches/powerup.sp); with
+* powerup=0 the operating point is solved by Newton from that run's last state (state.inc), CLK
+* starts at tck0, RST falls at trst (model/design.py), and the run stops at the loop's first
+* turn after the settling clocks (a D = 0 after a D = 1), where it measures that '1' clock and
+* that '0' clock.
 * DAC1's charge on the '1' clock (q_pc), from node voltages, not an integrated current (R-15).
 * From X1's side, not the plates': C_ref times the plates' step misses the charge X1 gives the
 * X side's parasitics (XCPB, the switches' junctions), part of the ~2 fC (0.13 %) measured.
@@ -32,12 +33,12 @@
 VSS  VSS 0 0
 .if (powerup == 1)
 * power-up: every source from 0 V (the all-zero state, uic), RST high, CLK low
-VDDS VDD 0 PWL(0 0 1u {vdd})
-VDDDS VDDD 0 PWL(0 0 1u {vddd})
-VREFS vrefs 0 PWL(0 0 1u 1.2)
+VDDS VDD 0 PWL(0 0 2u {vdd})
+VDDDS VDDD 0 PWL(0 0 2u {vddd})
+VREFS vrefs 0 PWL(0 0 2u 1.2)
 VCLK clks 0 0
-VRST rsts 0 PWL(0 0 1u {vddd})
-VPAD tpads 0 PWL(0 0 1u 0.45)
+VRST rsts 0 PWL(0 0 2u {vddd})
+VPAD tpads 0 PWL(0 0 2u 0.45)
 .else
 * clocked: supplies up, RST high until trst, CLK from tck0 (1.2 V CMOS, 5 ns edges)
 VDDS VDD 0 dc {vdd}
@@ -90,8 +91,8 @@ VAM2  X2C X2 0
 XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 rv=80
 XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSI V2 VSS sg13_hv_nmos w=1u l=0.6u
-XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
-XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
+XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=92
+XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=80
 XRVC  VREF VREFC VSS rppd w=0.5u l=96u b=0
 XCVC  VREFC VSS cap_cmim w=18u l=18.5u
 XCMP  VDDL VSS V2 VREFC CKC RSTX Q QB erita_cmp

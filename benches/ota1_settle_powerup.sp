@@ -4,20 +4,20 @@
 * As benches/powerup.sp, with the settle deck's replicas: every source starts at zero, so the run
 * starts from the exact all-zero state (uic, no operating point); its last node voltages become
 * the nodesets of the settle deck's operating point (model/whole.py).
-VDD  vdd 0 PWL(0 0 1u {vdd})
-VDDD vddd 0 PWL(0 0 1u {vddd})
+VDD  vdd 0 PWL(0 0 2u {vdd})
+VDDD vddd 0 PWL(0 0 2u {vddd})
 * VREF 1.2 V behind 1 kohm
-VREF vrefs 0 PWL(0 0 1u 1.2)
+VREF vrefs 0 PWL(0 0 2u 1.2)
 RREF vrefs vref 1k
 * 1.2 V CMOS inputs through 50 ohm; CLK low, RST high, TM = 0
 VCLK clks 0 0
 RCLK clks clk 50
-VRST rsts 0 PWL(0 0 1u {vddd})
+VRST rsts 0 PWL(0 0 2u {vddd})
 RRST rsts rst 50
 VTM tms 0 0
 RTM tms tm 50
 * the test pad, unused at TM = 0: a 10 kohm path to 0.45 V stands for the tester
-VPAD tpads 0 PWL(0 0 1u 0.45)
+VPAD tpads 0 PWL(0 0 2u 0.45)
 RPAD tpads tpad 10k
 
 XDUT vdd 0 vddd vref clk tm rst tpad bs erita_top
@@ -26,8 +26,8 @@ XLN bsl bs 0 0 sg13_lv_nmos w=0.74u l=0.13u
 XLP bsl bs vddd vddd sg13_lv_pmos w=1.12u l=0.13u
 
 * the settle deck's replicas of the filter's rppd and of C_int1, at rest here
-VRFA rfa 0 PWL(0 0 1u 0.4)
-IRF 0 rfb PWL(0 0 1u 2u)
+VRFA rfa 0 PWL(0 0 2u 0.4)
+IRF 0 rfb PWL(0 0 2u 2u)
 XRFR rfb rfa 0 rppd w=0.5u l=38.5u b=0
 VCR cr 0 0
 XCIR cr 0 cap_cmim w=40u l=53.3u

@@ -66,7 +66,7 @@ XCI1  x1 v1 cap_cmim w=40u l=53.3u
 XOTA1 vdd 0 vcm x1 v1 vbp vbpc vbnc vbn erita_ota mult={ota_mult1}
 XDAC1 vddl 0 vref xd bv1 bx1 ti1 tib1 tv1 tf1 erita_dac cw=20u cl=32u ri=8 rv=92 rf=10
 VPDA  xd x1 0
-XPRE1 vddl 0 vref xp bvp bxp tip tibp tvp tfp erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
+XPRE1 vddl 0 vref xp bvp bxp tip tibp tvp tfp erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=92
 VPPR  xp x1 0
 XRS1  xr rsi v1 0 sg13_hv_nmos w=1u l=0.6u
 VPRS  xr x1 0

@@ -3,8 +3,9 @@ Design review table
 
 Every fault found in Erita's reviews: the plan's (DR-1 to DR-15), the cases on the start-up
 checks and the reset (SU-1, RS-1), the review of the first landed circuit (R-1 to R-10), the
-second review of the whole circuit and the drawn cell (R-11 to R-21: R-14 to R-16 repaired, the
-others open, each with its ``signoff/pending`` key), and the
+second review of the whole circuit and the drawn cell (R-11 to R-21), the review of the reset
+preset (RP-1 to RP-13, read against the specification by a reviewer with no part in the change,
+with one run of its own: RST released on CLK's falling edge at fast, 125 C), and the
 review of the shared DAC gating, rate limits and dump switch (RV-1 to RV-9, read against the
 specification by a reviewer with no part in the change, with a few runs of its own), and the
 review of the drawn PTAT cell (LV-1 to LV-9, the same way: the layout script, the extraction
@@ -189,24 +190,38 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
        warmer I_T moves +0.186 %, about 5 times the whole array's share, so a lateral
        gradient reads several times over and no trim removes it.
      - high
-     - Open: the array redrawn with Q1, QS and Q8 on one centroid, and a gradient bench on the
-       extracted cell with a row of the project's own.
-     - Pending: ``qs_centroid``, ``gradient_bench``.
+     - Q1 and QS two units each, Q8 sixteen, point-symmetric in a 5 x 4 core with a ring of
+       22 dummies and the same metal over every unit (schematic, layout and LVS together); a
+       gradient bench on the extracted cell. temp_error rose from 0.22 to 0.60 C (the
+       collectors' substrate leakage at 125 C, design notes, drawn cell 15), 0.55 C after the
+       curvature refit; a leakage balance was tried and left out (open).
+     - Row gradient (``gradient``, project's own, at most 0.02 C per K/mm): -0.109 / -0.103 /
+       -0.114 on the old array, 0.0000 on the new at every corner (extracted); 0.005 rms over
+       20 mismatch samples by hand. temp_error 0.548 / 0.633 / 0.473 C (20 samples, typical /
+       slow / fast). ``signoff run signoff/erita_ptat.toml`` PASS (DRC, LVS, the layout fault).
+       ``tests/test_gradient.py``.
    * - R-12
      - HV gates overstressed at fast: BX1's long-channel pull-up and the long-L delay
        inverters before XF1/XF2 push gates 0.3-0.4 V past 3.3 V on every clock.
      - high
-     - Open: slow edges from a current source and a minimum-size switch, delays from an
-       rppd-cmim RC and minimum-L inverters; stress figures over the loop's steady pattern.
-     - Rows hv_vgs, hv_vgd, hv_vgb (``hv_stress``, fast, -40 and 125 C): unmet, pending;
-       ``slow_edges``.
+     - Slow edges from a VDDL-biased current source through a minimum-size switch
+       (``ectl_slow``); the early delays from a 40 kohm rppd into 150 fF with minimum
+       inverters. The stress is taken over ``modulator_temps``' power-up and clocked runs at
+       -40, 25 and 125 C (75 clocks after RST at fast); the ``hv_stress`` deck is retired.
+     - Rows hv_vgs, hv_vgd, hv_vgb, npn_vce (``modulator_temps``, fast): see the README's CI
+       figures and ``signoff/pending``. ``tests/test_review_runs.py`` (stress over runs, both
+       orders, a run cut short).
    * - R-13
      - The reset leaves V1 and X1 at VCM, below OTA1's output range: at fast, 125 C the loop
        first turns about 25 clocks after RST, with X1 near 0.95 V meanwhile.
      - high
-     - Open: a reset state inside the loop's range, X1 measured from RST's fall, few settling
-       clocks. Until then 32 settling clocks before every counted window.
-     - Pending: ``reset_range``.
+     - Two one-shot preset branches, 2 pF into X1 and 1 pF into X2 (the X1 branch alone leaves
+       V2 0.8 V low: 37 clocks in the loop model), fired in the first P2 after the integrators'
+       release, which erita_ctrl takes in step with CKD (RSI). Settling clocks 32 -> 10. X1,
+       V1, V2 and VCM measured from RST's fall.
+     - Rows x1_floor and x1_ceiling from RST's fall, reset_settle and reset_vcm
+       (``modulator_temps``), reset_cases_settle and reset_cases_x1_* (``reset_cases``);
+       ``make swings`` (the loop model's reset analysis); ``tests/test_after_reset.py``.
    * - R-14
      - ``cell_x1`` probed on X1's side of the 20 kohm / 5 pF cell filter over 10 clocks, so its
        +0.318 % held C_F times V_NC's change over the window (1 mV is 0.05 %).
@@ -249,37 +264,43 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - Holding X1 and X2 at VCM under RST pushes the cell current and the branch charges into
        VCM, a gates-only divider: it rises about 40 mV and takes 29-42 clocks to settle.
      - high
-     - Open: no switch holds X1 or X2 at VCM; the loops stay closed under RST, with a charge
-       preset or a settling count sized by a run at the highest density.
-     - Pending: ``reset_range``.
+     - No switch holds X1 or X2 at VCM: the loops stay closed under RST (XRS1, XRS2 on RSI) and
+       the presets land the loop.
+     - Row reset_vcm (VCM's largest move from RST's fall, at most 10 mV): 4.3 mV in the first
+       preset run (fast, 125 C), 2.9 mV in ``reset_cases`` (typical).
    * - R-18
      - A preset switch on V1 or V2 would fight the OTA output (off at slow on VDDL, or drawing
        about 1 mS times 15-20 mV from OTA1).
      - medium
-     - Open: no preset through a switch on an OTA output (as R-17).
-     - Pending: ``reset_range``.
+     - No switch on V1 or V2: the presets are charge into X1 and X2, as the DAC branches.
+     - As R-13.
    * - R-19
      - Every DAC IN-side plate falls to about -0.4 V (-0.54 V with X at 0.55 V) for about 1 ns
        at each P2 to P1, forward-biasing its switches' junctions into the substrate.
      - medium
-     - Open: TV kept closed until TI takes over; the lowest node voltage against VSS printed
-       by ``hv_stress`` with a row of the project's own.
-     - Pending: ``vss_undershoot``.
+     - Each IN side keeps its VSS path (TV) from CK's rise until its TI has closed, and its X
+       side goes to VSS on a slow edge after TI (the main cause was the IN switch opening onto
+       a capacitor whose X side had already opened: design notes, whole modulator 24).
+     - Row node_min (the lowest node against VSS over the stress runs, at least -0.1 V):
+       README's CI figures and ``signoff/pending``.
    * - R-20
      - A slow-edge current source on VDDL gated from VBP (which refers to VDD) is off at slow
        and strong at fast.
      - medium
-     - Open: a bias of its own on VDDL (a PMOS diode on VDDL fed from a VBN sink); BX1's rise
-       time at slow and fast in ``ctrl_tran``.
-     - Pending: ``slow_edges``.
+     - A 1 uA sink on VBN into a PMOS diode on VDDL (erita_ctrl's VBN port), mirrored 1:1 into
+       each slow edge.
+     - Rows ctrl_bx1_rise and ctrl_bx1_rise_min (``ctrl_tran``, 15-50 ns): 25.7 / 29.9 /
+       20.0 ns (typical / slow / fast); ``tests/test_logic_benches.py``.
    * - R-21
      - The first-code runs on transistors do not fit a CI budget (about 48 CPU-minutes each,
        three of them).
      - medium
-     - Open: CI judges the behaviour after RST over about 20 clocks on transistors and the
-       first code from the RTL and the model; the full runs become make targets recorded in
-       doc/.
-     - Pending: ``reset_first_code``, ``reset_range``.
+     - The transistor half in CI: from power-up (``modulator_temps``) and after a TM change and
+       a 4 us clock gap (``reset_cases``, RST released on CLK's falling edge and 100 ns into
+       P1), 16 clocks each. The decimator and model half, and make targets for the full
+       transistor runs, are not built.
+     - Rows reset_cases_settle, reset_cases_x1_floor, reset_cases_x1_ceiling; pending:
+       ``reset_first_code``.
    * - RV-1
      - After the gating change ``cmp_tran``, ``ctrl_tran`` and ``dac_tran`` used old ports.
      - high
@@ -392,3 +413,89 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - low
      - ``signoff`` depends on ``layout`` in the Makefile.
      - ``make test``.
+   * - RP-1
+     - The preset's clock depended on the phase of RST's fall: RSTX released the integrators
+       and the one-shot waited for CKD, so an RST falling after CKD's rise let a whole clock
+       integrate with D = 0 first (the reviewer's run, fast, 125 C, RST on CLK's falling edge:
+       V1 to 0.11 V, V2 to 2.16 V, 15 clocks to settle against 10).
+     - high
+     - erita_ctrl releases the integrators itself on the first CKD after RST's fall (RSI =
+       not na), and the preset fires in the P2 that follows.
+     - ``reset_cases`` (RST released on CLK's falling edge and 100 ns into P1), rows
+       reset_cases_settle and reset_cases_x1_*.
+   * - RP-2
+     - The settle figure took its reference from the counted clocks, so it could never read
+       more than the settling count it checked, and no row judged it.
+     - high
+     - The reference is the later half of the counted clocks; row reset_settle (at most 10) at
+       every corner.
+     - ``tests/test_after_reset.py`` (a loop still winding up at the first counted clock).
+   * - RP-3
+     - The two one-shot flops could disagree when RSTX's release races a CKD edge: no preset,
+       or one two clocks wide.
+     - medium
+     - pre = na and not nb, nb being na one CKD later: one clock wide whichever edge na takes;
+       a late na moves RSI and pre together.
+     - By construction; not run across the race (ctrl_tran releases RST on a clock edge).
+   * - RP-4
+     - Ten settling clocks were sized at one corner.
+     - medium
+     - The loop model over µ = 0.25-0.9 with both presets 5 % low (9 clocks), and the rows
+       reset_settle and reset_cases_settle at every corner.
+     - ``modulator_temps``, ``reset_cases`` at every corner (README's CI figures).
+   * - RP-5
+     - ``ota1_settle`` (and ``dac_tran``) measured the loop's first turn after RST, which with
+       the presets falls in the preset's tail (clock 5).
+     - medium
+     - Both decks take the first turn after the settling clocks.
+     - ``tests/test_settle.py`` (a turn inside the settling clocks is passed over);
+       ``tests/test_whole.py`` (the decks' settle equals the design's).
+   * - RP-6
+     - BXP rose at full speed, and the preset's 10-square TF closed on a 2 pF plate still at
+       0.4 V (a 60-70 µA step into X1; X1 read 0.246 V in ``reset_cases`` at typical).
+     - medium
+     - BXP on the slow edge (the shared DAC1 gate cell); TF through as many squares as TV.
+     - Rows x1_floor and reset_cases_x1_floor.
+   * - RP-7
+     - TIP = S1 and pre recharges 3 pF from VREF at the start of the next P1, at the
+       comparator's strobe; TVP and TIP overlap about 1 ns when pre falls.
+     - low
+     - None: by the reviewer's estimate VREF dips about 0.4 V for 10 ns and VREFC about 0.1 V,
+       while V2 sits at least 0.25 V above VREF, so the decision stands; once after each RST.
+     - Not run.
+   * - RP-8
+     - The spent preset's X switch is a new leak path into X1.
+     - low
+     - Probed in ``tm_leak`` (its sum now holds XPRE1's X side).
+     - Row tm_leak (fast).
+   * - RP-9
+     - ``ota1_ac`` and ``ota2_ac`` have no switch state with the presets on (2 pF on X1, 1 pF
+       on X2, once after RST).
+     - low
+     - Open: a smaller feedback factor should add margin to a single-stage OTA (estimate).
+     - Pending: ``ota_preset_state``.
+   * - RP-10
+     - V1 dips below OTA1's floor in the first clock, before the preset lands (0.19 V in the
+       first preset run); the loop model saw only end-of-clock values.
+     - low
+     - The release in step with CKD shortens that clock; V1's and V2's per-clock extremes are
+       printed by ``modulator_temps`` (v1_min_v and v2_min_v of each run).
+     - ``modulator_temps``.
+   * - RP-11
+     - The after-RST reader and the worst of V1 and V2 in the other order were untested.
+     - medium
+     - Tests added.
+     - ``tests/test_after_reset.py``.
+   * - RP-12
+     - Records behind the change: 32 settling clocks in the datasheet, stale pending keys, a
+       seven-line comment in erita_top, R-13 to R-21 still open in this table.
+     - low
+     - Updated.
+     - This table, doc/datasheet.md, doc/blocks.md, ``signoff/pending``.
+   * - RP-13
+     - The decimator counts bits from RST's fall, so the settling bits enter the first code
+       (ideal model: up to 3.8e-4, 0.24 C); a short RST resets the integrators only partly.
+     - low
+     - Open, with the decimator (``reset_first_code``); the datasheet asks RST to stay high at
+       least one CLK period (and 25 µs after a gap, a TM change or power-up).
+     - Pending: ``reset_first_code``.

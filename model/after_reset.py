@@ -43,6 +43,20 @@ def settle_clock(lo, hi, first_counted, tol=TOL_V):
     return int(out[-1] + 1) if out.size else 0
 
 
+def _clocks(t, x1, vcm, v1, v2, t_fall, t_clk, clocks):
+    """Per-clock extremes of X1, V1 and V2 from t_fall, and VCM's largest move (mV) from its
+    value in the 100 ns before t_fall."""
+    ext = {name: per_clock(t, w, t_fall, t_clk, clocks) for name, w in
+           (("x1", x1), ("v1", v1), ("v2", v2), ("vcm", vcm))}
+    t, vcm = np.asarray(t, dtype=float), np.asarray(vcm, dtype=float)
+    held = (t >= t_fall - 100e-9) & (t < t_fall)
+    if not held.any():
+        raise ValueError("no point of VCM in the 100 ns before RST's fall")
+    v0 = float(vcm[held].mean())
+    c_lo, c_hi = ext.pop("vcm")
+    return ext, 1e3 * float(max(abs(c_lo.min() - v0), abs(c_hi.max() - v0)))
+
+
 def figures(t, x1, vcm, v1, v2, t_rst, t_clk, first_counted, clocks, tol=TOL_V):
     """Over `clocks` clocks from RST's fall, of which clocks first_counted on are counted: X1's
     extremes, the clock from which V1 and V2 have settled (against their range over the later
@@ -51,22 +65,15 @@ def figures(t, x1, vcm, v1, v2, t_rst, t_clk, first_counted, clocks, tol=TOL_V):
     if not 0 <= first_counted < clocks - 1:
         raise ValueError("the counted clocks must lie inside the run")
     steady_from = first_counted + (clocks - first_counted) // 2
-    x_lo, x_hi = per_clock(t, x1, t_rst, t_clk, clocks)
-    a_lo, a_hi = per_clock(t, v1, t_rst, t_clk, clocks)
-    b_lo, b_hi = per_clock(t, v2, t_rst, t_clk, clocks)
-    c_lo, c_hi = per_clock(t, vcm, t_rst, t_clk, clocks)
-    t, vcm = np.asarray(t, dtype=float), np.asarray(vcm, dtype=float)
-    held = (t >= t_rst - 100e-9) & (t < t_rst)
-    if not held.any():
-        raise ValueError("no point of VCM in the 100 ns before RST's fall")
-    v0 = float(vcm[held].mean())
+    ext, vcm_dev = _clocks(t, x1, vcm, v1, v2, t_rst, t_clk, clocks)
+    (x_lo, x_hi), (a_lo, a_hi), (b_lo, b_hi) = ext["x1"], ext["v1"], ext["v2"]
     return {
         "x1_min_v": float(x_lo.min()), "x1_max_v": float(x_hi.max()),
         "v1_min_v": float(a_lo.min()), "v1_max_v": float(a_hi.max()),
         "v2_min_v": float(b_lo.min()), "v2_max_v": float(b_hi.max()),
         "settle_clocks": max(settle_clock(a_lo, a_hi, steady_from, tol),
                              settle_clock(b_lo, b_hi, steady_from, tol)),
-        "vcm_dev_mv": 1e3 * float(max(abs(c_lo.min() - v0), abs(c_hi.max() - v0))),
+        "vcm_dev_mv": vcm_dev,
     }
 
 
@@ -84,20 +91,13 @@ def after_fall(t, x1, vcm, v1, v2, t_fall, t_clk, clocks, v_min=0.5, v_max=2.4):
     X1's extremes, the clock from which V1 and V2 stay inside the OTAs' output window
     (v_min..v_max: 0.5 to 2.4 V, the architecture's), and VCM's largest move (mV) from its value
     in the 100 ns before the fall."""
-    x_lo, x_hi = per_clock(t, x1, t_fall, t_clk, clocks)
-    a_lo, a_hi = per_clock(t, v1, t_fall, t_clk, clocks)
-    b_lo, b_hi = per_clock(t, v2, t_fall, t_clk, clocks)
-    c_lo, c_hi = per_clock(t, vcm, t_fall, t_clk, clocks)
-    t, vcm = np.asarray(t, dtype=float), np.asarray(vcm, dtype=float)
-    held = (t >= t_fall - 100e-9) & (t < t_fall)
-    if not held.any():
-        raise ValueError("no point of VCM in the 100 ns before RST's fall")
-    v0 = float(vcm[held].mean())
+    ext, vcm_dev = _clocks(t, x1, vcm, v1, v2, t_fall, t_clk, clocks)
+    (x_lo, x_hi), (a_lo, a_hi), (b_lo, b_hi) = ext["x1"], ext["v1"], ext["v2"]
     return {
         "x1_min_v": float(x_lo.min()), "x1_max_v": float(x_hi.max()),
         "settle_clocks": max(settle_in_window(a_lo, a_hi, v_min, v_max),
                              settle_in_window(b_lo, b_hi, v_min, v_max)),
-        "vcm_dev_mv": 1e3 * float(max(abs(c_lo.min() - v0), abs(c_hi.max() - v0))),
+        "vcm_dev_mv": vcm_dev,
     }
 
 

@@ -54,7 +54,8 @@ def logical_lines(path, seen=None, follow=True):
         if s.startswith("+"):
             if not out:
                 raise SimError(f"{path}: continuation line with nothing before it")
-            out[-1] += " " + s[1:].strip()
+            more = s[1:].strip()
+            out[-1] += " " + (more if out[-1].startswith((".include", ".inc ")) else more.lower())
             continue
         # an include's file name keeps its case (a checkout's path may hold capitals)
         out.append(s if s.lower().startswith((".include", ".inc ")) else s.lower())

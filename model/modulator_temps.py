@@ -25,8 +25,9 @@ Prints:
                                          within their counted clocks' range (model/after_reset.py)
   vcm_dev_mv                             VCM's largest move from its value under RST (R-17)
   hv_vgs_max, hv_vgd_max, hv_vgb_max, hv_vds_max, npn_vce_max, lv_vgs_max, node_min_v
-                                         device stress over the three runs, power-up and
-                                         clocked (model/hv_stress.py; DR-6, R-12, R-19)
+                                         at the fast corner only: device stress over the three
+                                         runs, power-up and clocked (model/hv_stress.py; DR-6,
+                                         R-12, R-19)
   cell_q_err_pct                         the cell check's larger magnitude of -40 and 125 C
 """
 import os
@@ -70,6 +71,7 @@ def x1_range(runs):
     return min(r["x1_min_v"] for r in runs), max(r["x1_max_v"] for r in runs)
 
 
+STRESS_CORNER = "fast"
 STRESS = ("hv_vgs_max", "hv_vgd_max", "hv_vgb_max", "hv_vds_max", "npn_vce_max", "lv_vgs_max")
 
 
@@ -108,15 +110,19 @@ class Runs:
         self.netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         self.cell_body = spice.bench_body(cell_x1.CELL)
         self.corner = env.get("SIGNOFF_CORNER", "")
+        # the stress rows are judged at the fast corner (highest supply and VDDL): only there do
+        # the runs keep every node, which costs memory and time
+        self.stress_corner = self.corner == STRESS_CORNER
 
     def modulator(self, t, name):
         """One whole-circuit run: (its figures, density, X1's waveform, the counted window)."""
         n = sinc2_length(self.corner, t)
         sub = self.folder / f"t{name}"
         out = whole.run(self.header, self.netlist, sub, t, 2 * n, design.SETTLE_CLOCKS, TIMEOUT_S,
-                        stress=True)
+                        stress=self.stress_corner)
         figs = run_figures(out)
-        figs["stress"] = self.stress(sub, 2 * n)
+        if self.stress_corner:
+            figs["stress"] = self.stress(sub, 2 * n)
         # X1, V1 and V2 from RST's fall (R-13): clock 0 after RST, then the settling clocks,
         # then the counted clocks
         figs.update(after_reset.figures(*after_reset.read_run(sub), design.T_RST, design.T_CLK,
@@ -169,12 +175,13 @@ def main():
     figs = {"m40": hot_cold["m40"][0], "25": figs_25, "125": hot_cold["125"][0]}
     dens = [hot_cold["m40"][1], dens_25, hot_cold["125"][1]]
     mu_model = [charge_balance.density(i, charge_balance.q_ref(c)) for i, c in zip(it, cref)]
-    stress = {name: figs[name].pop("stress") for name in NAMES}
+    stress = {name: figs[name].pop("stress") for name in NAMES if "stress" in figs[name]}
     for name in NAMES:
         for k, v in figs[name].items():
             print(f"{k}_{name} = {v:.6g}")
-    for line in stress_lines(stress):
-        print(line)
+    if runs.stress_corner:
+        for line in stress_lines(stress):
+            print(line)
     lo, hi = x1_range(list(figs.values()))
     print(f"x1_min_v = {lo:.6g}")
     print(f"x1_max_v = {hi:.6g}")

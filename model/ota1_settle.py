@@ -169,15 +169,8 @@ def measure(w, turn, tck0, tclk, r_f, c_int1):
 
 def run(header, netlist, folder, temp_c):
     """Power-up, then the clocked deck from its state: the clocked run's standard output."""
-    folder = Path(folder)
-    whole.end_powerup(whole.start_powerup(header, netlist, folder, temp_c, deck=POWERUP), folder)
-    text = spice.build_deck(f"* Erita ota1_settle at {temp_c:g} C", header, netlist,
-                            spice.bench_body(CLOCKED), temp_c=temp_c)
-    out = spice.finish(spice.start(text, folder, "ota1_settle"), TIMEOUT_S)
-    err = folder / "ota1_settle.err"
-    whole.check_start(out + "\n" + (err.read_text(errors="replace") if err.is_file() else ""),
-                      "the settle run")
-    return out
+    return whole.run_deck(header, netlist, folder, temp_c, CLOCKED, "ota1_settle", TIMEOUT_S,
+                          powerup=POWERUP)
 
 
 def main():

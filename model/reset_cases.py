@@ -37,13 +37,7 @@ def main():
     header = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     temp_c = float(env["SIGNOFF_TEMP"])
-    whole.end_powerup(whole.start_powerup(header, netlist, folder, temp_c), folder)
-    text = spice.build_deck(f"* Erita reset cases at {temp_c:g} C", header, netlist,
-                            spice.bench_body(DECK), temp_c=temp_c)
-    out = spice.finish(spice.start(text, folder, "reset_cases"), TIMEOUT_S)
-    err = folder / "reset_cases.err"
-    whole.check_start(out + "\n" + (err.read_text(errors="replace") if err.is_file() else ""),
-                      "the reset cases run")
+    whole.run_deck(header, netlist, folder, temp_c, DECK, "reset_cases", TIMEOUT_S)
     waves = after_reset.read_run(folder)
     if abs(waves[0][-1] - T_STOP) > 1e-3 * T_STOP:
         raise spice.SimError(f"the run ends at {waves[0][-1]:.4e} s, not at {T_STOP:.4e} s")

@@ -131,3 +131,18 @@ def run(header, netlist, folder, temp_c, counted, settle, timeout_s, stress=Fals
     end_powerup(start_powerup(header, netlist, folder, temp_c), folder)
     return end_clocked(start_clocked(header, netlist, folder, temp_c, counted, settle,
                                      stress=stress), folder, timeout_s)
+
+
+def run_deck(header, netlist, folder, temp_c, deck, name, timeout_s, powerup=POWERUP):
+    """A power-up (deck powerup), then the clocked deck `deck` from its state in folder, run as
+    NAME.sp; its standard output, with the start checked."""
+    folder = Path(folder)
+    end_powerup(start_powerup(header, netlist, folder, temp_c, deck=powerup), folder)
+    text = spice.build_deck(f"* Erita {name} at {temp_c:g} C", header, netlist,
+                            spice.bench_body(deck), temp_c=temp_c)
+    out = spice.finish(spice.start(text, folder, name), timeout_s)
+    err = folder / f"{name}.err"
+    check_start(out + "\n" + (err.read_text(errors="replace") if err.is_file() else ""),
+                f"the {name} run")
+    return out
+

@@ -64,15 +64,12 @@ XDAC2 VDDL VSS VREF X2 BV2 BX2 TI2 TIB2 TV2 VSS erita_dac cw=16u cl=19.58u ri=8 
 XDACB VDDL VSS VREF X2 BVB P2E S1 S1B TVB VSS erita_dac cw=8u cl=10u ri=8 rv=300
 XRS2  X2 RSI V2 VSS sg13_hv_nmos w=1u l=0.6u
 
-* ---- reset preset (R-13, R-17, R-18) ------------------------------------------------
-* Two DAC-cell branches that fire once, in the first whole P2 after RST (erita_ctrl's pre),
-* each taking C_p (VREF + VCM) from its integrator's input: V1 lands near 1.0-1.3 V and V2 near
-* 1.5 V, inside their ranges over mu = 0.25..0.9 (the loop model puts every later clock within
-* 20 mV of its steady range after 6 clocks with these sizes; without the X2 branch V2 starts
-* 0.8 V below its range and the loop winds V1 down past OTA1's floor). Ratiometric, no new
-* reference, no switch on an OTA output. Rate-limited as DAC1 (92 squares, then TF).
-XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=10
-XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=10
+* ---- reset presets (R-13): fire once, in the first P2 after RST (erita_ctrl's pre) ----------
+* 2 pF and 1 pF from VREF put V1 near 1.0-1.3 V and V2 near 1.5 V, inside their ranges
+* (doc/blocks.md). TF through as many squares as TV: a 10-square TF closing on the 2 pF plate,
+* still at 0.4 V, pulled X1 to 0.246 V (reset_cases, typical)
+XPRE1 VDDL VSS VREF X1 BVP BXP TIP TIBP TVP TFP erita_dac cw=40u cl=33.3u ri=8 rv=92 rf=92
+XPRE2 VDDL VSS VREF X2 BVP BXP TIP TIBP TVP TFP erita_dac cw=20u cl=33.3u ri=8 rv=80 rf=80
 
 * ---- comparator -------------------------------------------------------------------
 * its reference through an RC (50 kohm rppd, 0.5 pF) so the DACs' draw on VREF at the

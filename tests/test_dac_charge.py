@@ -110,7 +110,7 @@ def test_power_up_deck_is_the_same_circuit():
     # in the power-up every source starts at 0 V, RST ends high and CLK stays low
     up = {l.split()[0]: l for l in lines[i0 + 1:i1] if l.startswith("V")}
     assert set(up) == {"VDDS", "VDDDS", "VREFS", "VCLK", "VRST", "VPAD"}
-    assert all(re.search(r"PWL\(0 0 1u \S+\)$", l) for n, l in up.items() if n != "VCLK")
+    assert all(re.search(r"PWL\(0 0 2u \S+\)$", l) for n, l in up.items() if n != "VCLK")
     assert up["VCLK"].split()[3:] == ["0"]
 
 

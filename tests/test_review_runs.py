@@ -29,6 +29,15 @@ def test_garbled_netlist_fails(case):
         hv_stress.devices_of(CASES / case)
 
 
+def test_continuation_lines_are_read_in_lower_case(tmp_path):
+    # a deck's own lines keep their case; a continued instance line names its nodes as ngspice does
+    deck = tmp_path / "cont.sp"
+    deck.write_text("* case\n.subckt inv A Y VP\nXP Y A VP VP sg13_hv_pmos w=1u l=0.5u\n.ends inv\n"
+                    "XI1 IN\n+ OUT VDD inv\nXQ C B E 0 npn13g2\n.end\n")
+    devs = hv_stress.devices_of(deck)
+    assert ("hv", "xi1.xp", {"d": "out", "g": "in", "s": "vdd", "b": "vdd"}) in devs
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(spice.SimError):
         hv_stress.devices_of(tmp_path / "run.sp")

@@ -91,10 +91,16 @@ erita_ctrl drives all four branches:
 
 | branch | X side to VSS | X side to X | IN side to IN | IN side to VSS | charge a clock |
 |---|---|---|---|---|---|
-| DAC1 (C_ref 0.96 pF, on D) | P1E or DB | P2E and D (slow rise) | S1 and D | (P2 and BX1) or DB; TF1 late in P2 | C_ref (VREF + V_X1) out of X1 when D |
+| DAC1 (C_ref 0.96 pF, on D) | y or DB (slow rise) | P2E and D (slow rise) | S1 and D | (P2 and BX1) or (CK and TIB1) or DB; TF1 late in P2 | C_ref (VREF + V_X1) out of X1 when D |
 | C_s2 (0.5 pF) | P1E | P2E | S2 (V1) | S1 | C_s2 (V1 - V_X2) into X2 |
-| DAC2 (0.47 pF, on DB) | P1E or D | P2E and DB | S1 and DB | S2 or D | C_dac2 (VREF + V_X2) out of X2 when not D |
-| DACB (0.12 pF) | P1E | P2E | S1 | S2 | C_h (VREF + V_X2) out of X2 |
+| DAC2 (0.47 pF, on DB) | y or D (slow rise) | P2E and DB | S1 and DB | S2 or (CK and TIB2) or D | C_dac2 (VREF + V_X2) out of X2 when not D |
+| DACB (0.12 pF) | y (slow rise) | P2E | S1 | S2 or (CK and S1B) | C_h (VREF + V_X2) out of X2 |
+| XPRE1 (2 pF), XPRE2 (1 pF), on pre | y or not pre (slow rise) | P2E and pre (slow rise) | S1 and pre | as DAC1's, on pre; TFP late in P2 | 2 pF (VREF + V_X1) out of X1, 1 pF (VREF + V_X2) out of X2, once after RST |
+
+y = P1E and S1. A slow rise is `ectl_slow`: a 1 uA copy of the VDDL bias diode through a
+minimum-size switch, pulled down at full speed (R-12, R-20). Each IN side keeps its VSS path
+from CK's rise until its TI has closed, and its X side goes to VSS on y, after TI, so no IN
+side is left floating when a switch opens on it (R-19).
 
 S1 = P1 and (P1E or P2E), S2 = P2 and (P1E or P2E): the IN sides move two gates after the X sides
 close and stop two gates after they open (bottom-plate sampling). A disabled branch keeps both
@@ -117,7 +123,16 @@ rather than the gate speed) has fallen too: the gap is at least 10 ns at every c
 P2E fall a slow inverter pair before P1 and P2 and rise after them. CKC, the comparator's strobe,
 is P1 from its own driver. The bit register, a six-NAND edge-triggered flip-flop cleared by RSTX,
 captures the comparator's Q on CKD (CKC through 150 kohm and 0.8 pF, about 85 ns), so D and DB
-change once a clock, mid-P1, and hold through the next P2 (DR-14).
+change once a clock, mid-P1, and hold through the next P2 (DR-14). The early phases' delay is a
+40 kohm rppd into 150 fF and two minimum inverters (R-12); the slow edges take their current
+from a PMOS diode on VDDL fed by a 1 uA sink on erita_bias's VBN (R-20).
+
+Reset (R-13, R-17, R-18): two more flops on CKD, cleared by RSTX. na goes high on the first CKD
+after RST's fall and nb one CKD later. RSI = not na holds XRS1 and XRS2 (the integrators
+shorted, the loops closed) until that CKD, so the loop always starts mid-P1, whatever the phase
+of RST's fall; pre = na and not nb is high for that one clock and enables the two preset
+branches in the P2 that follows. If RST's release races a CKD edge, na, nb, RSI and pre all move
+one clock later together.
 
 ## erita_top and the whole-circuit decks
 
@@ -127,12 +142,23 @@ comparator on V2 against VREFC. At TM = 1 the cell goes to DUMP, held near VCM b
 diode-connected NMOS, and TPAD to X1; at TM = 0 DUMP is held at VCM by its own switch and the
 dump device's gate is at VSS (R-4).
 
+After RST (R-13): the presets take 2 pF (VREF + VCM) out of X1 and 1 pF (VREF + VCM) out of X2 in
+the first P2, so V1 lands near 1.0-1.3 V and V2 near 1.5 V, inside their ranges over µ = 0.25 to
+0.9 (`model/loop.py`, reset_settling: every later V1 and V2 within 20 mV of its steady range
+after 6 clocks, 9 with both presets 5 % low; without the X2 branch 37 clocks, V1 down to 0.1 V).
+No switch holds X1 or X2 at VCM and none presets V1 or V2 against an OTA output (R-17, R-18).
+
 The whole-circuit runs start in two steps (R-5, R-16; `model/whole.py`). `benches/powerup.sp`
 ramps VDD, VDDD and VREF from 0 V in 1 us under RST with CLK low (its first point needs no DC
-solution) and runs 16 us at a 20 ns step ceiling; its last node voltages become nodesets, from
-which Newton finds the DC point of `benches/modulator.sp` with the supplies up, RST high and CLK
-low. There CLK starts at 0.5 us, RST falls at 1.5 us, then 32 settling clocks (at fast, 125 C the
-loop first turns about 25 clocks after RST, V1 climbing from VCM) and the counted clocks: 256 in
-`make sim`, 32 in CI's `modulator` run (supply_current). `model/modulator_temps.py` runs the same
-deck at -40, 25 and 125 C, two at a time, counting 128 clocks at typical, 25 C and 64 elsewhere,
+solution) and runs 16 us at a 5 ns step ceiling (20 ns stopped at fast, -40 C with the centroid
+array); its last node voltages become nodesets, from which Newton finds the DC point of
+`benches/modulator.sp` with the supplies up, RST high and CLK low. There CLK starts at 0.5 us,
+RST falls at 1.5 us, then 10 settling clocks after RST's first clock (`model/design.py`) and the
+counted clocks: 256 in `make sim`, 32 in CI's `modulator` run (supply_current).
+`model/modulator_temps.py` runs the same deck at -40, 25 and 125 C, two at a time, counting 128
+clocks at typical, 25 C and 64 elsewhere; it keeps every node of those runs and of their
+power-ups for the device stress (`model/hv_stress.py`: |Vgs|, |Vgd|, |Vgb|, npn Vce and the
+lowest node against VSS), measures X1, V1, V2 and VCM from RST's fall (`model/after_reset.py`),
 and drives the cell check (`benches/cell_x1.sp`) with X1's waveform at -40 and 125 C.
+`benches/reset_cases.sp` (`model/reset_cases.py`) runs RST after a TM change (released on CLK's
+falling edge) and after a 4 us clock gap (released 100 ns into P1), 16 clocks each.

@@ -42,7 +42,7 @@ architecture numbers; 1 C ≈ 1.57e-3 in density).
 
 Trim: read the code at 0 C and 100 C, set T_lin = a + b·code through both points, then
 T = T_lin + q·T_lin·(T_lin − 100) with the fixed q of the typical corner
-(model/curvature.py, written by `make curvature`; q = 1.214e-4 /C in the committed run).
+(model/curvature.py, written by `make curvature`; q = 1.062e-4 /C in the committed run, fitted on the centroid array).
 
 ## Reset
 
@@ -53,13 +53,18 @@ first code after reset, which would then read cold while flagged valid (at µ = 
 make the first code about 13 C cold). Likewise a stopped clock lets the cell current rail the
 first integrator. The first valid code comes 2N = 256 clocks (128 µs) after RST falls.
 
+Inside, RST's fall is taken in step with the clock: the integrators stay shorted until the
+register's clock (about 85 ns into the next P1), and in the P2 that follows two preset branches
+(2 pF into the first integrator, 1 pF into the second, from VREF) place both integrators inside
+their ranges, so the loop runs its steady pattern within a few clocks whatever the phase of
+RST's fall. RST must be high for at least one CLK period for the integrators to reset fully.
+
 The whole-circuit benches start from the circuit's DC point under RST, which Newton finds from
 the last state of a power-up run (supplies from zero under RST, 16 µs); CLK starts 0.5 µs later,
-RST falls 1 µs after that, then 32 settling clocks. This tests the loop after RST, not the
-25 µs reset after a supply ramp that the paragraph above asks of users.
-
-Not built: the check of the first valid code after a supply ramp and after a clock gap
-(signoff/pending: reset_first_code).
+RST falls 1 µs after that, then 10 settling clocks before the counted clocks. `reset_cases`
+releases RST after a TM change and after a 4 µs clock gap, with 1.5 and 3 µs of RST standing
+for the 25 µs asked above. These test the loop after RST on transistors; the first valid code
+itself (from the decimator) is not built (signoff/pending: reset_first_code).
 
 ## Characteristics
 

@@ -230,6 +230,51 @@ cut to a few microseconds; they are not committed.
    that the 0/100 C trim removes; its drift from −40 to 125 C (`dac1_charge_drift`) is within
    ±0.05 % (−0.048 % at fast).
 
+22. **HV gates past 3.3 V on every clock at fast** (R-12). BX1's one 0.5/20 µm pull-up dumped
+   its channel charge into 15–20 fF until a junction clamped it at VDDL + 0.6 V, and the
+   4/3 µm delay inverters XE1/XE2 coupled b1's edge onto XF1/XF2's gates (e1/e2 at VDDL +
+   0.63 V, both nodes also 0.45–0.6 V below VSS): 3.61 V |Vgs| at fast, 125 C. Fix: slow
+   edges from a current source in series with a minimum-size switch (`ectl_slow`), delays from
+   a 40 kΩ rppd into 150 fF and minimum inverters. The erita_ctrl and DAC devices then peaked
+   at 3.18 V (`hv_stress`, fast, 125 C, before that deck was retired; 3.20 V at −40 C). The
+   long-L gates left on RC nodes (XH1, XH3) are harmless: each node's cmim swamps the coupling.
+23. **A VDDL current source needs a bias of its own** (R-20): VBP and VBPC refer to VDD,
+   0.65–0.9 V above VDDL. Fix: a 1.5/2 µm NMOS sink on VBN (about 1 µA) into a 2/2 µm PMOS
+   diode on VDDL, held by 150 fF, mirrored 1:1 into each slow edge. BX1 rises (10–90 %) in
+   25.7 / 29.9 / 20.0 ns (typical / slow / fast, `ctrl_tran`; 54 ns at fast before).
+24. **DAC IN-side plates below VSS** (R-19). The main cause was not BV pulling the X level
+   through a floating capacitor, as the review read it, but the IN-side switch opening onto a
+   capacitor whose X side had already opened: its channel charge took both plates 0.3–0.4 V
+   down for the whole 20 ns gap, and TV closed at P1E alone (the review's suggestion) still
+   left about −0.37 V, since TV's 24–78 kΩ rate limit cannot hold the plate against BV's
+   2 kΩ. Fix: TV stays closed from CK's rise until its TI has closed, and the X side goes to
+   VSS on a slow edge after TI. DAC IN plates then stayed above −0.21 V (`hv_stress`, fast).
+25. **A preset into X1 alone does not land the loop** (R-13). The plan's preset (about 2 pF from
+   VREF into X1, V1 ≈ 1.4 V) leaves V2 at VCM, 0.8 V below its range: the register decides 0
+   for several clocks, each taking µ·0.48 V off V1, and at µ = 0.85 V1 winds down past OTA1's
+   floor again. The loop model (`make swings`: `model/loop.py`, reset_settling, µ = 0.25..0.9)
+   gives 60 clocks with no preset (V1 to −0.46 V), 37 with 2 pF into X1 alone (V1 to 0.10 V)
+   and 6 with 2 pF into X1 and 1 pF into X2 (9 with both presets 5 % low). Fix: two one-shot
+   DAC-cell branches (XPRE1 2 pF, XPRE2 1 pF) on DAC1's gate pattern, fired once; the settling
+   count of every whole-circuit run went from 32 to 10 clocks.
+26. **The preset's clock depended on the phase of RST's fall** (found by the review of the
+   preset). With the integrators released by RSTX itself and the one-shot armed at CKD, an RST
+   falling after CKD's rise in P1 let a whole clock integrate with D = 0 before the preset: in a
+   run with RST falling on CLK's falling edge (fast, 125 C) V1 fell to 0.11 V, V2 rose to
+   2.16 V and the loop took 15 clocks against 10; a release racing a CKD edge could make the
+   two one-shot flops disagree (no preset, or two). Fix: erita_ctrl releases the integrators
+   itself (RSI = not na, na set by the first CKD after RST's fall), and pre = na and not nb (nb
+   is na one CKD later): the loop always starts mid-P1 with the preset in the next P2, and pre
+   is one clock wide whichever edge na takes. `reset_cases` releases RST on CLK's falling edge
+   and 100 ns into P1.
+27. **The whole-circuit power-up stopped with the centroid array** ("timestep too small" on a Q8
+   unit 0.3–0.4 µs into the 1 µs ramp, fast, −40 C, `modulator_temps` and `dac_tran`): sixteen
+   Q8 units at half the current each. A 5 ns step ceiling finished that deck in a scratch run but
+   stopped again on the next netlist (the `signoff run` of the reset changes, at 0.43 µs); a
+   2 µs ramp finished both (at 5 and at 20 ns). Fix: the three power-up decks ramp over 2 µs at a
+   5 ns ceiling (about 3,400 points); the nine corner and temperature power-ups of erita_top all
+   finished (scratch runs of the deck). The start-up rows keep their own 1 µs ramp.
+
 ## Drawn erita_ptat (layout/erita_ptat.py)
 Runs named "core" are `signoff run signoff/erita_ptat.toml --only drc,lvs` on the script's GDS
 while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.toml`.
@@ -331,3 +376,28 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    ≤ 0.004 %; that change was not looked into, and both are far inside 1 %. The OTA rows and
    the supply current read the same to the digits printed. Model agreement went from 0.00075
    to 0.001, a fifth of its limit; that change was not looked into either.
+12. **QS sat off the npn centroid** (R-11): 20 µm left of Q1, the array's centre, while QS's
+   current follows its own temperature about 20 times faster than the cell's. The gradient
+   bench (`gradient`: each npn unit's `dtemp` from its drawn emitter position, ±10 K/mm along x
+   and y, the I_T shift over the cell's own dI_T/dT) read −0.109 / −0.103 / −0.114 C per K/mm
+   along x (typical / slow / fast, extracted), five times the 0.02 budget. Fix: Q1 and QS as two
+   units each and Q8 as sixteen, point-symmetric in a 5 × 4 core with a ring of 22 dummies, the
+   same metal over every unit: the bench reads 0.0000 at every corner (below 1e-7), and
+   0.005 C per K/mm rms, 0.012 at most, over 20 mismatch samples at typical (run by hand with
+   the temp_error sample headers). Core area 139.4 × 102.3 µm (14,261 µm², was 13,982).
+13. **The new array's first DRC run**: pSD.b (the tie band 0.22 µm from the units' pSD) and
+   Cnt.b (the band's contacts against the side strips'). Fix: the band 0.345 µm from both rows,
+   ended at the side strips and joined by Metal1.
+14. **`ptat_loop`'s power-up failed at 125 C on every corner with the centroid array**: under
+   `uic` ngspice starts the transient from the `.nodeset` values, with VP at 0 V. Fix: no
+   nodeset during the power-up; the −40 and 25 C figures did not move.
+15. **temp_error rose from 0.22 to 0.60 C at typical** (0.217 / 0.269 / 0.169 → 0.596 / 0.681 /
+   0.521 C, 20 samples, extracted), all of it at 125 C: the collectors' leakage to the substrate
+   (1.7 nA for the twenty units at 125 C, typical) enters through Q8's sixteen collectors
+   against Q1's two, and the loop equalises C1's and C8's currents, so the leakage difference
+   moves I_T; the centroid doubled it. A leakage balance (fourteen dummy units with every
+   terminal on C1) gave 0.141 C in a scratch run without mismatch, drawn and through DRC and
+   LVS, but the cell's operating point then needed source stepping in most `ptat_line` runs and
+   the transient fallback in three of nine: taken out, open. The curvature term refitted on the
+   new cell (`make curvature`: q 1.214e-4 → 1.062e-4).
+
