@@ -11,13 +11,13 @@ I ?= 1.5u
 .PHONY: help check-tools check-python tables sizes sim curvature model testmode core gds layout test pytest signoff swings
 
 help:
-	@echo "make sim [TEMP=25] [CORNER=typical]   whole modulator on transistors, 256 counted clocks at 2 MHz: sinc2 density (about 45 min)"
+	@echo "make sim [TEMP=25] [CORNER=typical]   whole modulator on transistors, 256 counted clocks at 2 MHz: sinc2 density (about 37 min)"
 	@echo "make test                              unit tests, then signoff run on every configuration in signoff/"
 	@echo "make tables                            gm/ID and delay tables of sg13_hv (ngspice sweeps)"
 	@echo "make sizes                             OTA and bias sizes from the tables (spice/sizes/)"
 	@echo "make curvature                         the fixed curvature term of the trim, fitted at typical"
 	@echo "make core                              erita_ptat drawn (layout/erita_ptat.py), extracted, signed off alone; temp_error on it"
-	@echo "make swings                            V1 and V2 ranges of the loop model, mu = 0.25..0.85"
+	@echo "make swings                            V1 and V2 ranges of the loop model, mu = 0.25..0.85, and its settling after RST with the presets"
 
 check-tools:
 	@for t in ngspice signoff; do command -v $$t >/dev/null || { echo "error: $$t not found on PATH (see README, Sign-off)"; exit 1; }; done

@@ -11,6 +11,7 @@ import re
 from pathlib import Path
 
 from . import spice
+from . import hv_stress
 from .hv_stress import devices_of
 
 POWERUP = spice.ROOT / "benches" / "powerup.sp"
@@ -52,13 +53,50 @@ def nodesets(ic_text, keep=None):
     return "\n".join(out) + "\n"
 
 
+GATE_MOS = 8            # a subcircuit of at most this many MOS and nothing else is a logic gate
+
+
+def gate_internal(deck):
+    """The nodes inside logic gates: local to an instance of a subcircuit made of MOS alone, at
+    most GATE_MOS of them (a NAND stack's middle node, a slow edge's source node). Such a node
+    holds no state of its own; with every input low, a stack's middle node floats, and the
+    power-up leaves it wherever the ramp's coupling put it."""
+    defs, top = hv_stress.parse(hv_stress.logical_lines(deck))
+    gates = set()
+    for name, (_, body) in defs.items():
+        subs = [hv_stress.instance(l)[2] for l in body if l[0] == "x"]
+        if (subs and len(subs) == len(body) and len(subs) <= GATE_MOS
+                and all(t in hv_stress.HV_MOS | hv_stress.LV_MOS for t in subs)):
+            gates.add(name)
+    out = set()
+
+    def walk(lines, path):
+        for l in lines:
+            if l[0] != "x":
+                continue
+            name, _, sub = hv_stress.instance(l)
+            full = f"{path}.{name}" if path else name
+            if sub in gates:
+                ports, body = defs[sub]
+                local = {n for b in body for n in hv_stress.instance(b)[1]} - set(ports)
+                out.update(f"{full}.{n}" for n in local if n not in hv_stress.GROUND)
+            elif sub in defs:
+                walk(defs[sub][1], full)
+
+    walk(top, "")
+    return out
+
+
 def transistor_nodes(deck):
-    """The nodes that a transistor of the deck touches, named as ngspice names them.
+    """The nodes that a transistor of the deck touches, named as ngspice names them, less the
+    nodes inside logic gates.
 
     The nodesets go on these alone: a node between passives only is fixed by the linear network
     around it, and KLU refuses a nodeset on some of them (between two r3_cmc resistors, such as
-    the bias divider's tap) with "the needed element doesn't exist in the matrix"."""
-    nodes = {n for _, _, pins in devices_of(deck) for n in pins.values()}
+    the bias divider's tap) with "the needed element doesn't exist in the matrix". A gate's
+    middle node, left floating by the power-up at a value that leakage alone sets at DC (1.39 V
+    against 0.035 V in a flop's NAND3 stack), made Newton fail at fast, 25 C (design notes)."""
+    nodes = {n for _, _, pins in devices_of(deck) for n in pins.values()} - gate_internal(deck)
     if not nodes:
         raise spice.SimError(f"{deck}: no transistor")
     return nodes

@@ -127,3 +127,20 @@ def test_decks_count_the_designs_settling_clocks():
         text = (spice.ROOT / "benches" / name).read_text()
         got = re.findall(r"\bsettle=(\d+)", text)
         assert got and all(int(g) == design.SETTLE_CLOCKS for g in got), name
+
+
+def test_gate_internal_nodes_get_no_nodeset(tmp_path):
+    """A NAND's stack node is left out of the nodesets; a block with a capacitor keeps its own
+    internal node, and so do the gate's ports."""
+    deck = tmp_path / "g.sp"
+    deck.write_text("* gates\n"
+                    ".subckt nand a b y vp vn\n"
+                    "XP1 y a vp vp sg13_hv_pmos w=1u l=0.5u\nXP2 y b vp vp sg13_hv_pmos w=1u l=0.5u\n"
+                    "XN1 y a m vn sg13_hv_nmos w=1u l=0.6u\nXN2 m b vn vn sg13_hv_nmos w=1u l=0.6u\n"
+                    ".ends nand\n"
+                    ".subckt sw in out g vn\nXS in g mid vn sg13_hv_nmos w=1u l=0.6u\n"
+                    "XC mid vn cap_cmim w=10u l=10u\nXS2 mid g out vn sg13_hv_nmos w=1u l=0.6u\n.ends sw\n"
+                    "XG1 a b y vdd 0 nand\nXW1 y o g 0 sw\nXQ c b2 e 0 npn13g2\n.end\n")
+    assert whole.gate_internal(deck) == {"xg1.m"}
+    nodes = whole.transistor_nodes(deck)
+    assert "xg1.m" not in nodes and {"y", "a", "b", "xw1.mid", "c"} <= nodes

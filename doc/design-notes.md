@@ -274,6 +274,15 @@ cut to a few microseconds; they are not committed.
    2 µs ramp finished both (at 5 and at 20 ns). Fix: the three power-up decks ramp over 2 µs at a
    5 ns ceiling (about 3,400 points); the nine corner and temperature power-ups of erita_top all
    finished (scratch runs of the deck). The start-up rows keep their own 1 µs ramp.
+28. **Newton from the power-up state failed at fast, 25 C** (the `signoff run` of the reset
+   changes: gmin and source stepping failed, then the transient fallback, which is an error).
+   The power-up leaves a NAND stack's middle node wherever the ramp's coupling put it (1.39 V in
+   the flops' NAND3 stacks) while at DC only leakage sets it (0.035 V); as nodesets, such
+   values made the first Newton fail, and leaving out any one of four groups of nodesets let it
+   pass, so the failure was marginal. Fix: no nodeset on the nodes inside logic gates (a
+   subcircuit of at most eight MOS and nothing else; `model/whole.py`, gate_internal): the
+   same state then converged at fast 25 C (after dynamic gmin stepping) and at the five other
+   corner and temperature states tried, by plain Newton.
 
 ## Drawn erita_ptat (layout/erita_ptat.py)
 Runs named "core" are `signoff run signoff/erita_ptat.toml --only drc,lvs` on the script's GDS
