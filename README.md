@@ -41,7 +41,15 @@ is in `doc/blocks.md`.
 
 Each figure says where it comes from: **schematic** (ngspice 45 on the kit's devices; the
 blocks other than erita_ptat with estimated wire loads), **extracted** (erita_ptat drawn and
-extracted by `signoff`, the rest schematic) or model. "CI-e" is one `.ci/run` on a clean clone of
+extracted by `signoff`, the rest schematic) or model. "CI-g" is the `.ci/run` on a clean clone of
+commit 6a241a1 (../shared beside, empty HOME, 8 cores), after the circuit and layout repairs
+(the npn centroid, slow edges, the reset presets): **red**, signoff/erita.toml SIGNOFF FAIL
+(29 of 66 items passed; the rows that failed and were not on the pending list: reset_settle,
+hv_vgs and hv_vgb by 2.6 mV, io_levels at slow, and rows not measured where a run found no
+start: dac_tran at typical and fast, ctrl_tran at slow, tm_leak at fast, ota1_ac and ota2_ac in
+2 of 9 runs), signoff/erita_ptat.toml SIGNOFF PASS; `make test` 4518 s wall (75.3 min) and
+434.7 CPU-minutes. Those rows now stand in `signoff/pending` with their figures; the next CI has
+not been run. The table below is still CI-e's unless a row says CI-g. "CI-e" is one `.ci/run` on a clean clone of
 commit 0e03a11 with ../shared beside it and an empty HOME, on this machine's 8 cores: every bench
 of signoff/erita.toml that holds the PTAT cell simulates its extraction; signoff/erita.toml gave
 SIGNOFF OPEN (44 of 57 items, every miss pending), signoff/erita_ptat.toml SIGNOFF PASS, and
@@ -52,11 +60,12 @@ where signoff/erita.toml still simulated the cell's schematic; "CI" is the one o
 (schematic throughout); "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a later
 commit where only that bench changed.
 
-The drawn cell (CI-e, extracted): 139.4 × 100.3 µm, 13,982 µm² (core_area); KLayout DRC with the
-kit's deck: no error; LVS: match; ptat_line_extracted below about 0.006 % at every corner and
-−40/25/125 C (limit 0.5 %; the runs read ≤ 0.0032 %, under the 0.005 % that reltol 1e-4 resolves, so
-the figure is a bound); LU.b worst 15.9 µm (limit 20 µm); wide-line spaces under the kit's value: 0;
-the planted layout fault is caught by lvs.
+The drawn cell (extracted): Q1 and QS two units each, Q8 sixteen, on one centroid with a ring of
+dummies; 139.4 × 102.3 µm, 14,261 µm² (core_area; 13,982 µm² before the centroid); KLayout DRC
+with the kit's deck: no error; LVS: match; ptat_line_extracted below about 0.006 % at every corner
+and −40/25/125 C (limit 0.5 %; a bound: the runs read under the 0.005 % that reltol 1e-4
+resolves); LU.b worst 11.45 µm (limit 20 µm); wide-line spaces under the kit's value: 0; the
+planted layout fault is caught by lvs (CI-g).
 
 | row (limit) | figure | run |
 |---|---|---|
@@ -77,13 +86,19 @@ the planted layout fault is caught by lvs.
 | non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.358 ns | CI-e, `ctrl_tran` |
 | VDDL (2.0–3.0 V) | 2.18–2.95 V | CI-e, `io_tran` |
 | TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA, extracted | CI-e, `tm_leak` |
-| HV \|Vgs\| (≤ 3.3 V, fast) | 3.61 V: **unmet** (pending) | CI-e, `hv_stress` |
-| npn Vce (≤ 1.2 V, fast) | ≤ 0.74 V, extracted | CI-e, `hv_stress` |
+| HV \|Vgs\| (≤ 3.3 V, fast) | 3.3026 V on erita_io's up-shifter, −40 C run: **unmet** by 2.6 mV (pending); \|Vgd\| 3.17 V met (3.61 / 3.72 V in CI-e) | CI-g, `modulator_temps` (power-up and 75 clocks after RST) |
+| npn Vce (≤ 1.2 V, fast) | ≤ 0.73 V, extracted | CI-g, `modulator_temps` |
+| lowest node against VSS (≥ −0.1 V, own row, fast) | −0.612 V on a reset flop's NAND stack node in the power-up ramp: **unmet** (pending) | CI-g, `modulator_temps` |
+| gradient (≤ 0.02 C per K/mm, own row) | 0.0000 at every corner, extracted (−0.109 to −0.114 on the old array) | CI-g, `gradient` |
+| X1 from RST's fall (0.25–0.55 V, own rows) | 0.314–0.421 V over every corner and −40/25/125 C; 0.316–0.419 V after a TM change and a clock gap | CI-g, `modulator_temps`, `reset_cases` |
+| settling after RST (own rows) | reset_cases: 2 clocks at every corner (V1, V2 inside 0.5–2.4 V); reset_settle: 37 / 22 / 22 clocks against 10, **unmet** (pending: the measure) | CI-g |
+| BX1 rise (15–50 ns, own row) | 25.7 / 20.1 ns typical / fast; slow not measured (pending) | CI-g, `ctrl_tran` |
 | cell charge at its VN pin with X1's waveform (±0.1 %, own row) | at most 0.029 % (typical, −40 C) over the 64 counted clocks, every corner, −40 and 125 C, extracted | CI-e, `modulator_temps` |
 | OTA1 settling to 1e-4 (≤ 150 ns, own target) | 165.6 / 174.9 / 156.2 ns, typical / slow / fast: **unmet** (pending) | CI-e, `ota1_settle` |
 | temp_noise, decimator rows | not built (pending) | — |
 
-CPU budget (R-16): CI-e's `make test` took 36.2 minutes wall and 217.2 CPU-minutes on 8 cores
+CPU budget (R-16): CI-g's `make test` took 75.3 minutes wall and 434.7 CPU-minutes (pending:
+ci_budget). Before the repairs, CI-e's `make test` took 36.2 minutes wall and 217.2 CPU-minutes on 8 cores
 (the run of 9e016ce 38.0 minutes and 231.3 CPU-minutes), against CI-d's 85.5 minutes and 454
 CPU-minutes. Every whole-circuit run starts from a
 power-up run's state (design notes, whole modulator 16); a clocked run costs about 1,700 time
