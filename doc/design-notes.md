@@ -283,6 +283,13 @@ cut to a few microseconds; they are not committed.
    subcircuit of at most eight MOS and nothing else; `model/whole.py`, gate_internal): the
    same state then converged at fast 25 C (after dynamic gmin stepping) and at the five other
    corner and temperature states tried, by plain Newton.
+29. **Starts that failed in the `.ci/run` of 6a241a1**, after notes 27 and 28: `dac_tran`'s
+   clocked run at typical, 25 C found no operating point from its power-up state, its power-up
+   at fast, -40 C stopped at 2.6 µs ("timestep too small" on the same Q8 unit as note 27);
+   `ota1_ac` and `ota2_ac`'s power-up transients stopped at slow, -40 C and fast, 125 C;
+   `tm_leak`'s operating point failed at fast; `ctrl_tran` at slow saw none of its edges. All
+   but the last involve the extracted centroid array's npn in a ramp or an operating point; the
+   causes were not found yet. The rows stand in signoff/pending, "not measured".
 
 ## Drawn erita_ptat (layout/erita_ptat.py)
 Runs named "core" are `signoff run signoff/erita_ptat.toml --only drc,lvs` on the script's GDS
