@@ -81,7 +81,11 @@ XW5 vnc  0 cparasitic c=10f
 .nodeset v(xptat.vb)=1.1 v(xptat.vc)=2.0 v(xptat.c1)=1.1 v(xptat.c8)=1.1 v(xptat.e8)=0.5
 + v(xptat.ga)={vdd-0.77} v(xptat.outb)={vdd-0.75} v(xptat.gf)={vdd-0.75} v(xptat.sa)={vdd-0.16}
 + v(xptat.sb)={vdd-0.16}
-.ic v(v1)={vdd-0.9} v(x1)=0.4 v(xctrl.qi)=0 v(xctrl.na)=2 v(xctrl.nb)=2
+.ic v(v1)={vdd-0.9} v(x1)=0.4 v(xctrl.qi)=0
+* the reset flops spent at VDDL's level (io_tran's nominal rail, 1.25 VDD - 1.6 V): an .ic at
+* 2 V held them against VDDL and the operating point failed at fast; a nodeset alone let them
+* fall to the cleared state (RSI high: the reset switch on, which the bench's check refuses)
+.ic v(xctrl.na)={1.25*vdd-1.6} v(xctrl.nb)={1.25*vdd-1.6}
 
 * pA currents: abstol below the default 1 pA
 .option abstol=1e-15

@@ -287,9 +287,13 @@ cut to a few microseconds; they are not committed.
    clocked run at typical, 25 C found no operating point from its power-up state, its power-up
    at fast, -40 C stopped at 2.6 µs ("timestep too small" on the same Q8 unit as note 27);
    `ota1_ac` and `ota2_ac`'s power-up transients stopped at slow, -40 C and fast, 125 C;
-   `tm_leak`'s operating point failed at fast; `ctrl_tran` at slow saw none of its edges. All
-   but the last involve the extracted centroid array's npn in a ramp or an operating point; the
-   causes were not found yet. The rows stand in signoff/pending, "not measured".
+   `tm_leak`'s operating point failed at fast; `ctrl_tran` at slow saw none of its edges. The
+   first three involve the extracted centroid array's npn in a ramp or an operating point; their
+   causes were not found yet, and the rows stand in signoff/pending, "not measured". `tm_leak`'s
+   was the bench's own: it held the reset flops' outputs at 2 V by .ic, below VDDL (2.9 V at
+   fast); as nodesets they fell to the cleared state (the reset switch on, which the bench's
+   check refused). Fix: .ic at VDDL's level; 0.0517 nA, tm_vcm_load 0.238 nA (signoff sim,
+   fast, after the CI).
 
 ## Drawn erita_ptat (layout/erita_ptat.py)
 Runs named "core" are `signoff run signoff/erita_ptat.toml --only drc,lvs` on the script's GDS
