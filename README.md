@@ -46,7 +46,7 @@ commit 6a241a1 (../shared beside, empty HOME, 8 cores), after the circuit and la
 (the npn centroid, slow edges, the reset presets): **red**, signoff/erita.toml SIGNOFF FAIL
 (29 of 66 items passed; the rows that failed and were not on the pending list: reset_settle,
 hv_vgs and hv_vgb by 2.6 mV, io_levels at slow, and rows not measured where a run found no
-start: dac_tran at typical and fast, ctrl_tran at slow, tm_leak at fast, ota1_ac and ota2_ac in
+start: dac_tran at typical and fast, ctrl_tran at slow, tm_leak at fast (mended after the run: 0.0517 nA, signoff sim at fast), ota1_ac and ota2_ac in
 2 of 9 runs), signoff/erita_ptat.toml SIGNOFF PASS; `make test` 4518 s wall (75.3 min) and
 434.7 CPU-minutes. Those rows now stand in `signoff/pending` with their figures; the next CI has
 not been run. The table below is still CI-e's unless a row says CI-g. "CI-e" is one `.ci/run` on a clean clone of
