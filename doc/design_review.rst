@@ -9,7 +9,8 @@ with one run of its own: RST released on CLK's falling edge at fast, 125 C), and
 review of the shared DAC gating, rate limits and dump switch (RV-1 to RV-9, read against the
 specification by a reviewer with no part in the change, with a few runs of its own), and the
 review of the drawn PTAT cell (LV-1 to LV-9, the same way: the layout script, the extraction
-step, the faults and doc/layout.md read in full, with DRC, LVS and an RC extraction of its own). A run is
+step, the faults and doc/layout.md read in full, with DRC, LVS and an RC extraction of its own),
+and the documents' claims against the present design (DC-1). A run is
 named by its bench as ``signoff sim signoff/erita.toml BENCH --corner C`` (or ``signoff run``)
 runs it; figures are schematic unless said. "Pending" points at ``signoff/pending``.
 
@@ -499,3 +500,9 @@ runs it; figures are schematic unless said. "Pending" points at ``signoff/pendin
      - Open, with the decimator (``reset_first_code``); the datasheet asks RST to stay high at
        least one CLK period (and 25 µs after a gap, a TM change or power-up).
      - Pending: ``reset_first_code``.
+   * - DC-1
+     - README and datasheet gave the first npn array's temp_error, and \|Vgd\| 3.17 V without
+       its 2 µs ramp.
+     - low
+     - temp_error's run on 43494aa; the row states the ramp (design notes, whole modulator 30).
+     - README, doc/datasheet.md.

@@ -49,14 +49,13 @@ hv_vgs and hv_vgb by 2.6 mV, io_levels at slow, and rows not measured where a ru
 start: dac_tran at typical and fast, ctrl_tran at slow, tm_leak at fast (mended after the run: 0.0517 nA, signoff sim at fast), ota1_ac and ota2_ac in
 2 of 9 runs), signoff/erita_ptat.toml SIGNOFF PASS; `make test` 4518 s wall (75.3 min) and
 434.7 CPU-minutes. Those rows now stand in `signoff/pending` with their figures; the next CI has
-not been run. The table below is still CI-e's unless a row says CI-g. "CI-e" is one `.ci/run` on a clean clone of
+not been run. The table below is still CI-e's unless a row names another run. "CI-e" is one `.ci/run` on a clean clone of
 commit 0e03a11 with ../shared beside it and an empty HOME, on this machine's 8 cores: every bench
 of signoff/erita.toml that holds the PTAT cell simulates its extraction; signoff/erita.toml gave
 SIGNOFF OPEN (44 of 57 items, every miss pending), signoff/erita_ptat.toml SIGNOFF PASS, and
 `make test` took 2175 s wall (36.2 min) and 217.2 CPU-minutes (user + sys), as `.ci/run`
 printed; the `.ci/run` of 9e016ce (same conditions) gave every figure of CI-e again, the same
-verdicts, and 2279 s wall (38.0 min) and 231.3 CPU-minutes. "CI-d" is the one of ffbb450 (4889 s wall, 454 CPU-minutes), "CI-f" the one of bb22d1c,
-where signoff/erita.toml still simulated the cell's schematic; "CI" is the one of 564339e
+verdicts, and 2279 s wall (38.0 min) and 231.3 CPU-minutes. "CI-d" is the one of ffbb450 (4889 s wall, 454 CPU-minutes); "CI" is the one of 564339e
 (schematic throughout); "sim" is `signoff sim signoff/erita.toml BENCH --corner C` on a later
 commit where only that bench changed.
 
@@ -73,7 +72,7 @@ planted layout fault is caught by lvs (CI-g).
 | density_rising (≥ 0.01) | smallest step 0.0879 (slow) to 0.131 (fast), extracted | CI-e, `modulator_temps` |
 | supply_current (≤ 0.9 mA, typical 25 C) | 0.633 mA over 32 counted clocks (0.63337 mA over 128 in `modulator_temps`' 25 C run), extracted | CI-e, `modulator` |
 | X1 within 0.15 V of VCM (own rows) | 0.302–0.419 V over every corner and −40/25/125 C, extracted | CI-e, `modulator_temps` |
-| temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | at most 0.27 C (extracted, 60 samples); at most 0.26 C (schematic) | CI-e, CI-f, `temp_error` |
+| temp_error (≤ 2.0 C after trim), 20 mismatch samples a corner | 0.37–0.63 C over the 60 samples, at most 0.548 / 0.633 / 0.473 C typical / slow / fast; untrimmed spread (typical conversion, no trim) 0.46–137 C; extracted centroid cell | `signoff sim signoff/erita.toml temp_error --corner C`, each corner, on 43494aa |
 | ptat_line (≤ 0.5 %) | below about 0.006 %, a bound: the runs read ≤ 0.0032 %, under what reltol 1e-4 resolves (about 0.005 %; `signoff sim signoff/erita.toml ptat_line --corner typical --at temp=95,100,105`, extracted, read 0.0054 % at 100 C between 0.0026 and 0.0025 % at 95 and 105 C) (extracted and schematic) | CI-e, CI: all corners, −40/25/125 C |
 | ptat_startup (≤ 1 %) | ≤ 3.6e-5 % (extracted, from the all-zero state), ≤ 0.014 % (schematic, earlier start) | CI-e, CI |
 | ptat_loop_pm (≥ 55°) | 65.3–71.2° with V− loaded by the T-switch, the cell filter and X1 (extracted); 67.2–72.3° on an ideal V− | CI-e, CI-d |
@@ -86,7 +85,7 @@ planted layout fault is caught by lvs (CI-g).
 | non-overlap gap (≥ 10 ns), bottom-plate order (≥ 0.1 ns) | ≥ 18.1 ns, ≥ 0.358 ns | CI-e, `ctrl_tran` |
 | VDDL (2.0–3.0 V) | 2.18–2.95 V | CI-e, `io_tran` |
 | TM = 0 leakage into X1 (≤ 0.2 nA, fast 125 C) | 0.027 nA, extracted | CI-e, `tm_leak` |
-| HV \|Vgs\| (≤ 3.3 V, fast) | 3.3026 V on erita_io's up-shifter, −40 C run: **unmet** by 2.6 mV (pending); \|Vgd\| 3.17 V met (3.61 / 3.72 V in CI-e) | CI-g, `modulator_temps` (power-up and 75 clocks after RST) |
+| HV \|Vgs\| (≤ 3.3 V, fast) | 3.3026 V on erita_io's up-shifter, −40 C run: **unmet** by 2.6 mV (pending); \|Vgd\| 3.17 V, met with the power-up deck's 2 µs supply ramp; with a 1 µs ramp at fast it fails: the cell's cascode NB (gate VC, drain OUTB) exceeds 3.3 V at the end of the ramp | CI-g, `modulator_temps` (power-up and 75 clocks after RST) |
 | npn Vce (≤ 1.2 V, fast) | ≤ 0.73 V, extracted | CI-g, `modulator_temps` |
 | lowest node against VSS (≥ −0.1 V, own row, fast) | −0.612 V on a reset flop's NAND stack node in the power-up ramp: **unmet** (pending) | CI-g, `modulator_temps` |
 | gradient (≤ 0.02 C per K/mm, own row) | 0.0000 at every corner, extracted (−0.109 to −0.114 on the old array) | CI-g, `gradient` |

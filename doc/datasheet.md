@@ -68,16 +68,16 @@ itself (from the decimator) is not built (signoff/pending: reset_first_code).
 
 ## Characteristics
 
-Figures from the `.ci/run` of commit 0e03a11 ("CI-e"): the PTAT cell extracted, every other
-block schematic with estimated wire loads. The corners are the specification's (typical: tt,
-3.3 V, 25 C; slow: ss, 3.0 V, −40 C; fast: ff, 3.6 V, 125 C); "all corners" means the three,
-with the bench's own temperature sweep. Schematic figures of the cell are from earlier runs and
-say so.
+Figures from the `.ci/run` of commit 0e03a11 ("CI-e") unless a row names another run: the PTAT
+cell extracted, every other block schematic with estimated wire loads. The corners are the
+specification's (typical: tt, 3.3 V, 25 C; slow: ss, 3.0 V, −40 C; fast: ff, 3.6 V, 125 C); "all
+corners" means the three, with the bench's own temperature sweep. Schematic figures of the cell
+are from earlier runs and say so.
 
 | parameter | value | source |
 |---|---|---|
-| temperature error after trim, 20 mismatch samples a corner | 0.11–0.27 C over the 60 samples (limit 2.0 C); schematic cell at most 0.26 C | extracted cell current and C_ref, ideal sinc2 (`temp_error`, CI-e; schematic: CI of bb22d1c) |
-| untrimmed spread (typical conversion, no trim), 60 samples | 2.7–221 C | as above |
+| temperature error after trim, 20 mismatch samples a corner | 0.37–0.63 C over the 60 samples, at most 0.548 / 0.633 / 0.473 C at typical / slow / fast (limit 2.0 C) | extracted centroid cell current and C_ref, ideal sinc2 (`signoff sim signoff/erita.toml temp_error --corner C`, each corner, on commit 43494aa) |
+| untrimmed spread (typical conversion, no trim), 60 samples | 0.46–137 C | as above |
 | PTAT current change, VDD 3.0 → 3.6 V | below about 0.006 %, all corners (limit 0.5 %): the runs read ≤ 0.0032 %, under what reltol 1e-4 resolves (about 0.005 %), so this is a bound | `ptat_line`, extracted |
 | cell start-up, 20 µs after a 1 µs ramp | ≤ 3.6e-5 % from the DC value, all corners, −40 and 125 C (limit 1 %) | `ptat_startup`, extracted (from the all-zero state) |
 | cell loop phase margin | 65.3–71.2°, all corners, V− loaded by the T-switch, the 20 kΩ / 5 pF filter and X1 (67.2–72.3° on an ideal V−) | `ptat_loop`, extracted |

@@ -294,6 +294,13 @@ cut to a few microseconds; they are not committed.
    fast); as nodesets they fell to the cleared state (the reset switch on, which the bench's
    check refused). Fix: .ic at VDDL's level; 0.0517 nA, tm_vcm_load 0.238 nA (signoff sim,
    fast, after the CI).
+30. **The cell's cascode NB past the 3.3 V rating with a 1 µs supply ramp at fast** (runs
+   outside the benches: the extracted cell alone, and the whole circuit under RST with CLK low).
+   At the end of the ramp CC holds OUTB at VP while VC, fed only by the start-up leg with MF cut
+   off, is pulled below VSS, so NB's |Vgd| (gate VC, drain OUTB) passes 3.3 V. The stress rows
+   read the power-up decks' 2 µs ramp (note 27): 3.17 V in the `.ci/run` of 6a241a1. Not fixed:
+   the rating is the project's own and the specification sets none; the README's row states
+   the ramp.
 
 ## Drawn erita_ptat (layout/erita_ptat.py)
 Runs named "core" are `signoff run signoff/erita_ptat.toml --only drc,lvs` on the script's GDS
@@ -419,5 +426,8 @@ while it was drawn; "extracted" is the whole `signoff run signoff/erita_ptat.tom
    terminal on C1) gave 0.141 C in a scratch run without mismatch, drawn and through DRC and
    LVS, but the cell's operating point then needed source stepping in most `ptat_line` runs and
    the transient fallback in three of nine: taken out, open. The curvature term refitted on the
-   new cell (`make curvature`: q 1.214e-4 → 1.062e-4).
+   new cell (`make curvature`: q 1.214e-4 → 1.062e-4): at most 0.548 / 0.633 / 0.473 C, and
+   an untrimmed spread of 0.46–137 C, over the 60 samples (`signoff sim` of temp_error at each
+   corner on 43494aa). Until then the README and datasheet still gave the first drawing's
+   figures (at most 0.27 C; 2.7–221 C untrimmed).
 

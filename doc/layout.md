@@ -153,10 +153,10 @@ fourteen units of collector, base and emitter on C1 added to the extraction, err
 needed source stepping in most ptat_line runs, and ngspice's transient fallback in three of the
 nine. So it was taken out again, and the leakage balance is still open.
 
-The committed curvature term (model/curvature.py, Q = 1.214e-4) was fitted on the first
-drawing. The centroid array's own fit is 1.062e-4 (temp_error, typical, no mismatch). Refitted,
-the 60 samples above would read at most 0.548 / 0.633 / 0.473 C. This was computed from the same
-runs' currents and was not run through `make curvature`.
+The table's temp_error figures take the curvature term fitted on the first drawing (Q =
+1.214e-4). The committed term (model/curvature.py, written by `make curvature` on the centroid
+array, typical, no mismatch) is 1.062e-4; with it the 60 samples read at most 0.548 / 0.633 /
+0.473 C (`signoff sim signoff/erita.toml temp_error --corner C`, each corner, on commit 43494aa).
 
 ## What the drawn cell is signed off on
 
