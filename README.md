@@ -48,8 +48,10 @@ commit 6a241a1 (../shared beside, empty HOME, 8 cores), after the circuit and la
 hv_vgs and hv_vgb by 2.6 mV, io_levels at slow, and rows not measured where a run found no
 start: dac_tran at typical and fast, ctrl_tran at slow, tm_leak at fast (mended after the run: 0.0517 nA, signoff sim at fast), ota1_ac and ota2_ac in
 2 of 9 runs), signoff/erita_ptat.toml SIGNOFF PASS; `make test` 4518 s wall (75.3 min) and
-434.7 CPU-minutes. Those rows now stand in `signoff/pending` with their figures; the next CI has
-not been run. The table below is still CI-e's unless a row names another run. "CI-e" is one `.ci/run` on a clean clone of
+434.7 CPU-minutes. Those rows now stand in `signoff/pending` with their figures. The `.ci/run`
+of 8a2fc5e (same conditions) passed: signoff/erita.toml SIGNOFF OPEN (31 of 66 items passed,
+every miss pending), signoff/erita_ptat.toml SIGNOFF PASS; `make test` 5516 s wall (91.9 min)
+and 522.3 CPU-minutes. The table below is still CI-e's unless a row names another run. "CI-e" is one `.ci/run` on a clean clone of
 commit 0e03a11 with ../shared beside it and an empty HOME, on this machine's 8 cores: every bench
 of signoff/erita.toml that holds the PTAT cell simulates its extraction; signoff/erita.toml gave
 SIGNOFF OPEN (44 of 57 items, every miss pending), signoff/erita_ptat.toml SIGNOFF PASS, and
